@@ -1,0 +1,69 @@
+ring oscillator frequency per bias current at 0 C and 70 C
+* ============================================================================
+* ring.sp  ring oscillator f/I over bias current and temperature
+* ============================================================================
+
+.include $ROOT/ip/ring.spice
+
+.param ibias = 1n
+.param tramp = 20u
+
+* ----------------------------------------------------------------------------
+* Supply and bias reference
+* ----------------------------------------------------------------------------
+VSUP  VSUPPLY 0      pwl(0 0 {tramp} {vdd})
+RSUP  VSUPPLY VDD    1
+IBIAS IBIAS   0      pwl(0 0 {tramp} {ibias})
+
+* ----------------------------------------------------------------------------
+* Ring and its next stage
+* ----------------------------------------------------------------------------
+XDUT  IBIAS OUT VDD 0 ring
+XNEXT OUT 0 0 0 VDD VDD QNEXT sky130_fd_sc_hd__dfxtp_1
+* OUT route to the counter (estimate)
+CWOUT OUT 0 5f
+
+.save v(OUT) v(VDD) v(xdut.n1) v(xdut.s1) v(xdut.s2)
+
+* ----------------------------------------------------------------------------
+* Bias sweeps
+* ----------------------------------------------------------------------------
+* Each transient lasts 4.5 nominal periods (N C_P VDD / I with N C_P = 2.1 pF),
+* and its step is held to 1/3500 of a period, a node move of about 1.5 mV.
+* Longer steps jump over the sense and latch edges at the low currents and
+* can flip the output latch.
+.control
+set numdgt = 10
+set wr_singlescale
+set appendwrite
+shell rm -f ring_periods.txt ring_sense.txt
+let pwl_supply = @vsup[pwl]
+let vsupply = pwl_supply[3]
+set vsupply = "$&vsupply"
+
+foreach celsius 0 70
+  if $celsius = 0
+    set currents = ( 30p 95p 300p 950p 3n 9.5n 30n 100n )
+  else
+    set currents = ( 200p 560p 1.6n 4.5n 12.5n 35n 100n )
+  end
+  foreach current $currents
+    alterparam ibias = $current
+    reset
+    option temp = $celsius
+    let period = 2.1e-12 * $vsupply / $current
+    let tstop = 4.5 * period
+    let tmax = period / 3500
+    tran $&tmax $&tstop 0 $&tmax
+    let temp_column = 0 * time + $celsius
+    let bias_column = 0 * time + $current
+    wrdata ring_periods.txt v(OUT) v(VDD) temp_column bias_column
+    let bias = $current
+    if ($celsius = 0) & ((bias < 31p) | (bias > 99n))
+      wrdata ring_sense.txt v(xdut.n1) v(xdut.s1) v(xdut.s2) v(VDD) bias_column
+    end
+  end
+end
+.endc
+
+.end

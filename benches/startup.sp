@@ -1,0 +1,53 @@
+* startup: I_OUT settling from a supply ramp at 200 meV
+* ============================================================================
+* startup.sp  start-up of the whole analog circuit
+* ============================================================================
+
+.include $ROOT/ip/tally_analog.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bench references
+* ----------------------------------------------------------------------------
+* The references come up with the supply, as on the patch's controller.
+VDD   vdd    0      PWL(0 0 100u {vdd})
+VREFS vref_s 0      PWL(0 0 100u 0.9)
+RREFS vref_s vref   1k
+BIREF vdd    iref   I = 500n * min(v(vdd) / {vdd}, 1)
+RIREF vdd    iref   10G
+BIWIN iwin   0      I = 5n * min(v(vdd) / {vdd}, 1)
+RIWIN iwin   0      10G
+VSEL0 sel0_s 0      PWL(0 0 100u {vdd})
+VSEL1 sel1_s 0      PWL(0 0 100u {vdd})
+RSEL0 sel0_s sel0   1k
+RSEL1 sel1_s sel1   1k
+
+* ----------------------------------------------------------------------------
+* Device under test and its loads
+* ----------------------------------------------------------------------------
+XANA  vref sel0 sel1 iref iwin fsig fwin vdd 0 tally_analog
+* Next stage: one flip-flop clock pin and its wire on each output (estimate)
+CFS   fsig   0      5f
+CFW   fwin   0      5f
+
+.save v(vdd) v(fsig) v(fwin) @m.xana.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
+
+* ----------------------------------------------------------------------------
+* 2.5 windows from the start of the ramp
+* ----------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 10
+tran 10u 120m 0 20u
+let iout = @m.xana.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
+let fsig = v(fsig)
+let fwin = v(fwin)
+wrdata startup.dat iout fsig fwin
+shell rm -f startup.txt
+let t_ramp_end = 100u
+let vdd = v(vdd)[length(v(vdd)) - 1]
+print t_ramp_end >> startup.txt
+print vdd >> startup.txt
+.endc
+
+.end

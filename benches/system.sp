@@ -1,0 +1,85 @@
+* system: window counts of the whole circuit at 0 and 70 C, 100 meV
+* ============================================================================
+* system.sp  whole circuit with the counting logic in co-simulation
+* ============================================================================
+
+.include $ROOT/ip/tally_analog.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bench references
+* ----------------------------------------------------------------------------
+.param t_ramp  = 100u
+.param t_reset = 2.0005m
+
+VDD   vdd    0      PWL(0 0 {t_ramp} {vdd})
+VREFS vref_s 0      PWL(0 0 {t_ramp} 0.9)
+RREFS vref_s vref   1k
+BIREF vdd    iref   I = 500n * min(v(vdd) / {vdd}, 1)
+RIREF vdd    iref   10G
+BIWIN iwin   0      I = 5n * min(v(vdd) / {vdd}, 1)
+RIWIN iwin   0      10G
+
+* 100 meV: SEL1 = 0, SEL0 = 1
+VSEL0 sel0_s 0      PWL(0 0 {t_ramp} {vdd})
+RSEL0 sel0_s sel0   1k
+RSEL1 0      sel1   1k
+
+* Reset released after both rings run, off any clock edge
+VRST  rst_s  0      PWL(0 0 {t_reset} 0 {t_reset + 10n} {vdd})
+RRST  rst_s  rst_n  1k
+* WLEN = 0, a 64-cycle window
+RWLEN 0      wlen   1k
+
+* ----------------------------------------------------------------------------
+* Analog part on transistors
+* ----------------------------------------------------------------------------
+XANA  vref sel0 sel1 iref iwin fsig fwin vdd 0 tally_analog
+* Clock pin and wire of the logic on each output (estimate)
+CFS   fsig   0      5f
+CFW   fwin   0      5f
+
+* ----------------------------------------------------------------------------
+* Counting logic
+* ----------------------------------------------------------------------------
+* Thresholds at 0.3 and 0.7 VDD give hysteresis, since d_cosim ignores the
+* unknown state between them and keeps the last valid input.
+.model to_logic  adc_bridge (in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
+.model to_volts  dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
+.model tally_logic_cosim d_cosim (simulation="$ROOT/build/tally_logic_cosim.so" delay=1n)
+
+Ain     [fsig fwin rst_n wlen wlen] [d_fsig d_fwin d_rst_n d_wlen1 d_wlen0] to_logic
+Alogic  [d_fsig d_fwin d_rst_n d_wlen1 d_wlen0]
++       [d_valid d_c16 d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8
++        d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] tally_logic_cosim
+Aout    [d_valid d_c16 d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8
++        d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
++       [valid c16 c15 c14 c13 c12 c11 c10 c9 c8
++        c7 c6 c5 c4 c3 c2 c1 c0] to_volts
+
+* COUNT as one number, read at the COUNT_VALID strobe
+Bcount  count_value 0 V = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4)
++       + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9)
++       + 1024*v(c10) + 2048*v(c11) + 4096*v(c12) + 8192*v(c13)
++       + 16384*v(c14) + 32768*v(c15) + 65536*v(c16)
+
+.save v(count_value) v(valid) v(fsig) v(fwin)
+
+* ----------------------------------------------------------------------------
+* Two transients, 0 C and 70 C
+* ----------------------------------------------------------------------------
+.control
+option temp = 0
+tran 5u 100m 0 20u
+meas tran count_cold find v(count_value) when v(valid)=0.5 rise=1
+
+option temp = 70
+reset
+tran 5u 100m 0 20u
+meas tran count_hot find v(count_value) when v(valid)=0.5 rise=1
+
+let count_cold = tran1.count_cold
+let count_ratio = count_hot / count_cold
+print count_cold count_hot count_ratio
+.endc
+
+.end

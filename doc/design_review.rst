@@ -1,0 +1,118 @@
+===========================
+tally design review record
+===========================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+only the specification, the plan and the locked limits. They worked concrete
+cases by hand from the kit's model cards and reported only faults they could
+show. A second reading of the plan and the specification added cases C1 to C3.
+Each finding is kept below with its fix and the run that covers it.
+
+2. Findings
+===========
+
+The table lists every finding. Severity is the row of the specification it
+blocks or degrades.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - MF's gate driven straight from MB's drain leaves MB about 0.2 UT of
+       drain voltage at 200 meV, ff and 70 C. I_OUT reads 1.2 to 1.7 times
+       high and the fitted dEa moves by 40 meV or more.
+     - blocks rows 1, 2, 3
+     - MF's gate is driven from MB's drain through an nfet source follower
+       biased at 100 nA from the I_REF mirror. A fixed current into SL was
+       rejected because it multiplies MF's transconductance by up to 800 at
+       200 meV and destroys the phase margin.
+     - arrhenius bench (vds_mb_min_mv at every corner), rows 1 and 2, step row
+   * - R2
+     - A weak sense inverter needs an overdrive that grows with slew, which
+       lowers f/I by 5% at tt and 10% at ss at 100 nA.
+     - blocks row 4 at ss
+     - The sense inverter is sized for drive at ss, 1.62 V, 0 C, and a minimum
+       inverter drives the next stage's switches. Three inversions a stage and
+       an odd number of stages.
+     - ring bench (sense_delay_pct at every corner), power row
+   * - R3
+     - ngspice's default GMIN of 1 pS across every junction adds 1.8 pA to a
+       16 pA branch at 0 C, moving dEa to about 190 meV and the ring's period
+       by 3% at 30 pA.
+     - degrades rows 2, 4, 5
+     - gmin=1e-15 in the simulator options of every configuration. Leakage is
+       budgeted at 0 C as well as at 70 C.
+     - simulator options of the sign-off configuration, arrhenius and ring
+       benches at ss_cold
+   * - R4
+     - At 200 meV and 0 C the signal ring makes about one cycle a window, so a
+       start-up figure that waits for a full signal period reads over one
+       window.
+     - blocks the start-up row
+     - Start-up is the time from the supply ramp until I_OUT stays within 5%
+       of its final value, in windows. Each ring must make a full output swing
+       within a 2.5-window run, else no figure.
+     - startup bench at every corner
+   * - R5
+     - The FSIG domain leaves reset up to 1.5 windows late at 200 meV and
+       0 C, so the first counts are 0 and partial but flagged valid.
+     - degrades row 5, model agreement, logic bench
+     - The FSIG domain's reset release is brought into the FWIN domain as a
+       flag. The first window edge after it only loads the sample.
+     - logic testbench with resets at both clock-ratio extremes, system bench
+   * - R6
+     - A 64-bit accumulator wraps in days at 50 meV, power 4 and 70 C, so the
+       drug reads younger than it is.
+     - wrong result in use
+     - The accumulator saturates and sets a sticky overflow bit. Its width is
+       set by C2.
+     - not built yet (listed as pending)
+   * - R7
+     - The current table took dEa at each temperature, while row 2 judges the
+       slope. I_OUT at 200 meV and 0 C is near 79 pA, not 102 pA.
+     - degrades count margins
+     - The string steps are fitted once to the slope of a typical-corner run.
+     - arrhenius bench printing dEa at all four settings, system bench
+       count_cold
+   * - R8
+     - The logic runs in co-simulation and draws nothing from VDD, so the power
+       figure leaves it out.
+     - cosmetic
+     - The power figure is labelled as analog blocks and buffers on
+       transistors. The logic's power is estimated from the routed netlist.
+     - power bench now, flow bench when built
+   * - C1
+     - A node ramping at 120 V/s (79 pA, 0 C) crosses a sense threshold that
+       supply ripple moves faster than that, so a plain inverter chain gives
+       several clock edges a cycle. Transients with silent devices and a clean
+       supply never show it.
+     - wrong count in use, most at cold
+     - FSIG and FWIN are taken from a set-reset latch set and reset by two
+       different ring phases, so chatter on one phase cannot retrigger it.
+     - chatter bench (ring at 79 pA, 0 C, with supply ripple)
+   * - C2
+     - With WLEN at 4096 cycles, 50 meV, power 4 and 70 C the count is about
+       75,000 and its fourth power 3.2e19, so an 80-bit accumulator saturates
+       in about 30 hours.
+     - wrong result in use
+     - The accumulator and its adder are to be 96 bits wide, with the fill time
+       computed for every WLEN setting.
+     - not built yet (listed as pending)
+   * - C3
+     - The accumulator and COUNT change on FWIN while the controller reads on
+       its own clock. A read during an update can take 79 for about 262,000.
+     - wrong result in use
+     - COUNT_VALID is a strobe one FWIN cycle long, raised one cycle after
+       the last update of a window, with COUNT (and later the accumulator)
+       stable while it is high. The controller synchronises it and reads
+       within it.
+     - logic testbench (strobe timing and COUNT stability)

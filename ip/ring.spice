@@ -1,0 +1,86 @@
+* ============================================================================
+* ring.spice  current-starved ring oscillator with latched output
+* ============================================================================
+
+.subckt ring IBIAS OUT VDD VSS
+
+* ----------------------------------------------------------------------------
+* Bias mirrors
+* ----------------------------------------------------------------------------
+* Long L keeps the pfet legs within 1% from 30 pA to 100 nA against their
+* drain swing. The nfet mirror is cascoded, because an nfet_01v8 in weak
+* inversion gains about 13% of current per volt of drain voltage at any length.
+XMPD IBIAS IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN NC    IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC NC    NC    NB    VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND NB    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* Stages
+* ----------------------------------------------------------------------------
+* Each stage starves both edges of its node N from the mirrors and charges
+* C_P. The unstarved sense inverter trips at a level that does not depend on
+* IBIAS, and the minimum inverter after it drives the next stage's switches.
+* C_P of the first stage returns to VDD, so N1 powers up high while N2 and N3
+* power up low. With every plate on VSS, all three nodes rise together to the
+* sense level and the ring idles there for about two periods before it starts.
+XST1 D3 N1 S1 D1 IBIAS NB NC VDD VDD VSS ring_stage
+XST2 D1 N2 S2 D2 IBIAS NB NC VSS VDD VSS ring_stage
+XST3 D2 N3 S3 D3 IBIAS NB NC VSS VDD VSS ring_stage
+
+* ----------------------------------------------------------------------------
+* Output latch
+* ----------------------------------------------------------------------------
+* SETN is low while D1 and D2 are both high, RSTN while both are low. The two
+* windows are a stage delay long and two stage delays apart, so a slow node
+* that chatters on supply ripple near its trip level cannot retrigger OUT.
+XSET D1   D2   VSS VSS VDD VDD SETN sky130_fd_sc_hd__nand2_1
+XRST D1   D2   VSS VSS VDD VDD RSTN sky130_fd_sc_hd__or2_1
+XLQ  SETN QB   VSS VSS VDD VDD Q    sky130_fd_sc_hd__nand2_1
+XLQB RSTN Q    VSS VSS VDD VDD QB   sky130_fd_sc_hd__nand2_1
+XBUF Q         VSS VSS VDD VDD OUT  sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Wire loads (estimates)
+* ----------------------------------------------------------------------------
+CWPB  IBIAS VSS 10f
+CWNB  NB    VSS 5f
+CWNC  NC    VSS 5f
+CWS   SETN  VSS 1f
+CWR   RSTN  VSS 1f
+CWQ   Q     VSS 2f
+CWQB  QB    VSS 1f
+
+.ends ring
+
+* ============================================================================
+* One starved stage with its sense and drive inverters
+* ============================================================================
+.subckt ring_stage IN N S D PB NB NC CB VDD VSS
+
+* Pull-up leg and switch
+XMP  PU    PB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2    L=8    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XSP  N     IN    PU    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Pull-down leg and switch; L = 1 holds the off leak under 1 pA at ff, 70 C
+XSN  N     IN    PC    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNC PC    NC    PD    VSS  sky130_fd_pr__nfet_01v8 W=4    L=1    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMN  PD    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=4    L=2    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+
+* C_P, 18 um x 18 um
+XCP  N     CB    sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+
+* Sense inverter, L = 0.25 trades its delay at ss against crowbar at tt
+XSSN S     N     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSSP S     N     VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Drive inverter
+XSDN D     S     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSDP D     S     VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Wire loads (estimates)
+CWN   N     VSS 5f
+CWS   S     VSS 2f
+CWD   D     VSS 3f
+
+.ends ring_stage

@@ -1,0 +1,1 @@
+print("probe_x = 1")

@@ -1,0 +1,73 @@
+# ============================================================================
+# startup.py  settling of I_OUT after the supply ramp
+# ============================================================================
+import numpy as np
+
+from measure.waveform import (MeasureError, read_transient, read_values, report,
+                              run_file, window_mean)
+
+WINDOW_CYCLES = 64
+SETTLE_BAND = 0.05
+PERIODS_AVERAGED = 4
+
+# Settling counts from the start of the supply ramp, not its end
+RAMP_START = 0.0
+
+
+def full_swing(time, signal, vdd, after):
+    """True if the signal is seen both below 10% and above 90% of vdd after a time."""
+    level = signal[time >= after]
+    return bool(np.any(level < 0.1 * vdd) and np.any(level > 0.9 * vdd))
+
+
+def period(time, signal, vdd, after, label):
+    """Mean period over the last few full cycles, from rising edges at vdd/2."""
+    half = vdd / 2
+    below = signal[:-1] < half
+    rising = np.nonzero(below & (signal[1:] >= half) & (time[1:] > after))[0]
+    if len(rising) < 2:
+        raise MeasureError(f"{label} makes no full period after the ramp")
+    fraction = (half - signal[rising]) / (signal[rising + 1] - signal[rising])
+    edges = time[rising] + fraction * (time[rising + 1] - time[rising])
+    count = min(PERIODS_AVERAGED, len(edges) - 1)
+    return (edges[-1] - edges[-1 - count]) / count
+
+
+def settle_time(time, current):
+    """Time from the ramp start until the current stays within 5% of its final value."""
+    final = window_mean(time, current, time[-1] - 0.1 * (time[-1] - time[0]), time[-1])
+    excess = np.abs(current - final) - SETTLE_BAND * abs(final)
+    outside = np.nonzero(excess > 0)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("I_OUT is outside the 5% band at the end of the run")
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return crossing - RAMP_START
+
+
+def main():
+    settings = read_values(run_file("startup.txt"), ["t_ramp_end", "vdd"])
+    vdd = settings["vdd"]
+    ramp_end = settings["t_ramp_end"]
+    time, data = read_transient(run_file("startup.dat"), ["iout", "fsig", "fwin"])
+    if vdd <= 0:
+        raise MeasureError("vdd not positive")
+    if not time[0] <= ramp_end < time[-1]:
+        raise MeasureError(f"t_ramp_end {ramp_end:g} s lies outside the run")
+
+    for ring in ("fsig", "fwin"):
+        if not full_swing(time, data[ring], vdd, ramp_end):
+            raise MeasureError(f"{ring} makes no full output swing after the ramp")
+
+    window = WINDOW_CYCLES * period(time, data["fwin"], vdd, ramp_end, "fwin")
+    return {
+        "settle_windows": settle_time(time, data["iout"]) / window,
+        "fwin_hz": WINDOW_CYCLES / window,
+    }
+
+
+if __name__ == "__main__":
+    report(main)

@@ -1,0 +1,132 @@
+# ============================================================================
+# waveform.py  readers for ngspice data files and figure output
+# ============================================================================
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+def run_file(name):
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    if not os.path.isdir(directory):
+        raise MeasureError(f"SIGNOFF_DIR {directory} is not a folder")
+    return os.path.join(directory, name)
+
+
+def _lines(path):
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line for line in lines if line]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    return lines
+
+
+def _number(text, path, line_number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}:{line_number}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{line_number}: not finite: {text!r}")
+    return value
+
+
+def _require(found, required, path):
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+
+
+# ----------------------------------------------------------------------------
+# wrdata with wr_singlescale and wr_vecnames
+# ----------------------------------------------------------------------------
+def read_wrdata(path, required=()):
+    lines = _lines(path)
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}: header needs a scale and a vector")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated name in header")
+
+    rows = []
+    for line_number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{line_number}: {len(fields)} values, header has {len(names)}")
+        rows.append([_number(field, path, line_number) for field in fields])
+    if not rows:
+        raise MeasureError(f"{path}: header without data")
+
+    table = np.array(rows)
+    _require(names, required, path)
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Lines of name = number
+# ----------------------------------------------------------------------------
+def read_values(path, required=()):
+    values = {}
+    for line_number, line in enumerate(_lines(path), start=1):
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or not name or len(name.split()) != 1:
+            raise MeasureError(f"{path}:{line_number}: not 'name = number': {line!r}")
+        if name in values:
+            raise MeasureError(f"{path}:{line_number}: {name} given twice")
+        values[name] = _number(text.strip(), path, line_number)
+    _require(values, required, path)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Signal helpers
+# ----------------------------------------------------------------------------
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of a sampled signal between start and stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    level = np.concatenate(([np.interp(start, time, values)], values[inside],
+                            [np.interp(stop, time, values)]))
+    return float(np.sum(np.diff(span) * (level[1:] + level[:-1])) / 2 / (stop - start))
+
+
+def read_transient(path, required=()):
+    """Time (the scale column) and the vectors of a wrdata file."""
+    data = read_wrdata(path, required)
+    time = next(iter(data.values()))
+    if len(time) < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise MeasureError(f"{path}: time does not increase")
+    return time, data
+
+
+# ----------------------------------------------------------------------------
+# Script entry
+# ----------------------------------------------------------------------------
+def report(measure):
+    """Run a measure and print its figures, or exit 1 with nothing printed."""
+    try:
+        figures = measure()
+    except MeasureError as error:
+        print(f"{os.path.basename(sys.argv[0])}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,138 @@
+# ============================================================================
+# test_waveform.py  readers for ngspice data files
+# ============================================================================
+import numpy as np
+import pytest
+
+from measure.waveform import (MeasureError, read_transient, read_values, read_wrdata,
+                              report, window_mean)
+
+WRDATA = """ time            iout            v(fsig)
+ 0.00000000e+00  1.00000000e-09  0.00000000e+00
+ 1.00000000e-06  2.00000000e-09  1.80000000e+00
+ 3.00000000e-06 -3.50000000e-09  9.00000000e-01
+"""
+
+
+def write(tmp_path, text, name="data.txt"):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+# ----------------------------------------------------------------------------
+# wrdata
+# ----------------------------------------------------------------------------
+def test_wrdata_columns(tmp_path):
+    data = read_wrdata(write(tmp_path, WRDATA), ["iout", "v(fsig)"])
+    assert list(data) == ["time", "iout", "v(fsig)"]
+    assert np.array_equal(data["time"], [0, 1e-6, 3e-6])
+    assert np.array_equal(data["iout"], [1e-9, 2e-9, -3.5e-9])
+    assert np.array_equal(data["v(fsig)"], [0, 1.8, 0.9])
+
+
+def test_transient_time(tmp_path):
+    time, data = read_transient(write(tmp_path, WRDATA), ["iout"])
+    assert np.array_equal(time, [0, 1e-6, 3e-6])
+    assert data["iout"][2] == -3.5e-9
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    " time iout\n",
+    " time iout\n 0 1\n 1e-6\n",
+    " time iout\n 0 1\n 1e-6 2 3\n",
+    " time iout\n 0 1\n 1e-6 2.0x\n",
+    " time iout\n 0 1\n 1e-6 nan\n",
+    " time iout\n 0 1\n 1e-6 inf\n",
+    " time\n 0\n 1\n",
+    " time iout iout\n 0 1 2\n",
+])
+def test_wrdata_garbled(tmp_path, text):
+    with pytest.raises(MeasureError):
+        read_wrdata(write(tmp_path, text))
+
+
+def test_wrdata_missing_vector(tmp_path):
+    with pytest.raises(MeasureError, match="fwin"):
+        read_wrdata(write(tmp_path, WRDATA), ["iout", "fwin"])
+
+
+def test_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(str(tmp_path / "absent.dat"))
+
+
+def test_transient_time_backwards(tmp_path):
+    text = " time iout\n 0 1\n 2e-6 2\n 1e-6 3\n"
+    with pytest.raises(MeasureError):
+        read_transient(write(tmp_path, text))
+
+
+# ----------------------------------------------------------------------------
+# name = number
+# ----------------------------------------------------------------------------
+def test_values(tmp_path):
+    text = "t_step = 2.000000e-06\n\nvdd = 1.8\niout_s0_t0 = -7.5e-11\n"
+    values = read_values(write(tmp_path, text), ["t_step", "vdd"])
+    assert values == {"t_step": 2e-6, "vdd": 1.8, "iout_s0_t0": -7.5e-11}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "t_step 2e-6\n",
+    "t_step = \n",
+    "= 2e-6\n",
+    "t step = 2e-6\n",
+    "t_step = 2e-6 3e-6\n",
+    "t_step = nan\n",
+    "t_step = 2e-6\nt_step = 3e-6\n",
+])
+def test_values_garbled(tmp_path, text):
+    with pytest.raises(MeasureError):
+        read_values(write(tmp_path, text))
+
+
+def test_values_missing_key(tmp_path):
+    with pytest.raises(MeasureError, match="vdd"):
+        read_values(write(tmp_path, "t_step = 1\n"), ["t_step", "vdd"])
+
+
+def test_values_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_values(str(tmp_path / "absent.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Window mean and report
+# ----------------------------------------------------------------------------
+def test_window_mean_weights_time():
+    # Dense samples on the low level must not pull the mean down
+    time = np.array([0, 0.1, 0.2, 0.3, 0.4, 0.5, 1.0])
+    level = np.array([0, 0, 0, 0, 0, 0, 1.0])
+    assert window_mean(time, level, 0.5, 1.0) == pytest.approx(0.5)
+    assert window_mean(time, time, 0.25, 0.75) == pytest.approx(0.5)
+
+
+def test_window_mean_outside_run():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(MeasureError):
+        window_mean(time, time, 0.5, 1.5)
+
+
+def test_report_prints_figures(capsys):
+    report(lambda: {"overshoot_pct": 12.0, "lin_dev": 0.0125})
+    assert capsys.readouterr().out == "overshoot_pct = 12\nlin_dev = 0.0125\n"
+
+
+def test_report_failure_prints_nothing(capsys):
+    def failing():
+        raise MeasureError("no step seen")
+
+    with pytest.raises(SystemExit) as stop:
+        report(failing)
+    assert stop.value.code == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "no step seen" in output.err
