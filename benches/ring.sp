@@ -25,6 +25,10 @@ CWOUT OUT 0 5f
 
 .save v(OUT) v(VDD) v(xdut.n1) v(xdut.s1) v(xdut.s2)
 
+* Trapezoidal integration rings on the slow latch inputs at 30 pA and can
+* flip the latch for a microsecond; gear does not.
+.option method=gear trtol=1
+
 * ----------------------------------------------------------------------------
 * Bias sweeps
 * ----------------------------------------------------------------------------
@@ -33,8 +37,8 @@ CWOUT OUT 0 5f
 * Longer steps jump over the sense and latch edges at the low currents and
 * can flip the output latch.
 .control
-set numdgt = 10
 set wr_singlescale
+set wr_vecnames
 set appendwrite
 shell rm -f ring_periods.txt ring_sense.txt
 let pwl_supply = @vsup[pwl]
@@ -55,12 +59,16 @@ foreach celsius 0 70
     let tstop = 4.5 * period
     let tmax = period / 3500
     tran $&tmax $&tstop 0 $&tmax
-    let temp_column = 0 * time + $celsius
-    let bias_column = 0 * time + $current
-    wrdata ring_periods.txt v(OUT) v(VDD) temp_column bias_column
-    let bias = $current
-    if ($celsius = 0) & ((bias < 31p) | (bias > 99n))
-      wrdata ring_sense.txt v(xdut.n1) v(xdut.s1) v(xdut.s2) v(VDD) bias_column
+    let out = v(OUT)
+    let celsius = 0 * time + $celsius
+    let bias = 0 * time + $current
+    wrdata ring_periods.txt out celsius bias
+    if ($celsius = 0) & ((bias[0] < 31p) | (bias[0] > 99n))
+      let node = v(xdut.n1)
+      let sense = v(xdut.s1)
+      let next = v(xdut.s2)
+      let supply = v(VDD)
+      wrdata ring_sense.txt node sense next supply bias
     end
   end
 end

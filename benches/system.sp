@@ -69,12 +69,12 @@ Bcount  count_value 0 V = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4)
 * ----------------------------------------------------------------------------
 .control
 option temp = 0
-tran 5u 100m 0 20u
+tran 5u 70m 0 20u
 meas tran count_cold find v(count_value) when v(valid)=0.5 rise=1
 
 option temp = 70
 reset
-tran 5u 100m 0 20u
+tran 5u 70m 0 20u
 meas tran count_hot find v(count_value) when v(valid)=0.5 rise=1
 
 let count_cold = tran1.count_cold

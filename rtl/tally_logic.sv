@@ -89,9 +89,14 @@ module tally_logic (
     assign signal_ready = signal_ready_pipe[1];
 
     // Window counter
+    // The counter is held until the first sample is loaded, so the first
+    // counting window starts as soon as the signal domain runs instead of a
+    // whole window after reset.
     logic [WINDOW_BITS-1:0] window_position;
     logic [WINDOW_BITS-1:0] window_last;
     logic                   window_edge;
+    logic                   load_edge;
+    logic                   sample_loaded;
 
     always_comb
         case (wlen_sync)
@@ -102,17 +107,17 @@ module tally_logic (
         endcase
 
     // Compare with >= so that a shorter WLEN taking effect mid-window closes it at once.
-    assign window_edge = window_position >= window_last;
+    assign window_edge = sample_loaded && window_position >= window_last;
+    assign load_edge   = signal_ready && !sample_loaded;
 
     always_ff @(posedge FWIN or negedge window_reset_n)
-        if (!window_reset_n)  window_position <= '0;
-        else if (window_edge) window_position <= '0;
-        else                  window_position <= window_position + 1'b1;
+        if (!window_reset_n)                    window_position <= '0;
+        else if (!sample_loaded || window_edge) window_position <= '0;
+        else                                    window_position <= window_position + 1'b1;
 
     // Sample and difference
     logic [COUNT_BITS-1:0] sample_binary;
     logic [COUNT_BITS-1:0] sample_last;
-    logic                  sample_loaded;
     logic                  count_strobe;
 
     for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_decode
@@ -127,13 +132,13 @@ module tally_logic (
             COUNT         <= '0;
         end else begin
             count_strobe <= 1'b0;
-            if (window_edge && signal_ready) begin
+            if (load_edge) begin
                 sample_last   <= sample_binary;
                 sample_loaded <= 1'b1;
-                if (sample_loaded) begin
-                    COUNT        <= sample_binary - sample_last;
-                    count_strobe <= 1'b1;
-                end
+            end else if (window_edge) begin
+                sample_last  <= sample_binary;
+                COUNT        <= sample_binary - sample_last;
+                count_strobe <= 1'b1;
             end
         end
 

@@ -154,10 +154,8 @@ module tally_logic_tb;
         check(count_change != fwin_index, "COUNT stable while COUNT_VALID is high");
 
         if (strobes == 0) begin
-            check(fwin_index - release_index >= 2 * length + 3,
+            check(fwin_index - release_index >= length + 5,
                   $sformatf("first strobe %0d cycles after release, early", fwin_index - release_index));
-            check((fwin_index - release_index - 3) % length == 0,
-                  "first strobe on a window edge plus one");
             check(fwin_index - release_index <= first_limit,
                   $sformatf("first strobe %0d cycles after release, limit %0d",
                             fwin_index - release_index, first_limit));
@@ -187,7 +185,6 @@ module tally_logic_tb;
     task automatic apply_reset(input logic [1:0] wlen, input int hold_cycles);
         int slowest;
         int ready_cycles;
-        int ready_windows;
         int length;
         repeat (7) @(posedge FWIN);
         #(fwin_half / 3) #0.25 RST_N = 1'b0;
@@ -200,11 +197,8 @@ module tally_logic_tb;
         slowest       = 2 * (fsig_half + fsig_jitter);
         ready_cycles  = 3 * slowest / (2 * (fwin_half - fwin_jitter)) + 6;
         length        = window_length(wlen);
-        ready_windows = (ready_cycles - 2 + length - 1) / length;
-        if (ready_windows < 1)
-            ready_windows = 1;
         release_index = fwin_index;
-        first_limit   = 3 + (ready_windows + 1) * length;
+        first_limit   = ready_cycles + length + 1;
         strobes       = 0;
         count_change  = -1;
     endtask
