@@ -1,6 +1,6 @@
 * arrhenius: I_OUT against temperature at the four dEa settings
 * ============================================================================
-* arrhenius.sp  string, core and signal ring bias at four temperatures
+* arrhenius.sp  string, core and ring bias load at four temperatures
 * ============================================================================
 
 .include $ROOT/ip/dea_string.spice
@@ -29,7 +29,9 @@ XSTR  vref sel0 sel1 vg1 vg2 vdd 0 dea_string
 XCORE vg1 vg2 iref iout vdd 0 tl_core
 * Zero-volt ammeter in the wire from the core to the ring's bias diode
 VAM   iout iring 0
-XRING iring fsig vdd 0 ring
+* The signal ring's bias network is the core's load. The whole ring is left
+* out because its odd loop has only a metastable operating point.
+XRING iring nb nc vdd 0 ring_bias
 
 * ----------------------------------------------------------------------------
 * Operating points

@@ -25,17 +25,18 @@ CWOUT OUT 0 5f
 
 .save v(OUT) v(VDD) v(xdut.n1) v(xdut.s1) v(xdut.s2)
 
-* Trapezoidal integration rings on the slow latch inputs at 30 pA and can
-* flip the latch for a microsecond; gear does not.
-.option method=gear trtol=1
+* The default abstol and chgtol sit above the charge of a standard cell node,
+* so the step control never sees the latch regenerate and the solver can leave
+* it in the wrong state for a step. Tight charge tolerances and gear keep the
+* output latch honest at the slow edges of the low currents.
+.option method=gear trtol=1 abstol=1e-18 chgtol=1e-18
 
 * ----------------------------------------------------------------------------
 * Bias sweeps
 * ----------------------------------------------------------------------------
-* Each transient lasts 4.5 nominal periods (N C_P VDD / I with N C_P = 2.1 pF),
-* and its step is held to 1/3500 of a period, a node move of about 1.5 mV.
-* Longer steps jump over the sense and latch edges at the low currents and
-* can flip the output latch.
+* Each transient lasts 4.5 nominal periods (N C_P VDD / I with N C_P = 2.1 pF)
+* with the step held under 1/300 of a period. The post script skips the first
+* fifth of each run as start-up.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -57,7 +58,7 @@ foreach celsius 0 70
     option temp = $celsius
     let period = 2.1e-12 * $vsupply / $current
     let tstop = 4.5 * period
-    let tmax = period / 3500
+    let tmax = period / 300
     tran $&tmax $&tstop 0 $&tmax
     let out = v(OUT)
     let celsius = 0 * time + $celsius

@@ -30,11 +30,14 @@ RSEL1 sel1_s sel1   1k
 * ----------------------------------------------------------------------------
 XSTR  vref sel0 sel1 vg1 vg2 vdd 0 dea_string
 XCORE vg1 vg2 iref iout vdd 0 tl_core
-* Zero-volt ammeter in the wire from the core to the ring's bias diode
-VAM   iout iring 0
-XRING iring fsig vdd 0 ring
+* The signal ring's bias network is the core's load. The whole ring is left
+* out because its odd loop has only a metastable operating point.
+XRING iout nb nc vdd 0 ring_bias
 
-.save i(vam)
+* I_OUT is read as MD's channel current. The wire current also carries MD's
+* gate-drain feedthrough of the 1 us edge, a charge of a few fC that no
+* ring can see and that is not a response of the loop.
+.save @m.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
 
 * ----------------------------------------------------------------------------
 * Transients at 50 and 200 meV
@@ -49,7 +52,7 @@ alterparam sel0 = 0
 alterparam sel1 = 0
 reset
 tran 2u 6m 0 5u
-let iout = -i(vam)
+let iout = @m.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
 wrdata step_s0.dat iout
 destroy all
 
@@ -57,7 +60,7 @@ alterparam sel0 = 1
 alterparam sel1 = 1
 reset
 tran 10u 14m 0 20u
-let iout = -i(vam)
+let iout = @m.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
 wrdata step_s3.dat iout
 destroy all
 

@@ -7,13 +7,7 @@
 * ----------------------------------------------------------------------------
 * Bias mirrors
 * ----------------------------------------------------------------------------
-* Long L keeps the pfet legs within 1% from 30 pA to 100 nA against their
-* drain swing. The nfet mirror is cascoded, because an nfet_01v8 in weak
-* inversion gains about 13% of current per volt of drain voltage at any length.
-XMPD IBIAS IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPN NC    IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNC NC    NC    NB    VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMND NB    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBIAS IBIAS NB NC VDD VSS ring_bias
 
 * ----------------------------------------------------------------------------
 * Stages
@@ -43,15 +37,32 @@ XBUF Q         VSS VSS VDD VDD OUT  sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Wire loads (estimates)
 * ----------------------------------------------------------------------------
-CWPB  IBIAS VSS 10f
-CWNB  NB    VSS 5f
-CWNC  NC    VSS 5f
 CWS   SETN  VSS 1f
 CWR   RSTN  VSS 1f
 CWQ   Q     VSS 2f
 CWQB  QB    VSS 1f
 
 .ends ring
+
+* ============================================================================
+* Bias mirror masters, also the load that the core's output sees in DC
+* ============================================================================
+.subckt ring_bias IBIAS NB NC VDD VSS
+
+* Long L keeps the pfet legs within 1% from 30 pA to 100 nA against their
+* drain swing. The nfet mirror is cascoded, because an nfet_01v8 in weak
+* inversion gains about 13% of current per volt of drain voltage at any length.
+XMPD IBIAS IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN NC    IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC NC    NC    NB    VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND NB    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Wire loads (estimates)
+CWPB  IBIAS VSS 10f
+CWNB  NB    VSS 5f
+CWNC  NC    VSS 5f
+
+.ends ring_bias
 
 * ============================================================================
 * One starved stage with its sense and drive inverters

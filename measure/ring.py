@@ -189,13 +189,17 @@ def sense_delay(reference, fast):
     time = fast["time"]
     half = half_supply(fast)
     start = settled(time)
+    sense_edges = np.sort(np.concatenate([crossings(time, fast["sense"], half, True),
+                                          crossings(time, fast["sense"], half, False)]))
     delays = []
     for sense_rising, level in zip((True, False), trip_levels(reference)):
         node_edges = crossings(time, fast["node"], level, rising=not sense_rising)
         for edge in crossings(time, fast["sense"], half, sense_rising):
-            before = node_edges[node_edges <= edge]
-            if edge > start and len(before):
-                delays.append(edge - before[-1])
+            earlier = sense_edges[sense_edges < edge]
+            previous = earlier[-1] if len(earlier) else time[0]
+            cause = node_edges[(node_edges > previous) & (node_edges <= edge)]
+            if edge > start and len(cause):
+                delays.append(edge - cause[-1])
     if len(delays) < 2:
         raise MeasureError("too few sense edges to measure a delay")
     return float(np.mean(delays))
