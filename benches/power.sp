@@ -5,6 +5,11 @@
 
 .include $ROOT/ip/tally_analog.spice
 
+* With the default abstol and chgtol the step control misses the charge of a
+* standard-cell node, and the rings' output latches change state for a step
+* at slow edges. Tight charge tolerances and trtol = 1 keep them right.
+.option trtol=1 abstol=1e-14 chgtol=1e-17
+
 * ----------------------------------------------------------------------------
 * Supplies and bench references
 * ----------------------------------------------------------------------------
@@ -30,12 +35,11 @@ CFW   fwin   0      5f
 * ----------------------------------------------------------------------------
 * Average power after start-up
 * ----------------------------------------------------------------------------
-.tran 1u 5m 0 2u
-.meas tran ivdd  avg i(vdd)   from=2m to=5m
-.meas tran ivref avg i(vrefs) from=2m to=5m
-.meas tran vsup  avg v(vdd)   from=2m to=5m
 .control
-run
+tran 1u 5m 0 2u
+meas tran ivdd  avg i(vdd)   from=2m to=5m
+meas tran ivref avg i(vrefs) from=2m to=5m
+meas tran vsup  avg v(vdd)   from=2m to=5m
 let power_uw = (-ivdd * vsup - ivref * 0.9) * 1e6
 print power_uw
 .endc

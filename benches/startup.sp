@@ -5,6 +5,11 @@
 
 .include $ROOT/ip/tally_analog.spice
 
+* With the default abstol and chgtol the step control misses the charge of a
+* standard-cell node, and the rings' output latches change state for a step
+* at slow edges. Tight charge tolerances and trtol = 1 keep them right.
+.option trtol=1 abstol=1e-14 chgtol=1e-17
+
 * ----------------------------------------------------------------------------
 * Supplies and bench references
 * ----------------------------------------------------------------------------

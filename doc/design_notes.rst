@@ -29,3 +29,62 @@ transient operating point, which left the 20 pA branch unsettled and gave a
 negative I_OUT. The cause is the ring, whose odd loop has only a metastable
 DC solution, and its output latch, which has three. The core alone converged
 in every case.
+
+The bench now loads the core with the signal ring's bias network alone
+(ring_bias, the diode and mirror masters that the core's output drives). The
+stages draw no DC current from it, so the load is exact in DC, and the 30
+mismatch samples converge with no fallback (same command).
+
+1.3 Edge feedthrough in the step response
+-----------------------------------------
+
+Read as the current in the wire to the ring's bias, I_OUT showed a 49%
+overshoot at 200 meV in the step bench at ss_cold (`signoff sim
+signoff/tally.toml step --corner ss_cold`). The spike lasts about 1 us and is
+MD's gate-drain feedthrough of the 1 us edge on its gate, a charge of a few
+fC. The loop itself settles without overshoot. The bench now reads MD's
+channel current, which gives 0.9% at ss_cold, 3.0% at tt and 2.8% at ff_hot
+(worst of the 50 and 200 meV settings, same command at each corner).
+
+2. Ring oscillator
+==================
+
+2.1 nfet mirror drift
+---------------------
+
+Without a cascode, the nfet pull-down legs in weak inversion gained about 13%
+of current per volt of drain voltage at any length (L = 8 and L = 16 alike),
+which made f/I drift by 5% over the bias sweep. The nfet mirror is now a
+cascode mirror (W/L = 4/2 under 4/1). The ring bench reads fi_dev_pct of
+1.19% at tt, 1.02% at ss_cold and 1.15% at ff_hot (`signoff sim
+signoff/tally.toml ring --corner CORNER`).
+
+2.2 Simultaneous start of all nodes
+-----------------------------------
+
+With every C_P returned to VSS, all three nodes rose together to the sense
+level at power-up and the ring idled there for about two periods before it
+started. C_P of the first stage now returns to VDD, so its node powers up
+high while the other two power up low.
+
+2.3 Output chatter under supply ripple
+--------------------------------------
+
+At 79 pA a node ramps at about 120 V/s, slower than 1 mV of 100 kHz ripple
+moves the sense threshold. Taken from a plain inverter chain, the output gave
+one or two extra edges a cycle (2 at tt, 2 at ss_cold, 1 at ff_hot, with
+the chatter deck run directly in ngspice with each corner's models at 0 C). Two raw phases of the
+ring cannot set and reset a latch, because their windows always overlap. The
+output latch is now set while D1 and D2 are both high and reset while both
+are low, two windows one stage delay long and two stage delays apart. The
+chatter row reads 0 extra edges at every corner.
+
+2.4 Latch state lost by the simulator at slow edges
+---------------------------------------------------
+
+With the default abstol (1 pA) and chgtol (10 fC), the output latch changed
+state for one time step at slow edges (30 to 300 pA), which gave extra output
+edges. A lone latch with ramped inputs did the same, so the fault is the
+simulator's step control, which never sees the charge of a standard-cell node
+regenerate. The ring and chatter decks set method=gear, trtol=1,
+abstol=1e-18 and chgtol=1e-18, with a maximum step of 1/300 of a period.
