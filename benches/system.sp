@@ -14,7 +14,7 @@
 * Supplies and bench references
 * ----------------------------------------------------------------------------
 .param t_ramp  = 100u
-.param t_reset = 2.0005m
+.param t_reset = 0.5005m
 
 VDD   vdd    0      PWL(0 0 {t_ramp} {vdd})
 VREFS vref_s 0      PWL(0 0 {t_ramp} 0.9)
@@ -73,14 +73,19 @@ Bcount  count_value 0 V = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4)
 * Two transients, 0 C and 70 C
 * ----------------------------------------------------------------------------
 .control
+* Each transient stops at the first COUNT_VALID strobe after reset
 option temp = 0
-tran 5u 70m 0 20u
+stop when v(valid) > 0.5
+tran 5u 80m 0 20u
 meas tran count_cold find v(count_value) when v(valid)=0.5 rise=1
+delete all
 
 option temp = 70
 reset
-tran 5u 70m 0 20u
+stop when v(valid) > 0.5
+tran 5u 80m 0 20u
 meas tran count_hot find v(count_value) when v(valid)=0.5 rise=1
+delete all
 
 let count_cold = tran1.count_cold
 let count_ratio = count_hot / count_cold

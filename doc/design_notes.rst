@@ -88,3 +88,31 @@ edges. A lone latch with ramped inputs did the same, so the fault is the
 simulator's step control, which never sees the charge of a standard-cell node
 regenerate. The ring and chatter decks set method=gear, trtol=1,
 abstol=1e-18 and chgtol=1e-18, with a maximum step of 1/300 of a period.
+
+3. Whole circuit
+================
+
+3.1 Erratic clocks in the system bench
+--------------------------------------
+
+The first runs of the system bench read a count ratio of 1.97 and then 1.44
+at tt (`signoff sim signoff/tally.toml system --corner tt`), against an
+ideal 2.36 from the arrhenius run's 99.3 meV. FSIG's periods at 70 C spread
+from 30 us to 270 us where 208 us was expected. The cause is the fault of
+section 2.4: co-simulation sets trtol to 1 but leaves abstol and chgtol at
+their defaults, and the output latches changed state for a step. The
+benches that run whole rings (system, power, startup) now set trtol=1,
+abstol=1e-14 and chgtol=1e-17. The tighter 1e-18 of the ring bench stopped
+the power bench with a time step too small at a SEL source. With the new
+options a 60 ms run at 70 C gave evenly spaced periods and a count of 226,
+equal to 64 times the ratio of the two rings' periods (scratch run of the
+system deck at tt).
+
+3.2 CPU time of the system bench
+--------------------------------
+
+With a first window that only loaded the sample, the count came two windows
+after reset, and one corner of the system bench took 15.7 minutes. The
+window counter is now held until the first sample is loaded, so the first
+counting window starts as soon as the signal domain runs. Each transient
+stops at the first COUNT_VALID strobe (`stop when`).
