@@ -5,10 +5,10 @@
 
 .include $ROOT/ip/tally_analog.spice
 
-* With the default abstol and chgtol the step control misses the charge of a
-* standard-cell node, and the rings' output latches change state for a step
-* at slow edges. Tight charge tolerances and trtol = 1 keep them right.
-.option trtol=1 abstol=1e-14 chgtol=1e-17
+* The rings' output latches are stiff next to their slow inputs. With the
+* trapezoidal rule and default tolerances they flip for a step at slow edges,
+* so tight charge tolerances and backward Euler (xmu = 0) are used.
+.option trtol=1 abstol=1e-14 chgtol=1e-17 xmu=0
 
 * ----------------------------------------------------------------------------
 * Supplies and bench references

@@ -116,3 +116,13 @@ after reset, and one corner of the system bench took 15.7 minutes. The
 window counter is now held until the first sample is loaded, so the first
 counting window starts as soon as the signal domain runs. Each transient
 stops at the first COUNT_VALID strobe (`stop when`).
+
+3.3 Temperature lost on reset
+-----------------------------
+
+With the clocks clean, the second transient still read a count ratio of
+1.46 at tt, and FSIG's period in it was that of 27 C. ngspice's `reset`
+restores the netlist's temperature, and the deck had set 70 C before it.
+The deck now sets the temperature after `reset`, as the arrhenius deck
+does. The finding about latch flips in section 3.1 stands, because the
+clock periods of the earlier runs were uneven at one temperature.
