@@ -101,12 +101,15 @@ ideal 2.36 from the arrhenius run's 99.3 meV. FSIG's periods at 70 C spread
 from 30 us to 270 us where 208 us was expected. The cause is the fault of
 section 2.4: co-simulation sets trtol to 1 but leaves abstol and chgtol at
 their defaults, and the output latches changed state for a step. The
-benches that run whole rings (system, power, startup) now set trtol=1,
-abstol=1e-14 and chgtol=1e-17. The tighter 1e-18 of the ring bench stopped
-the power bench with a time step too small at a SEL source. With the new
-options a 60 ms run at 70 C gave evenly spaced periods and a count of 226,
-equal to 64 times the ratio of the two rings' periods (scratch run of the
-system deck at tt).
+latches are stiff beside their slow inputs, and the trapezoidal rule does
+not damp them. A lone window ring at ss, 1.62 V, 0 C and 5 nA still gave
+extra edges with trtol=1, abstol=1e-14 and chgtol=1e-17, and gave none once
+backward Euler (xmu=0) was added (scratch runs of the ring with the corner's
+models). The benches that run whole rings (system, power, startup) now set
+trtol=1, abstol=1e-14, chgtol=1e-17 and xmu=0. The 1e-18 of the ring bench
+stopped the power bench with a time step too small at a SEL source. With
+these options the system bench at tt read a count of 96 at 0 C, equal to the
+number of FSIG edges in its window counted from the waveform.
 
 3.2 CPU time of the system bench
 --------------------------------

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from measure.waveform import MeasureError, report, run_file
+from measure.waveform import MeasureError, _number, report, run_file
 
 # Bias spans of the linearity row, in A, by temperature in C
 SWEEPS = {0: (30e-12, 100e-9), 70: (200e-12, 100e-9)}
@@ -23,16 +23,6 @@ PERIOD_SPREAD = 0.01
 # ----------------------------------------------------------------------------
 # Data files
 # ----------------------------------------------------------------------------
-def _number(text, path, line_number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{path}:{line_number}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}:{line_number}: not finite: {text!r}")
-    return value
-
-
 def _is_header(fields):
     try:
         float(fields[0])

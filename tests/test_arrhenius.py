@@ -8,6 +8,8 @@ import sys
 
 import pytest
 
+from measure_cli import run_measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN_EV = 8.617333262e-5
 TEMPERATURES_C = (0, 25, 50, 70)
@@ -34,14 +36,7 @@ def arrhenius_lines(energies_mev, bow=None, vds=None):
 
 def run(tmp_path, lines):
     (tmp_path / "arrhenius.txt").write_text("\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, "-m", "measure.arrhenius"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_measure("measure.arrhenius", tmp_path)
 
 
 # ----------------------------------------------------------------------------

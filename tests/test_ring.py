@@ -8,6 +8,8 @@ import sys
 import numpy as np
 import pytest
 
+from measure_cli import run_measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 FI = 0.28e12
@@ -109,14 +111,7 @@ def write(tmp_path, errors=None, glitch=None, points=POINTS, delay=SENSE_DELAY, 
 
 
 def run(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure.ring"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_measure("measure.ring", tmp_path)
 
 
 def failed(tmp_path):

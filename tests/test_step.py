@@ -12,6 +12,8 @@ import pytest
 from measure.step import overshoot
 from measure.waveform import MeasureError
 
+from measure_cli import run_measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T_STEP = 20e-6
 T_STOP = 60e-6
@@ -55,14 +57,7 @@ def run(tmp_path, first, second, t_step_text=f"t_step = {T_STEP}"):
     if second is not None:
         write_wrdata(tmp_path / "step_s3.dat", *second)
     (tmp_path / "step.txt").write_text(t_step_text + "\n")
-    result = subprocess.run([sys.executable, "-m", "measure.step"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_measure("measure.step", tmp_path)
 
 
 # ----------------------------------------------------------------------------
