@@ -29,7 +29,7 @@ VSEL0 sel0_s 0      PWL(0 0 {t_ramp} {vdd})
 RSEL0 sel0_s sel0   1k
 RSEL1 0      sel1   1k
 
-* Reset released after both rings run, off any clock edge
+* Reset released after the supply ramp, off any clock edge
 VRST  rst_s  0      PWL(0 0 {t_reset} 0 {t_reset + 10n} {vdd})
 RRST  rst_s  rst_n  1k
 * WLEN = 0, a 64-cycle window
