@@ -27,7 +27,30 @@ window count is 64 I_OUT / I_WIN and the oscillator constant cancels.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the worst figure of each row over the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff,
+1.98 V, 70 C, low passives), from `signoff run signoff/tally.toml`. Every
+figure is from the schematic with estimated wire loads. The core is not
+drawn yet, so row 1 is not yet shown on an extracted layout.
+
+| Row | Figure | Limit | Worst | At |
+|---|---|---|---|---|
+| 1 | ln(I_OUT) deviation from the line in 1/kT, 200 meV | at most 0.05 | 0.0037 | ff_hot |
+| 2 | apparent dEa, 200 meV, before trim | 170 to 230 meV | 199.4 meV (199.4 to 199.8) | ff_hot |
+| 3 | mismatch sigma of dEa, 30 samples | at most 3% | 0.67% | tt |
+| 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 1.19% | tt |
+| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.32 (2.32 to 2.38) | ff_hot |
+| 5 | window count at 0 C, 100 meV | at least 40 | 93 | ss_cold |
+| 5 | the same two rows at tt alone | as above | 2.36 and 96 | tt |
+| 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 6.61 uW | tt |
+| stability | I_OUT overshoot after a 5% step of I_REF | at most 10% | 3.0% | tt |
+| start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.46 window | ss_cold |
+| chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner |
+
+The Verilog-A model, its agreement with the transistors, the power-of-4
+mode, the logic's bench around the model and its OpenROAD flow are not built
+yet. They stand in signoff/pending with the drawn core and its planted
+faults, so a whole run ends in SIGNOFF OPEN.
 
 ## Use
 
