@@ -55,7 +55,7 @@ faults, so a whole run ends in SIGNOFF OPEN.
 ## Use
 
 ```
-make demo     # whole circuit at the typical corner: window counts at 0 and 70 C
+make demo     # whole circuit at tt: window counts at 0 and 70 C (about 12 minutes)
 make test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
