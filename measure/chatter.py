@@ -3,7 +3,7 @@
 # ============================================================================
 import numpy as np
 
-from measure.waveform import MeasureError, read_transient, report, run_file
+from measure.waveform import MeasureError, crossings, read_transient, report, run_file
 
 # Node levels that arm and fire one ring cycle, as shares of the node's swing
 ARM_SHARE = 0.25
@@ -27,9 +27,7 @@ def cycle_starts(time, node):
 
 def rising_edges(time, signal):
     """Every rising crossing of half the swing, with no hysteresis."""
-    half = (signal.max() + signal.min()) / 2
-    index = np.nonzero((signal[:-1] < half) & (signal[1:] >= half))[0]
-    return time[index]
+    return crossings(time, signal, (signal.max() + signal.min()) / 2, rising=True)
 
 
 def wrong_edges(starts, edges):

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from measure.waveform import MeasureError, _number, report, run_file
+from measure.waveform import MeasureError, _number, crossings, report, run_file
 
 # Bias spans of the linearity row, in A, by temperature in C
 SWEEPS = {0: (30e-12, 100e-9), 70: (200e-12, 100e-9)}
@@ -91,16 +91,6 @@ def constant(run, name):
 # ----------------------------------------------------------------------------
 # Edges and periods
 # ----------------------------------------------------------------------------
-def crossings(time, signal, level, rising):
-    """Times at which the signal crosses a level, by linear interpolation."""
-    if rising:
-        index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
-    else:
-        index = np.nonzero((signal[:-1] > level) & (signal[1:] <= level))[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def settled(time):
     return time[0] + STARTUP_SHARE * (time[-1] - time[0])
 

@@ -3,8 +3,8 @@
 # ============================================================================
 import numpy as np
 
-from measure.waveform import (MeasureError, read_transient, read_values, report,
-                              run_file, window_mean)
+from measure.waveform import (MeasureError, crossings, read_transient, read_values,
+                              report, run_file, window_mean)
 
 WINDOW_CYCLES = 64
 SETTLE_BAND = 0.05
@@ -22,13 +22,10 @@ def full_swing(time, signal, vdd, after):
 
 def period(time, signal, vdd, after, label):
     """Mean period over the last few full cycles, from rising edges at vdd/2."""
-    half = vdd / 2
-    below = signal[:-1] < half
-    rising = np.nonzero(below & (signal[1:] >= half) & (time[1:] > after))[0]
-    if len(rising) < 2:
+    edges = crossings(time, signal, vdd / 2, rising=True)
+    edges = edges[edges > after]
+    if len(edges) < 2:
         raise MeasureError(f"{label} makes no full period after the ramp")
-    fraction = (half - signal[rising]) / (signal[rising + 1] - signal[rising])
-    edges = time[rising] + fraction * (time[rising + 1] - time[rising])
     count = min(PERIODS_AVERAGED, len(edges) - 1)
     return (edges[-1] - edges[-1 - count]) / count
 

@@ -109,6 +109,16 @@ def window_mean(time, values, start, stop):
     return float(np.sum(np.diff(span) * (level[1:] + level[:-1])) / 2 / (stop - start))
 
 
+def crossings(time, signal, level, rising):
+    """Times at which the signal crosses a level, by linear interpolation."""
+    if rising:
+        index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    else:
+        index = np.nonzero((signal[:-1] > level) & (signal[1:] <= level))[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def read_transient(path, required=()):
     """Time (the scale column) and the vectors of a wrdata file."""
     data = read_wrdata(path, required)
