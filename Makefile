@@ -5,9 +5,25 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all demo test unit signoff clean
+# KLayout's Python module lives with the EDA tools' Python
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-all: cosim
+CROSSING_CONFIG  := crossings/tally.toml
+CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowv
+CROSSING_BENCHES := arrhenius ring step startup chatter string
+CROSSING_CORES   ?= 3
+
+.PHONY: all layout demo test unit signoff crossings clean
+
+all: cosim layout
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+layout: build/gds/tl_core.gds
+
+build/gds/tl_core.gds: layout/tl_core.py
+	$(PYTHON_EXE) layout/tl_core.py
 
 -include build.mk
 
@@ -30,6 +46,25 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
 	done
+
+# ----------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+# Every bench runs even after one fails, so that a single pass records all
+# figures. The target still fails if any run failed or missed a row.
+crossings:
+	@mkdir -p build/crossings; failed=; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    log=build/crossings/$$corner.$$bench.log; \
+	    echo "== signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner"; \
+	    signoff sim -j $(CROSSING_CORES) --out build/crossings/$$corner.$$bench \
+	      $(CROSSING_CONFIG) $$bench --corner $$corner > $$log 2>&1 \
+	      || failed="$$failed $$corner.$$bench"; \
+	    cat $$log; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

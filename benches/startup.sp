@@ -34,7 +34,9 @@ XANA  vref sel0 sel1 iref iwin fsig fwin vdd 0 tally_analog
 CFS   fsig   0      5f
 CFW   fwin   0      5f
 
-.save v(vdd) v(fsig) v(fwin) @m.xana.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
+* I_OUT is read as the channel current of the signal ring's bias diode, which
+* stays on the schematic when the core is extracted.
+.save v(vdd) v(fsig) v(fwin) @m.xana.xrsig.xbias.xmpd.msky130_fd_pr__pfet_01v8[id]
 
 * ----------------------------------------------------------------------------
 * 2.5 windows from the start of the ramp
@@ -44,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 10
 tran 10u 120m 0 20u
-let iout = @m.xana.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
+let iout = @m.xana.xrsig.xbias.xmpd.msky130_fd_pr__pfet_01v8[id]
 let fsig = v(fsig)
 let fwin = v(fwin)
 wrdata startup.dat iout fsig fwin

@@ -34,10 +34,11 @@ XCORE vg1 vg2 iref iout vdd 0 tl_core
 * out because its odd loop has only a metastable operating point.
 XRING iout nb nc vdd 0 ring_bias
 
-* I_OUT is read as MD's channel current. The wire current also carries MD's
-* gate-drain feedthrough of the 1 us edge, a charge of a few fC that no
-* ring can see and that is not a response of the loop.
-.save @m.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
+* I_OUT is read as the channel current of the ring's bias diode, which stays
+* on the schematic when the core is extracted. The wire current at the core's
+* pin also carries MD's gate-drain feedthrough of the 1 us edge, a charge of a
+* few fC that the diode's gate node filters and no ring can see.
+.save @m.xring.xmpd.msky130_fd_pr__pfet_01v8[id]
 
 * ----------------------------------------------------------------------------
 * Transients at 50 and 200 meV
@@ -52,7 +53,7 @@ alterparam sel0 = 0
 alterparam sel1 = 0
 reset
 tran 2u 6m 0 5u
-let iout = @m.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
+let iout = @m.xring.xmpd.msky130_fd_pr__pfet_01v8[id]
 wrdata step_s0.dat iout
 destroy all
 
@@ -60,7 +61,7 @@ alterparam sel0 = 1
 alterparam sel1 = 1
 reset
 tran 10u 14m 0 20u
-let iout = @m.xcore.xmd.msky130_fd_pr__nfet_01v8[id]
+let iout = @m.xring.xmpd.msky130_fd_pr__pfet_01v8[id]
 wrdata step_s3.dat iout
 destroy all
 

@@ -129,3 +129,59 @@ restores the netlist's temperature, and the deck had set 70 C before it.
 The deck now sets the temperature after `reset`, as the arrhenius deck
 does. The finding about latch flips in section 3.1 stands, because the
 clock periods of the earlier runs were uneven at one temperature.
+
+4. Drawn core
+=============
+
+4.1 Ring kicks in the start-up reading of I_OUT
+-----------------------------------------------
+
+Extraction renumbers the core's devices, so the startup bench now reads
+I_OUT as the channel current of the signal ring's bias diode instead of MD's.
+Read raw there, the start-up figure at ss_cold was 2.56 windows against a
+limit of 1, while MD's channel current settled in 0.434 window (one
+`signoff sim` run at ss_cold with --schematic and a scratch copy of the deck
+that saved both currents). The diode's current showed spikes of up to 6.5%
+at every stage edge of the ring, each under a millisecond long, for the whole
+run. They are the ring's switching coupled onto its own bias line through
+the mirror legs, and carry about 0.5 fC each. The core itself had settled.
+
+The start-up script now averages I_OUT over one period of the window ring,
+the resolution of a count, before it looks for the time after which the
+current stays within 5%. On the same run the diode's current then reads
+0.437 window and MD's channel current 0.434 window.
+
+4.2 Step response read at the bias diode
+----------------------------------------
+
+The step bench reads I_OUT at the same diode. It has no ring stages, so no
+kicks. The overshoot at the diode is lower than MD's channel current shows,
+because the diode's gate node filters the loop's small ringing. One run at
+each corner with --schematic and a scratch copy of the deck that saved MD's
+channel current too (`signoff sim` of the step bench) gave the figures below,
+the worse of the 50 and 200 meV settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias diode
+     - MD channel
+   * - tt
+     - 1.61%
+     - 3.16%
+   * - ss_cold
+     - 1.39%
+     - 1.76%
+   * - ff_hot
+     - 1.55%
+     - 2.81%
+
+4.3 Mismatch of the extracted core
+----------------------------------
+
+A 200-sample mismatch run of the arrhenius bench at tt with the core
+extracted (`signoff sim signoff/tally.toml arrhenius --corner tt --samples
+200`, outside CI) gave a dEa sigma/mean of 0.635% at the 200 meV setting,
+with dEa from 195.6 to 202.9 meV and a sigma of 1.27 meV. The 30-sample
+sign-off run on the finger-split schematic read 0.58% at tt.

@@ -116,3 +116,62 @@ blocks or degrades.
        stable while it is high. The controller synchronises it and reads
        within it.
      - logic testbench (strobe timing and COUNT stability)
+
+3. Review of the drawn core, the model and the remaining logic
+==============================================================
+
+After the whole circuit worked on the schematic, the plan for the drawn core,
+the Verilog-A model and the remaining logic was reviewed once more against
+the built netlists and RTL. The table lists its findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Extraction renumbers MD, so the step and startup benches can no longer
+       read its channel current, and the wire current at the core's pin
+       carries MD's gate-drain feedthrough of the reference edge (49%
+       apparent overshoot at ss_cold).
+     - blocks the stability row on the extracted core
+     - I_OUT is read as the channel current of the signal ring's bias diode,
+       which stays on the schematic. The start-up figure averages it over
+       one window-ring period, because the diode also carries a kick from
+       every ring stage edge (tally design notes, section 4.1).
+     - step and startup rows on the extracted core at every corner, and the
+       comparison with MD's channel current in tally design notes, section 4.2
+   * - R10
+     - A strobe raised only after the multiplier at every power would land
+       past the system bench's 80 ms transient, so row 5 would be void.
+     - blocks row 5
+     - At power 1 the count is added in the cycle after the window edge and
+       the strobe follows at once. The multiplier runs at powers 2 and 4 only.
+     - not built yet (listed as pending)
+   * - R11
+     - The model bench, its fault and the drawn core's configuration add about
+       15 minutes to CI, past its 30-minute aim.
+     - CI time
+     - The model's transistor figure may come from a shorter run of both
+       rings. The fault that moves a model figure is aimed at a short row.
+     - not built yet (listed as pending); the bench times of the last whole
+       CI run are kept in tally design notes, section 4.4
+   * - R12
+     - A WLEN change mid-window closes the window at once with a count of the
+       wrong length, and at power 4 terms of different window lengths and
+       powers are summed in one accumulator.
+     - wrong thermal history in use
+     - WLEN and NPOW are latched at each window edge and the window closes on
+       equality. Each term is shifted to 4096-cycle-window units. NPOW is
+       taken only at the release of RST_N.
+     - not built yet (listed as pending)
+   * - R13
+     - At 200 meV a 64-cycle window holds about 1 to 6 counts, so the
+       power-of-4 fit is met only by chance and a zero count voids it.
+     - blocks the stretch row
+     - The power-of-4 row is taken with 4096-cycle windows.
+     - not built yet (listed as pending)

@@ -3,8 +3,8 @@
 # ============================================================================
 import numpy as np
 
-from measure.waveform import (MeasureError, crossings, read_transient, read_values,
-                              report, run_file, window_mean)
+from measure.waveform import (MeasureError, crossings, moving_mean, read_transient,
+                              read_values, report, run_file, window_mean)
 
 WINDOW_CYCLES = 64
 SETTLE_BAND = 0.05
@@ -59,9 +59,14 @@ def main():
         if not full_swing(time, data[ring], vdd, ramp_end):
             raise MeasureError(f"{ring} makes no full output swing after the ramp")
 
-    window = WINDOW_CYCLES * period(time, data["fwin"], vdd, ramp_end, "fwin")
+    # I_OUT is read at the signal ring's bias diode, whose gate takes a kick
+    # from every stage edge. It is averaged over one window-ring period, the
+    # resolution of a count, so that those kicks are not taken for settling.
+    cycle = period(time, data["fwin"], vdd, ramp_end, "fwin")
+    window = WINDOW_CYCLES * cycle
+    average_time, average = moving_mean(time, data["iout"], cycle)
     return {
-        "settle_windows": settle_time(time, data["iout"]) / window,
+        "settle_windows": settle_time(average_time, average) / window,
         "fwin_hz": WINDOW_CYCLES / window,
     }
 

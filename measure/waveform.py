@@ -109,6 +109,22 @@ def window_mean(time, values, start, stop):
     return float(np.sum(np.diff(span) * (level[1:] + level[:-1])) / 2 / (stop - start))
 
 
+def moving_mean(time, values, span):
+    """Time-weighted mean over a span centred on each sample that allows it."""
+    if not 0 < span < time[-1] - time[0]:
+        raise MeasureError(f"averaging span {span:g} s does not fit the run")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+
+    def integral_at(points):
+        index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+        level = np.interp(points, time, values)
+        return integral[index] + (points - time[index]) * (values[index] + level) / 2
+
+    inside = (time >= time[0] + span / 2) & (time <= time[-1] - span / 2)
+    centre = time[inside]
+    return centre, (integral_at(centre + span / 2) - integral_at(centre - span / 2)) / span
+
+
 def crossings(time, signal, level, rising):
     """Times at which the signal crosses a level, by linear interpolation."""
     if rising:

@@ -77,6 +77,33 @@ def test_late_glitch_sets_the_time(tmp_path):
     assert figures["settle_windows"] == pytest.approx(1.6e-3 / WINDOW, rel=1e-3)
 
 
+def test_bias_kicks_are_averaged(tmp_path):
+    # Kicks of +20% for 1 us every 150 us, as the ring's stage edges give the
+    # bias diode, carry 1% of the current over one FWIN period.
+    time, signals = waveforms(np.linspace(0, T_STOP, 320001))
+    kicks = (time > 0.5e-3) & (np.mod(time, 150e-6) < 1e-6)
+    signals["iout"][kicks] *= 1.2
+    write(tmp_path, time, signals)
+    code, figures = run(tmp_path)
+    assert code == 0
+    # The final value carries the kicks' own mean, 0.2 / 150 of the current
+    final = 1 + 0.2 / 150
+    settle = TAU * math.log(1 / (1 - 0.95 * final))
+    assert figures["settle_windows"] == pytest.approx(settle / WINDOW, rel=1e-3)
+
+
+def test_long_dip_is_not_averaged_away(tmp_path):
+    # A 20% dip lasting two FWIN periods still moves the mean out of the band,
+    # until a quarter of the centred span overlaps it
+    time, signals = waveforms()
+    dip = (time > 2.0e-3) & (time < 2.0e-3 + 2 * FWIN_PERIOD)
+    signals["iout"][dip] *= 0.8
+    write(tmp_path, time, signals)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["settle_windows"] == pytest.approx((2.0e-3 + 2.25 * FWIN_PERIOD) / WINDOW, rel=2e-3)
+
+
 def test_window_from_last_periods(tmp_path):
     # FWIN runs at half speed for its first 0.5 ms
     time, signals = waveforms()
@@ -91,11 +118,12 @@ def test_window_from_last_periods(tmp_path):
 
 def test_ringing_to_the_end(tmp_path):
     time, signals = waveforms()
-    signals["iout"] = I_FINAL * (1 + 0.2 * np.sin(2 * np.pi * time / 50e-6))
+    ringing = time < 0.95 * T_STOP
+    signals["iout"] = I_FINAL * (1 + 0.2 * np.sin(2 * np.pi * time / 50e-6) * ringing)
     write(tmp_path, time, signals)
     code, figures = run(tmp_path)
     assert code == 0
-    assert figures["settle_windows"] > 2.45
+    assert figures["settle_windows"] == pytest.approx(0.95 * T_STOP / WINDOW, abs=0.02)
 
 
 # ----------------------------------------------------------------------------

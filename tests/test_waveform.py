@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from measure.waveform import (MeasureError, read_transient, read_values, read_wrdata,
-                              report, window_mean)
+from measure.waveform import (MeasureError, moving_mean, read_transient, read_values,
+                              read_wrdata, report, window_mean)
 
 WRDATA = """ time            iout            v(fsig)
  0.00000000e+00  1.00000000e-09  0.00000000e+00
@@ -119,6 +119,34 @@ def test_window_mean_outside_run():
     time = np.array([0.0, 1.0])
     with pytest.raises(MeasureError):
         window_mean(time, time, 0.5, 1.5)
+
+
+def test_moving_mean_centred():
+    # A ramp keeps its value under a centred mean, and a pulse is spread
+    time = np.linspace(0, 1, 1001)
+    centre, mean = moving_mean(time, 3 * time, 0.2)
+    assert centre[0] == pytest.approx(0.1) and centre[-1] == pytest.approx(0.9)
+    assert np.allclose(mean, 3 * centre)
+
+    pulse = np.where((time >= 0.5) & (time < 0.52), 1.0, 0.0)
+    centre, mean = moving_mean(time, pulse, 0.2)
+    assert mean.max() == pytest.approx(0.1, rel=0.06)
+    assert centre[np.argmax(mean)] == pytest.approx(0.51, abs=0.1)
+
+
+def test_moving_mean_weights_time():
+    # Dense samples early in the run must not pull the mean towards them
+    time = np.array([0, 0.01, 0.02, 0.03, 0.5, 1.0])
+    centre, mean = moving_mean(time, 2 * time, 0.5)
+    assert list(centre) == [0.5]
+    assert mean[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("span", [0.0, -0.1, 1.0, 2.0])
+def test_moving_mean_span_outside_run(span):
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        moving_mean(time, time, span)
 
 
 def test_report_prints_figures(capsys):

@@ -1,30 +1,7 @@
-dea_string check, ratios, current and noise at one corner
+* string: setting string current, taps, leakage and noise at the four settings
 * ============================================================================
-* string_check.sp  setting string ratios, current and noise
+* string.sp  dea_string ratios, VREF current and resistor noise
 * ============================================================================
-
-* ----------------------------------------------------------------------------
-* Corner: tt, 1.8 V, 27 C
-* ----------------------------------------------------------------------------
-* ss_cold takes the ss fet files with res and cap high, 0 C and 1.62 V.
-* ff_hot takes the ff fet files with res and cap low, 70 C and 1.98 V.
-.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
-.option seed=1 gmin=1e-15
-.temp 27
-.param vdd=1.8
 
 .include $ROOT/ip/dea_string.spice
 
@@ -73,19 +50,32 @@ set numdgt = 10
 op
 
 * ----------------------------------------------------------------------------
-* Gate difference and current per setting
+* Current drawn from VREF
+* ----------------------------------------------------------------------------
+let iref_50_ua  = -1e6 * i(vref0)
+let iref_100_ua = -1e6 * i(vref1)
+let iref_150_ua = -1e6 * i(vref2)
+let iref_200_ua = -1e6 * i(vref3)
+let iref_max_ua = iref_50_ua
+if iref_100_ua > iref_max_ua
+  let iref_max_ua = iref_100_ua
+end
+if iref_150_ua > iref_max_ua
+  let iref_max_ua = iref_150_ua
+end
+if iref_200_ua > iref_max_ua
+  let iref_max_ua = iref_200_ua
+end
+print iref_50_ua iref_100_ua iref_150_ua iref_200_ua iref_max_ua
+
+* ----------------------------------------------------------------------------
+* Gate difference per setting
 * ----------------------------------------------------------------------------
 let dv_50_mv  = 1000 * (v(g1_0) - v(g2_0))
 let dv_100_mv = 1000 * (v(g1_1) - v(g2_1))
 let dv_150_mv = 1000 * (v(g1_2) - v(g2_2))
 let dv_200_mv = 1000 * (v(g1_3) - v(g2_3))
 print dv_50_mv dv_100_mv dv_150_mv dv_200_mv
-
-let iref_50_ua  = -1e6 * i(vref0)
-let iref_100_ua = -1e6 * i(vref1)
-let iref_150_ua = -1e6 * i(vref2)
-let iref_200_ua = -1e6 * i(vref3)
-print iref_50_ua iref_100_ua iref_150_ua iref_200_ua
 
 * ----------------------------------------------------------------------------
 * Fractions of VREF
@@ -121,11 +111,16 @@ print leak_shift_50_uv leak_shift_200_uv
 * Resistor noise at VG1
 * ----------------------------------------------------------------------------
 * res_high_po must show the thermal noise of its Thevenin resistance at VG1,
-* so the ratio below reads near 1.
+* so the ratio below reads near 1. The expected density is kept in a
+* variable because the noise run changes the current plot. Under KLU this
+* noise run writes no spectrum, so Sparse is set before it.
 let r_vg1    = vg1_fraction * (1 - vg1_fraction) * rt
 let expected = sqrt(4 * 1.380649e-23 * v(kelvin) * r_vg1)
+set expected = "$&expected"
+option sparse
 noise v(g1_0) vref0 dec 1 100 1k
-let noise_ratio = noise1.onoise_spectrum[0] / op1.expected
+setplot noise1
+let noise_ratio = onoise_spectrum[0] / $expected
 print noise_ratio
 .endc
 

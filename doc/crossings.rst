@@ -1,0 +1,388 @@
+==============================
+tally results at the crossings
+==============================
+
+1. Conditions
+=============
+
+The sign-off corners pair slow transistors with high passives and fast
+transistors with low passives, each at its own supply extreme. The ranges of
+the specification also allow the opposite pairings of transistors and
+passives, and fast transistors at the low supply, so the shortest bench of
+each block is run once at the two crossing corners below, outside CI. Res
+and cap set the kit's resistor (res_high_po) and capacitor (MIM) corners.
+
+The table lists the sign-off corners for reference and the two crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 12 15 15 23
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Res and cap
+     - Use
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+     - sign-off
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+     - sign-off
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 70 C
+     - low
+     - sign-off
+   * - ss_cold_lowrc
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+     - crossing
+   * - ff_hot_lowv
+     - ff
+     - 1.62 V
+     - 70 C
+     - high
+     - crossing
+
+The crossing configuration includes the sign-off configuration and adds
+only the two corners, so the benches, simulator options and rows are those
+of the sign-off. The arrhenius and ring benches set their own temperatures
+(0 to 70 C), so at a crossing they see its transistors, supply and passives
+only. The step, startup, chatter and string benches run at the corner's
+temperature. The whole-circuit system and power benches are not run at the
+crossings.
+
+2. Runs
+=======
+
+The figures of sections 3 and 4 come from one pass of the following target::
+
+   make crossings
+
+For each crossing corner and each of the benches arrhenius, ring, step,
+startup, chatter and string, the target runs the command below and keeps its
+output in build/crossings. At most three ngspice runs go at once, each on
+one thread::
+
+   signoff sim -j 3 --out build/crossings/CORNER.BENCH crossings/tally.toml BENCH --corner CORNER
+
+The pass ended with exit status 0. The translinear core is simulated on its
+extracted layout (tl_core, capacitance only), and the setting string and the
+rings on their schematics with estimated wire loads.
+
+3. Rows against the limits
+==========================
+
+The table gives every row that the crossing benches judge, with the locked
+limit and the figure at each crossing. Every row is met at both crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Row
+     - Figure
+     - Limit
+     - ss_cold_lowrc
+     - ff_hot_lowv
+   * - arrhenius_linearity
+     - ln(I_OUT) deviation from the line in 1/kT, 200 meV
+     - at most 0.05
+     - 0.0036
+     - 0.0036
+   * - dea
+     - apparent dEa, 200 meV, before trim
+     - 170 to 230 meV
+     - 199.73 meV
+     - 200.36 meV
+   * - dea_mismatch
+     - sigma/mean of dEa, 30 samples
+     - at most 3%
+     - 0.65%
+     - 0.64%
+   * - ring_linearity
+     - f/I deviation from its mean
+     - at most 8%
+     - 1.43%
+     - 1.16%
+   * - stability
+     - I_OUT overshoot after a 5% step of I_REF
+     - at most 10%
+     - 3.30%
+     - 1.67%
+   * - startup
+     - settling of I_OUT from the supply ramp, 200 meV
+     - at most 1 window
+     - 0.552 window
+     - 0.058 window
+   * - chatter
+     - extra ring output edges, 79 pA, 1 mV ripple
+     - 0
+     - 0
+     - 0
+   * - string_current
+     - current drawn from VREF, worst setting
+     - at most 1 uA
+     - 0.901 uA
+     - 0.641 uA
+
+4. Bench figures
+================
+
+4.1 Arrhenius
+-------------
+
+The arrhenius bench prints the fitted dEa of each setting, the linearity of
+the 200 meV setting and the smallest drain voltage of MB over every setting
+and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Unit
+     - ss_cold_lowrc
+     - ff_hot_lowv
+   * - dea_50_mev
+     - meV
+     - 50.596
+     - 50.53
+   * - dea_100_mev
+     - meV
+     - 99.809
+     - 99.971
+   * - dea_150_mev
+     - meV
+     - 150.27
+     - 150.66
+   * - dea_200_mev (dea_mev)
+     - meV
+     - 199.73
+     - 200.36
+   * - lin_dev
+     - ln
+     - 0.0035988
+     - 0.0035925
+   * - vds_mb_min_mv
+     - mV
+     - 518.36
+     - 441.89
+
+The dea_mismatch row runs 30 mismatch samples at each crossing. The table
+gives the range of each figure over the samples and its sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Figure
+     - ss_cold_lowrc
+     - ff_hot_lowv
+   * - dea_50_mev
+     - 48.627 to 52.442 (sigma 0.963)
+     - 48.564 to 52.373 (sigma 0.963)
+   * - dea_100_mev
+     - 97.668 to 101.77 (sigma 1.02)
+     - 97.823 to 101.93 (sigma 1.02)
+   * - dea_150_mev
+     - 147.25 to 152.59 (sigma 1.18)
+     - 147.63 to 152.98 (sigma 1.18)
+   * - dea_200_mev (dea_mev)
+     - 196.3 to 202.24 (sigma 1.29)
+     - 196.92 to 202.87 (sigma 1.29)
+   * - lin_dev
+     - 0.0029846 to 0.0046296 (sigma 0.000396)
+     - 0.0029798 to 0.0046272 (sigma 0.000397)
+   * - vds_mb_min_mv
+     - 506.87 to 531.97 (sigma 5.72)
+     - 430.4 to 455.53 (sigma 5.73)
+   * - dea_mev, sigma/mean
+     - 0.006451
+     - 0.006441
+
+4.2 Ring oscillator
+-------------------
+
+The ring bench prints the f/I deviation over both bias sweeps, the sense
+inverter's delay at 100 nA and 0 C as a share of the stage delay, and the
+mean f/I. The mean f/I follows the MIM corner, which sets C_P. It does not
+reach the window count, because both rings share it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Unit
+     - ss_cold_lowrc
+     - ff_hot_lowv
+   * - fi_dev_pct
+     - %
+     - 1.4315
+     - 1.1636
+   * - sense_delay_pct
+     - %
+     - 0.2461
+     - 0.048343
+   * - fi_khz_per_na
+     - kHz/nA
+     - 0.35718
+     - 0.27837
+
+4.3 Step response
+-----------------
+
+The step bench prints the overshoot of I_OUT after a 5% step of I_REF at the
+50 and 200 meV settings, as a share of the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Unit
+     - ss_cold_lowrc
+     - ff_hot_lowv
+   * - overshoot_50_pct
+     - %
+     - 3.3006
+     - 1.6662
+   * - overshoot_200_pct
+     - %
+     - 0.0021788
+     - 0.0064143
+   * - overshoot_pct
+     - %
+     - 3.3006
+     - 1.6662
+
+4.4 Start-up
+------------
+
+The startup bench prints the settling time of I_OUT in counting windows at
+200 meV and the window ring's frequency on 5 nA. I_OUT is read at the signal
+ring's bias diode and averaged over one window-ring period, because the
+diode takes a short kick from every stage edge of the ring (tally design
+notes, section 4.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Unit
+     - ss_cold_lowrc
+     - ff_hot_lowv
+   * - settle_windows
+     - windows
+     - 0.55182
+     - 0.057556
+   * - fwin_hz
+     - Hz
+     - 1813.7
+     - 1412.5
+
+4.5 Chatter
+-----------
+
+The chatter bench counts wrong rising edges per ring cycle at 79 pA under
+1 mV of 100 kHz supply ripple, on the latched output and on a plain inverter
+chain after the first node. Only the latched output drives the logic. The
+plain chain is kept as a measure of the ripple's effect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Unit
+     - ss_cold_lowrc
+     - ff_hot_lowv
+   * - extra_edges
+     - edges
+     - 0
+     - 0
+   * - plain_extra_edges
+     - edges
+     - 0
+     - 2
+
+4.6 Setting string
+------------------
+
+The string bench holds one string at each setting, each fed from 0.9 V
+behind 1 kohm. It prints the current drawn from VREF, the gate difference,
+VG1 and the step as fractions of VREF, a bound on the tap shift from the
+leakage of the open mux switches, and the noise density of VG1 over the
+thermal noise of its Thevenin resistance (4kTR).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Unit
+     - ss_cold_lowrc
+     - ff_hot_lowv
+   * - iref_50_ua, iref_100_ua, iref_150_ua, iref_200_ua
+     - uA
+     - 0.90061
+     - 0.64053
+   * - iref_max_ua
+     - uA
+     - 0.90061
+     - 0.64053
+   * - dv_50_mv
+     - mV
+     - 73.931
+     - 73.955
+   * - dv_100_mv
+     - mV
+     - 147.86
+     - 147.91
+   * - dv_150_mv
+     - mV
+     - 221.79
+     - 221.86
+   * - dv_200_mv
+     - mV
+     - 295.72
+     - 295.82
+   * - vg1_fraction
+     -
+     - 0.78
+     - 0.78
+   * - step_fraction_1 to step_fraction_4
+     -
+     - 0.082228
+     - 0.082231
+   * - leak_shift_50_uv
+     - uV
+     - 0.0017777
+     - 0.01344
+   * - leak_shift_200_uv
+     - uV
+     - 0.0032828
+     - 0.011969
+   * - noise_ratio
+     -
+     - 1.0018
+     - 1.0013
+
+The string current at ss_cold_lowrc is the largest of any corner, because
+res_high_po is at its low corner and cold. The same bench reads 0.752 uA at
+tt, 0.675 uA at ss_cold and 0.855 uA at ff_hot (`signoff sim
+signoff/tally.toml string --corner CORNER`), so the crossing leaves 10% of
+margin to the 1 uA limit.
