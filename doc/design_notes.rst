@@ -185,3 +185,54 @@ extracted (`signoff sim signoff/tally.toml arrhenius --corner tt --samples
 200`, outside CI) gave a dEa sigma/mean of 0.635% at the 200 meV setting,
 with dEa from 195.6 to 202.9 meV and a sigma of 1.27 meV. The 30-sample
 sign-off run on the finger-split schematic read 0.58% at tt.
+
+4.4 Bench times of the whole CI run
+-----------------------------------
+
+One `bash .ci/run` on a clean clone with CI=true and an empty HOME took
+14 min 12 s on 8 cores, with the unit tests, `signoff run
+signoff/tally.toml` (spec check 804 s) and `signoff run signoff/tl_core.toml`
+(DRC, LVS, extraction, core bench and layout fault, under 10 s). The wall
+time of each bench run, from the run folders of that CI run, is given below.
+The corners run side by side, so the system bench sets the length of the
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system
+     - 748 s
+     - 798 s
+     - 734 s
+   * - startup
+     - 304 s
+     - 331 s
+     - 315 s
+   * - power
+     - 188 s
+     - not run
+     - not run
+   * - ring
+     - 81 s
+     - 73 s
+     - 88 s
+   * - chatter
+     - 79 s
+     - 72 s
+     - 115 s
+   * - arrhenius (each of 30 mismatch samples at tt, 1 to 2 s)
+     - 2 s
+     - 1 s
+     - 1 s
+   * - step
+     - 2 s
+     - 1 s
+     - 2 s
+   * - string
+     - under 1 s
+     - 1 s
+     - 1 s

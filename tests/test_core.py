@@ -72,17 +72,10 @@ def test_missing_temperature(tmp_path):
     assert figures == {}
 
 
-def test_negative_current(tmp_path):
+@pytest.mark.parametrize("index, line", [(0, "iout_t0 = -1e-10"), (2, "iout_t50 = 3.7e-10 A")])
+def test_bad_current(tmp_path, index, line):
     lines = core_lines(200)
-    lines[0] = "iout_t0 = -1e-10"
-    code, figures = run(tmp_path, lines)
-    assert code != 0
-    assert figures == {}
-
-
-def test_garbled_line(tmp_path):
-    lines = core_lines(200)
-    lines[2] = "iout_t50 = 3.7e-10 A"
+    lines[index] = line
     code, figures = run(tmp_path, lines)
     assert code != 0
     assert figures == {}

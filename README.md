@@ -29,56 +29,91 @@ window count is 64 I_OUT / I_WIN and the oscillator constant cancels.
 
 The table below gives the worst figure of each row over the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high passives) and ff_hot (ff,
-1.98 V, 70 C, low passives), from `signoff run signoff/tally.toml`. Every
-figure is from the schematic with estimated wire loads. The core is not
-drawn yet, so row 1 is not yet shown on an extracted layout.
+1.98 V, 70 C, low passives), from one `bash .ci/run` on a clean clone, which
+runs `signoff run signoff/tally.toml` and `signoff run signoff/tl_core.toml`.
+The View column says what was simulated. "Extracted" means the translinear
+core on its drawn layout (capacitance only), with the string and the rings
+on their schematics with estimated wire loads. "Schematic" means every block
+on its schematic.
 
-| Row | Figure | Limit | Worst | At |
-|---|---|---|---|---|
-| 1 | ln(I_OUT) deviation from the line in 1/kT, 200 meV | at most 0.05 | 0.0037 | ff_hot |
-| 2 | apparent dEa, 200 meV, before trim | 170 to 230 meV | 199.4 meV (199.4 to 199.8) | ff_hot |
-| 3 | mismatch sigma of dEa, 30 samples | at most 3% | 0.67% | tt |
-| 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 1.19% | tt |
-| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.32 (2.32 to 2.38) | ff_hot |
-| 5 | window count at 0 C, 100 meV | at least 40 | 93 | ss_cold |
-| 5 | the same two rows at tt alone | as above | 2.36 and 96 | tt |
-| 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 6.61 uW | tt |
-| stability | I_OUT overshoot after a 5% step of I_REF | at most 10% | 3.0% | tt |
-| start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.46 window | ss_cold |
-| chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner |
+| Row | Figure | Limit | Worst | At | View |
+|---|---|---|---|---|---|
+| 1 | ln(I_OUT) deviation from the line in 1/kT, 200 meV, core alone | at most 0.05 | 0.0039 (0.0037 to 0.0039) | ff_hot | extracted |
+| 1 | the same with the string and the ring's bias as load | at most 0.05 | 0.0038 | ff_hot | extracted |
+| 2 | apparent dEa, 200 meV, before trim | 170 to 230 meV | 199.3 meV (199.3 to 199.8) | ff_hot | extracted |
+| 3 | mismatch sigma/mean of dEa, 30 samples | at most 3% | 0.65% | tt | extracted |
+| 3 | the same on the schematic core | at most 3% | 0.58% | tt | schematic |
+| 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 1.19% | tt | schematic |
+| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.34 (2.34 to 2.38) | ff_hot | extracted |
+| 5 | window count at 0 C, 100 meV | at least 40 | 93 | ss_cold | extracted |
+| 5 | the same two rows at tt alone | as above | 2.36 and 96 | tt | extracted |
+| 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 6.62 uW | tt | extracted |
+| stability | I_OUT overshoot after a 5% step of I_REF | at most 10% | 3.8% (1.6 to 3.8) | ss_cold | extracted |
+| start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.49 window | ss_cold | extracted |
+| chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner | schematic |
+| string | current drawn from VREF, worst setting | at most 1 uA | 0.855 uA | ff_hot | schematic |
+
+The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
+--corner tt --schematic`. A 200-sample mismatch run on the extracted core at
+tt (`signoff sim signoff/tally.toml arrhenius --corner tt --samples 200`,
+outside CI) gave 0.635%. The planted faults are caught: MF's gate on X
+moves dEa to 220.9 to 241.5 meV, and MB's source strapped to VSS in the
+layout fails LVS. The block benches at the crossings of the ranges (ss,
+0 C, 1.62 V with low passives, and ff, 70 C, 1.62 V with high passives) meet
+every row, as recorded in doc/crossings.rst from `make crossings`.
 
 The Verilog-A model, its agreement with the transistors, the power-of-4
-mode, the logic's bench around the model and its OpenROAD flow are not built
-yet. They stand in signoff/pending with the drawn core and its planted
-faults, so a whole run ends in SIGNOFF OPEN.
+mode, the accumulator, the logic's bench around the model and its OpenROAD
+flow are not built yet. They stand in signoff/pending with their planted
+faults, so a whole run of signoff/tally.toml ends in SIGNOFF OPEN, while
+signoff/tl_core.toml ends in SIGNOFF PASS.
+
+## Drawn core
+
+The translinear core is drawn by layout/tl_core.py from the kit's layers.
+The sixteen fingers of MA, MB, MC and MD form one common-centroid row with
+dummies at both ends, the input pair is interdigitated (ABBA) between
+dummies, and the eight pfet mirror fingers form one common-centroid row in an
+n-well ring. A substrate ring surrounds the nfets and C_X is a 10 um by
+10 um MIM capacitor. The cell is 76.2 um by 51.4 um, 3913 um2 by signoff's
+LVS, with zero errors in the kit's KLayout deck and in Magic's full rules.
+
+![tl_core layout, drawn by layout/tl_core.py](doc/tl_core_layout.png)
 
 ## Use
 
 ```
+make          # co-simulation library of the logic and the core's GDS
 make demo     # whole circuit at tt: window counts at 0 and 70 C (about 12 minutes)
 make test     # unit tests, then signoff run on each configuration in signoff/
+make crossings  # block benches at the crossings of the ranges, outside CI
 ```
 
 `make` builds the co-simulation library of the logic (Verilator through
-ngspice's vlnggen). `make test` needs the sign-off tool `signoff`, which the
-project does not provide. Only a run that ends in SIGNOFF PASS is signed off.
-A run that ends in SIGNOFF OPEN has every failing item listed in
-signoff/pending, which CI prints.
+ngspice's vlnggen) and draws the translinear core with layout/tl_core.py
+(KLayout's Python module, from $PYTHON_EXE) into build/gds/tl_core.gds.
+`make test` needs the sign-off tool `signoff`, which the project does not
+provide. Only a run that ends in SIGNOFF PASS is signed off. A run that ends
+in SIGNOFF OPEN has every failing item listed in signoff/pending, which CI
+prints.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block: dea_string, tl_core, ring, and the top level tally_analog |
+| layout/ | tl_core.py, the klayout.db script that draws the core |
 | rtl/ | tally_logic, the counting logic in SystemVerilog |
 | benches/ | ngspice testbenches, one a figure group, and the co-simulation wrapper |
 | measure/ | measurement scripts that the benches run after ngspice |
 | tests/ | unit tests, the logic testbench, planted faults and test cases |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review record and design notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the sign-off configuration with the two crossing corners |
+| doc/ | design review record, design notes, results at the crossings, layout plot |
 
 ## Requirements
 
-ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, the sky130A
-PDK under PDK_ROOT, `signoff`, and Python 3 with numpy, scipy, matplotlib
-and pytest (requirements.txt). .ci/run installs the Python packages.
+ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic,
+Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT,
+`signoff`, and Python 3 with numpy, scipy, matplotlib and pytest
+(requirements.txt). .ci/run installs the Python packages.
