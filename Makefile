@@ -13,9 +13,9 @@ CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowv
 CROSSING_BENCHES := arrhenius ring step startup chatter string
 CROSSING_CORES   ?= 3
 
-.PHONY: all layout demo test unit signoff crossings clean
+.PHONY: all layout demo test unit signoff crossings plots clean
 
-all: cosim layout
+all: cosim layout model
 
 # ----------------------------------------------------------------------------
 # Drawn core
@@ -26,6 +26,7 @@ build/gds/tl_core.gds: layout/tl_core.py
 	$(PYTHON_EXE) layout/tl_core.py
 
 -include build.mk
+include model/model.mk
 
 # ----------------------------------------------------------------------------
 # Whole circuit at the typical corner
@@ -65,6 +66,12 @@ crossings:
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
+
+# ----------------------------------------------------------------------------
+# Datasheet curves from the last sign-off run
+# ----------------------------------------------------------------------------
+plots:
+	$(PYTHON) doc/plots.py build/signoff/tally/spec
 
 clean:
 	rm -rf build

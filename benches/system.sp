@@ -32,8 +32,9 @@ RSEL1 0      sel1   1k
 * Reset released after the supply ramp, off any clock edge
 VRST  rst_s  0      PWL(0 0 {t_reset} 0 {t_reset + 10n} {vdd})
 RRST  rst_s  rst_n  1k
-* WLEN = 0, a 64-cycle window
+* WLEN = 0, a 64-cycle window, and NPOW = 0, power 1
 RWLEN 0      wlen   1k
+RNPOW 0      npow   1k
 
 * ----------------------------------------------------------------------------
 * Analog part on transistors
@@ -52,32 +53,47 @@ CFW   fwin   0      5f
 .model to_volts  dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 .model tally_logic_cosim d_cosim (simulation="$ROOT/build/tally_logic_cosim.so" delay=1n)
 
-Ain     [fsig fwin rst_n wlen wlen] [d_fsig d_fwin d_rst_n d_wlen1 d_wlen0] to_logic
-Alogic  [d_fsig d_fwin d_rst_n d_wlen1 d_wlen0]
-+       [d_valid d_c16 d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8
-+        d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] tally_logic_cosim
-Aout    [d_valid d_c16 d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8
-+        d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
-+       [valid c16 c15 c14 c13 c12 c11 c10 c9 c8
-+        c7 c6 c5 c4 c3 c2 c1 c0] to_volts
+Ain     [fsig fwin rst_n npow npow wlen wlen]
++       [d_fsig d_fwin d_rst_n d_npow1 d_npow0 d_wlen1 d_wlen0] to_logic
+Alogic  [d_fsig d_fwin d_rst_n d_npow1 d_npow0 d_wlen1 d_wlen0]
++       [d_ovf d_valid d_c16 d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8
++        d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_ahigh d_a11 d_a10 d_a9
++        d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0] tally_logic_cosim
+Aout    [d_ovf d_valid d_c16 d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8
++        d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_ahigh d_a11 d_a10 d_a9
++        d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0]
++       [ovf valid c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++        ahigh a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] to_volts
 
-* COUNT as one number, read at the COUNT_VALID strobe
+* COUNT and ACC[11:0] as numbers, and ACC[95:12] (one bit from the wrapper)
+* with ACC_OVF as a count of ones, read at the COUNT_VALID strobe. The first
+* window's count stays below 4096 at every setting with 64-cycle windows.
 Bcount  count_value 0 V = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4)
 +       + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9)
 +       + 1024*v(c10) + 2048*v(c11) + 4096*v(c12) + 8192*v(c13)
 +       + 16384*v(c14) + 32768*v(c15) + 65536*v(c16)
+Bacc    acc_low 0 V = v(a0) + 2*v(a1) + 4*v(a2) + 8*v(a3) + 16*v(a4)
++       + 32*v(a5) + 64*v(a6) + 128*v(a7) + 256*v(a8) + 512*v(a9)
++       + 1024*v(a10) + 2048*v(a11)
+Bhigh   acc_high 0 V = v(ahigh) + v(ovf)
 
-.save v(count_value) v(valid) v(fsig) v(fwin)
+.save v(count_value) v(acc_low) v(acc_high) v(valid) v(fsig) v(fwin)
 
 * ----------------------------------------------------------------------------
 * Two transients, 0 C and 70 C
 * ----------------------------------------------------------------------------
 .control
-* Each transient stops at the first COUNT_VALID strobe after reset
+* Each transient stops at the first COUNT_VALID strobe after reset. At
+* power 1 it comes about 71 window-ring cycles after the reset release (two
+* synchroniser cycles, the loading edge, a 64-cycle window and two cycles to
+* the strobe), 51.6 ms at the slowest window ring (0.72 ms), so 80 ms leaves
+* room.
 option temp = 0
 stop when v(valid) > 0.5
 tran 5u 80m 0 20u
 meas tran count_cold find v(count_value) when v(valid)=0.5 rise=1
+meas tran acc_cold find v(acc_low) when v(valid)=0.5 rise=1
+meas tran high_cold find v(acc_high) when v(valid)=0.5 rise=1
 delete all
 
 reset
@@ -85,11 +101,16 @@ option temp = 70
 stop when v(valid) > 0.5
 tran 5u 80m 0 20u
 meas tran count_hot find v(count_value) when v(valid)=0.5 rise=1
+meas tran acc_hot find v(acc_low) when v(valid)=0.5 rise=1
+meas tran high_hot find v(acc_high) when v(valid)=0.5 rise=1
 delete all
 
 let count_cold = tran1.count_cold
 let count_ratio = count_hot / count_cold
-print count_cold count_hot count_ratio
+* ACC against the first valid COUNT, both transients; zero when they agree
+let acc_cold_error = abs(tran1.acc_cold - tran1.count_cold) + tran1.high_cold
+let acc_error = acc_cold_error + abs(acc_hot - count_hot) + high_hot
+print count_cold count_hot count_ratio acc_error
 .endc
 
 .end

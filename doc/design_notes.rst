@@ -186,53 +186,57 @@ extracted (`signoff sim signoff/tally.toml arrhenius --corner tt --samples
 with dEa from 195.6 to 202.9 meV and a sigma of 1.27 meV. The 30-sample
 sign-off run on the finger-split schematic read 0.58% at tt.
 
-4.4 Bench times of the whole CI run
+5. Model, logic and flow
+========================
+
+5.1 Co-simulation outputs above bit 31
+--------------------------------------
+
+With ACC brought out of the co-simulation wrapper, the wrapper's output
+vector grew to 115 bits and vlnggen failed to build it. Cut to 64 bits, it
+built, but the smoke deck (tests/cases/cosim_smoke.sp) saw no COUNT_VALID
+strobe in 133 ms. ngspice's Verilator shim reads output bit i of a vector as
+name & (1 << i) with a 32-bit int, so bits 32 and up alias bits 0 to 31. The
+wrapper's output vector is now 32 bits wide: ACC_OVF, COUNT_VALID, COUNT,
+one bit that is set when any of ACC[95:12] is set, and ACC[11:0]. The smoke
+deck then read its count of 211 again, and the system bench at tt read
+ACC equal to COUNT at 0 and 70 C (96 and 227, `signoff sim
+signoff/tally.toml system --corner tt`).
+
+5.2 Latch flip in the model bench's short run
+---------------------------------------------
+
+With the system bench's simulator options (trtol=1, abstol=1e-14,
+chgtol=1e-17, xmu=0), the first ff_hot run of the model bench failed its own
+period check. At 0 C the signal ring's output latch flipped for one step and
+back while both of its inputs held it, which gave a 4 ns pulse on FSIG. The
+short runs now use gear integration with abstol=1e-18 and chgtol=1e-18, as
+the ring bench does, and pass at all three corners (tally Verilog-A model and
+long records, section 3.4). The system bench keeps its options. Its counts
+at tt (96 and 227) agree with the whole counts of the short runs' period
+ratios at tt (95.8 and 226.4).
+
+5.3 Leakage floor of the model
+------------------------------
+
+The first two definitions of the model's leakage floor overstated it (18.6
+and 15 pA at 70 C against 4.4 pA), because the core lost regulation or its
+output devices still conducted. The floor is now read from a second core
+whose reference pin is held below VSS (tally Verilog-A model and long
+records, section 2.2).
+
+5.4 Stock flow traps
+--------------------
+
+ORFS read the SDC's bare period of 100 (ns) as 100 ps for ABC, so synthesis
+mapped for a 10 GHz clock. The design configuration gives
+ABC_CLOCK_PERIOD_IN_PS = 100000. OpenSTA stopped with an error on a bus
+pattern that matched no port while the ports of the logic were changing.
+The SDC now names each bus of the final logic. The slow corner is
+ss_n40C_1v60, because at 1.6 V the cells are slower cold than hot (1.02 ns
+against 0.94 ns on a small flip-flop and gate path).
+
+5.5 Bench times of the whole CI run
 -----------------------------------
 
-One `bash .ci/run` on a clean clone with CI=true and an empty HOME took
-14 min 12 s on 8 cores, with the unit tests, `signoff run
-signoff/tally.toml` (spec check 804 s) and `signoff run signoff/tl_core.toml`
-(DRC, LVS, extraction, core bench and layout fault, under 10 s). The wall
-time of each bench run, from the run folders of that CI run, is given below.
-The corners run side by side, so the system bench sets the length of the
-run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - tt
-     - ss_cold
-     - ff_hot
-   * - system
-     - 748 s
-     - 798 s
-     - 734 s
-   * - startup
-     - 304 s
-     - 331 s
-     - 315 s
-   * - power
-     - 188 s
-     - not run
-     - not run
-   * - ring
-     - 81 s
-     - 73 s
-     - 88 s
-   * - chatter
-     - 79 s
-     - 72 s
-     - 115 s
-   * - arrhenius (each of 30 mismatch samples at tt, 1 to 2 s)
-     - 2 s
-     - 1 s
-     - 1 s
-   * - step
-     - 2 s
-     - 1 s
-     - 2 s
-   * - string
-     - under 1 s
-     - 1 s
-     - 1 s
+BENCH_TIMES

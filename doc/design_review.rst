@@ -68,14 +68,16 @@ blocks or degrades.
      - degrades row 5, model agreement, logic bench
      - The FSIG domain's reset release is brought into the FWIN domain as a
        flag. The first window edge after it only loads the sample.
-     - logic testbench with resets at both clock-ratio extremes, system bench
+     - logic bench and reset test with resets at both clock-ratio extremes,
+       system bench
    * - R6
      - A 64-bit accumulator wraps in days at 50 meV, power 4 and 70 C, so the
        drug reads younger than it is.
      - wrong result in use
      - The accumulator saturates and sets a sticky overflow bit. Its width is
        set by C2.
-     - not built yet (listed as pending)
+     - logic bench forcing ACC near full and checking saturation and the
+       sticky ACC_OVF; planted fault acc_wraps
    * - R7
      - The current table took dEa at each temperature, while row 2 judges the
        slope. I_OUT at 200 meV and 0 C is near 79 pA, not 102 pA.
@@ -89,7 +91,8 @@ blocks or degrades.
      - cosmetic
      - The power figure is labelled as analog blocks and buffers on
        transistors. The logic's power is estimated from the routed netlist.
-     - power bench now, flow bench when built
+     - power bench; flow bench printing logic_power_uw; tally datasheet,
+       section 4
    * - C1
      - A node ramping at 120 V/s (79 pA, 0 C) crosses a sense threshold that
        supply ripple moves faster than that, so a plain inverter chain gives
@@ -106,16 +109,17 @@ blocks or degrades.
      - wrong result in use
      - The accumulator and its adder are to be 96 bits wide, with the fill time
        computed for every WLEN setting.
-     - not built yet (listed as pending)
+     - logic bench (96-bit saturating ACC); fill times in the tally
+       datasheet, section 7
    * - C3
      - The accumulator and COUNT change on FWIN while the controller reads on
        its own clock. A read during an update can take 79 for about 262,000.
      - wrong result in use
      - COUNT_VALID is a strobe one FWIN cycle long, raised one cycle after
-       the last update of a window, with COUNT (and later the accumulator)
+       the last update of a window, with COUNT, ACC and ACC_OVF
        stable while it is high. The controller synchronises it and reads
        within it.
-     - logic testbench (strobe timing and COUNT stability)
+     - logic bench (strobe timing, outputs stable while it is high)
 
 3. Review of the drawn core, the model and the remaining logic
 ==============================================================
@@ -151,15 +155,20 @@ the built netlists and RTL. The table lists its findings in the same form.
      - blocks row 5
      - At power 1 the count is added in the cycle after the window edge and
        the strobe follows at once. The multiplier runs at powers 2 and 4 only.
-     - not built yet (listed as pending)
+     - system bench at every corner (first strobe at power 1, with ACC
+       equal to COUNT, row acc_first_window); logic bench checking the
+       strobe 2, 19 and 53 FWIN cycles after the window edge at powers 1, 2
+       and 4
    * - R11
      - The model bench, its fault and the drawn core's configuration add about
        15 minutes to CI, past its 30-minute aim.
      - CI time
      - The model's transistor figure may come from a shorter run of both
        rings. The fault that moves a model figure is aimed at a short row.
-     - not built yet (listed as pending); the bench times of the last whole
-       CI run are kept in tally design notes, section 4.4
+     - model bench (periods of both rings in the whole analog part over 5.5
+       window-ring periods at 0 and 70 C, 1 to 1.5 minutes a corner); the
+       string fault mux_200_on_tap3 aimed at row dea; bench times of the last
+       whole CI run in tally design notes, section 5.5
    * - R12
      - A WLEN change mid-window closes the window at once with a count of the
        wrong length, and at power 4 terms of different window lengths and
@@ -168,10 +177,13 @@ the built netlists and RTL. The table lists its findings in the same form.
      - WLEN and NPOW are latched at each window edge and the window closes on
        equality. Each term is shifted to 4096-cycle-window units. NPOW is
        taken only at the release of RST_N.
-     - not built yet (listed as pending)
+     - logic bench (WLEN 4096 to 64 at position 1000 and 64 to 4096 at
+       position 10, every WLEN and power against a reference sum, NPOW
+       changes while running); planted fault acc_wraps
    * - R13
      - At 200 meV a 64-cycle window holds about 1 to 6 counts, so the
        power-of-4 fit is met only by chance and a zero count voids it.
      - blocks the stretch row
      - The power-of-4 row is taken with 4096-cycle windows.
-     - not built yet (listed as pending)
+     - model bench printing the four counts (80 to 472) and dea4_mev at
+       every corner

@@ -1,5 +1,5 @@
 // ============================================================================
-// tally_logic.sv  window counter and Gray signal counter
+// tally_logic.sv  window counter, power-of-n multiplier and accumulator
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -9,12 +9,20 @@ module tally_logic (
     input  logic        FWIN,
     input  logic        RST_N,
     input  logic [1:0]  WLEN,
+    input  logic [1:0]  NPOW,
     output logic [16:0] COUNT,
-    output logic        COUNT_VALID
+    output logic        COUNT_VALID,
+    output logic [95:0] ACC,
+    output logic        ACC_OVF
 );
 
-    localparam int COUNT_BITS  = 17;
-    localparam int WINDOW_BITS = 12;
+    localparam int COUNT_BITS   = 17;
+    localparam int WINDOW_BITS  = 12;
+    localparam int SQUARE_BITS  = 2 * COUNT_BITS;
+    localparam int PRODUCT_BITS = 2 * SQUARE_BITS;
+    localparam int TERM_BITS    = PRODUCT_BITS + 18;    // power 4 at 64 cycles
+    localparam int ACC_BITS     = 96;
+    localparam int STEP_BITS    = 6;
 
     // ------------------------------------------------------------------------
     // Signal domain (FSIG)
@@ -63,6 +71,24 @@ module tally_logic (
 
     assign window_reset_n = window_reset_pipe[1];
 
+    // Power select
+    // NPOW is a static setting, so it is loaded without a synchroniser on
+    // every FWIN edge until the first edge after the domain leaves reset,
+    // and held from then on. It must not change around the release.
+    logic power_held;
+    logic power_square;
+    logic power_fourth;
+
+    always_ff @(posedge FWIN or negedge window_reset_n)
+        if (!window_reset_n) power_held <= 1'b0;
+        else                 power_held <= 1'b1;
+
+    always_ff @(posedge FWIN)
+        if (!power_held) begin
+            power_square <= NPOW != 2'd0;   // NPOW 0, 1, 2, 3: power 1, 2, 4, 4
+            power_fourth <= NPOW[1];
+        end
+
     // Crossings into FWIN
     logic [1:0]            signal_ready_pipe;
     logic [1:0]            wlen_meta;
@@ -91,60 +117,176 @@ module tally_logic (
     // Window counter
     // The counter is held until the first sample is loaded, so the first
     // counting window starts as soon as the signal domain runs instead of a
-    // whole window after reset.
+    // whole window after reset. Each window keeps the WLEN latched at its
+    // start, so a change mid-window takes effect at the next window edge.
     logic [WINDOW_BITS-1:0] window_position;
     logic [WINDOW_BITS-1:0] window_last;
+    logic [1:0]             window_wlen;
     logic                   window_edge;
     logic                   load_edge;
     logic                   sample_loaded;
 
     always_comb
-        case (wlen_sync)
+        case (window_wlen)
             2'd0:    window_last = 12'd63;
             2'd1:    window_last = 12'd255;
             2'd2:    window_last = 12'd1023;
             default: window_last = 12'd4095;
         endcase
 
-    // Compare with >= so that a shorter WLEN taking effect mid-window closes it at once.
-    assign window_edge = sample_loaded && window_position >= window_last;
+    assign window_edge = sample_loaded && window_position == window_last;
     assign load_edge   = signal_ready && !sample_loaded;
 
     always_ff @(posedge FWIN or negedge window_reset_n)
-        if (!window_reset_n)                    window_position <= '0;
-        else if (!sample_loaded || window_edge) window_position <= '0;
-        else                                    window_position <= window_position + 1'b1;
+        if (!window_reset_n) begin
+            window_position <= '0;
+            window_wlen     <= 2'd0;
+        end else begin
+            if (!sample_loaded || window_edge) window_position <= '0;
+            else                               window_position <= window_position + 1'b1;
+
+            if (load_edge || window_edge) window_wlen <= wlen_sync;
+        end
 
     // Sample and difference
     logic [COUNT_BITS-1:0] sample_binary;
     logic [COUNT_BITS-1:0] sample_last;
-    logic                  count_strobe;
+    logic [COUNT_BITS-1:0] window_count;
+    logic [1:0]            term_scale;    // log4(4096 / L) of the window just closed
 
     for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_decode
         assign sample_binary[i] = ^gray_sync[COUNT_BITS-1:i];
     end
 
+    assign window_count = sample_binary - sample_last;
+
     always_ff @(posedge FWIN or negedge window_reset_n)
         if (!window_reset_n) begin
             sample_last   <= '0;
             sample_loaded <= 1'b0;
-            count_strobe  <= 1'b0;
+            term_scale    <= 2'd0;
             COUNT         <= '0;
-        end else begin
-            count_strobe <= 1'b0;
-            if (load_edge) begin
-                sample_last   <= sample_binary;
-                sample_loaded <= 1'b1;
-            end else if (window_edge) begin
-                sample_last  <= sample_binary;
-                COUNT        <= sample_binary - sample_last;
-                count_strobe <= 1'b1;
-            end
+        end else if (load_edge) begin
+            sample_last   <= sample_binary;
+            sample_loaded <= 1'b1;
+        end else if (window_edge) begin
+            sample_last   <= sample_binary;
+            term_scale    <= ~window_wlen;
+            COUNT         <= window_count;
         end
 
-    // Window strobe
+    // ------------------------------------------------------------------------
+    // Power-of-n serial multiplier
+    // ------------------------------------------------------------------------
+    // Shift-add, one multiplier bit a cycle from the bottom of the product
+    // register. The square takes 17 steps and is moved down to product[33:0];
+    // the fourth power squares it in 34 more steps. At power 1 the product
+    // register holds the count itself.
+    typedef enum logic [2:0] {
+        IDLE,
+        SQUARE,
+        FOURTH,
+        ADD,
+        STROBE
+    } phase_t;
+
+    phase_t                  phase;
+    logic [STEP_BITS-1:0]    step;
+    logic [SQUARE_BITS-1:0]  multiplicand;
+    logic [PRODUCT_BITS-1:0] product;
+    logic [SQUARE_BITS:0]    partial_sum;
+    logic [PRODUCT_BITS-1:0] product_next;
+    logic [SQUARE_BITS-1:0]  square_next;
+
+    assign partial_sum  = {1'b0, product[PRODUCT_BITS-1:SQUARE_BITS]}
+                        + (product[0] ? {1'b0, multiplicand} : '0);
+    assign product_next = {partial_sum, product[SQUARE_BITS-1:1]};
+    assign square_next  = product_next[COUNT_BITS +: SQUARE_BITS];
+
+    // ------------------------------------------------------------------------
+    // Accumulator
+    // ------------------------------------------------------------------------
+    // Each term is shifted left by (n - 1) log2(4096 / L), so that ACC counts
+    // in units of 4096-cycle windows whatever the window length.
+    logic [TERM_BITS-1:0] term;
+    logic [ACC_BITS:0]    acc_sum;
+    logic [4:0]           term_shift;
+
+    always_comb
+        if (power_fourth)      term_shift = 5'd6 * term_scale;
+        else if (power_square) term_shift = 5'd2 * term_scale;
+        else                   term_shift = 5'd0;
+
+    assign term    = TERM_BITS'(product) << term_shift;
+    assign acc_sum = {1'b0, ACC} + (ACC_BITS+1)'(term);
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+    // Strobe delay after the window edge: 2 cycles at power 1, 19 at power 2
+    // and 53 at power 4, always inside the shortest window.
     always_ff @(posedge FWIN or negedge window_reset_n)
-        if (!window_reset_n) COUNT_VALID <= 1'b0;
-        else                 COUNT_VALID <= count_strobe;
+        if (!window_reset_n) begin
+            phase        <= IDLE;
+            step         <= '0;
+            multiplicand <= '0;
+            product      <= '0;
+            ACC          <= '0;
+            ACC_OVF      <= 1'b0;
+            COUNT_VALID  <= 1'b0;
+        end else begin
+            COUNT_VALID <= 1'b0;
+
+            case (phase)
+                IDLE:
+                    if (window_edge) begin
+                        multiplicand <= SQUARE_BITS'(window_count);
+                        product      <= PRODUCT_BITS'(window_count);
+                        step         <= '0;
+                        if (power_square) phase <= SQUARE;
+                        else              phase <= ADD;
+                    end
+
+                SQUARE: begin
+                    step <= step + 1'b1;
+                    if (step != STEP_BITS'(COUNT_BITS - 1)) begin
+                        product <= product_next;
+                    end else begin
+                        multiplicand <= square_next;
+                        product      <= PRODUCT_BITS'(square_next);
+                        step         <= '0;
+                        if (power_fourth) phase <= FOURTH;
+                        else              phase <= ADD;
+                    end
+                end
+
+                FOURTH: begin
+                    step    <= step + 1'b1;
+                    product <= product_next;
+                    if (step == STEP_BITS'(SQUARE_BITS - 1))
+                        phase <= ADD;
+                end
+
+                ADD: begin
+                    // Saturate rather than wrap, because a wrap would make
+                    // the drug read younger than it is.
+                    if (acc_sum[ACC_BITS]) begin
+                        ACC     <= '1;
+                        ACC_OVF <= 1'b1;
+                    end else begin
+                        ACC     <= acc_sum[ACC_BITS-1:0];
+                    end
+                    phase <= STROBE;
+                end
+
+                STROBE: begin
+                    COUNT_VALID <= 1'b1;
+                    phase       <= IDLE;
+                end
+
+                default:
+                    phase <= IDLE;
+            endcase
+        end
 
 endmodule

@@ -1,19 +1,20 @@
 # ============================================================================
-# test_logic.py  Icarus testbench and d_cosim smoke run
+# test_logic.py  Icarus logic bench and d_cosim smoke run
 # ============================================================================
 
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "tally_logic.sv"
-BENCH = ROOT / "tests" / "logic" / "tally_logic_tb.sv"
+BENCH_SCRIPT = ROOT / "benches" / "logic" / "run.py"
 SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
-SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 COUNT = re.compile(r"^count\s*=\s*(\S+)", re.MULTILINE)
 
 
@@ -25,24 +26,19 @@ def tool(name):
 
 
 # ----------------------------------------------------------------------------
-# Icarus testbench
+# Icarus logic bench and reset test
 # ----------------------------------------------------------------------------
 
 def test_logic_bench(tmp_path):
-    image = tmp_path / "tally_logic_tb.vvp"
-    subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(image), str(RTL), str(BENCH)],
-                   check=True, cwd=tmp_path)
-
-    run = subprocess.run([tool("vvp"), "-n", str(image)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=300)
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+    run = subprocess.run([sys.executable, str(BENCH_SCRIPT)], cwd=ROOT, env=env,
+                         capture_output=True, text=True, timeout=1200)
     print(run.stdout)
+    print(run.stderr[-3000:])
+    assert run.returncode == 0, f"bench script exited with {run.returncode}"
 
-    summary = SUMMARY.findall(run.stdout)
-    assert summary, "testbench printed no summary line"
-    passed, failed = (int(value) for value in summary[-1])
-    assert failed == 0, f"{failed} checks failed"
-    assert passed > 0
-    assert run.returncode == 0, f"vvp exited with {run.returncode}"
+    figures = dict(FIGURE.findall(run.stdout))
+    assert figures == {"failures": "0", "unknown_outputs": "0"}
 
 
 # ----------------------------------------------------------------------------

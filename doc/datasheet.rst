@@ -1,0 +1,767 @@
+================================================
+tally: Arrhenius thermal-history monitor, SKY130
+================================================
+
+1. Description
+==============
+
+tally integrates exp(-dEa/kT) over the real temperature history of a stored
+drug, so that the controller of a wearable insulin patch can judge how far
+the drug has aged instead of trusting a fixed expiry date. It runs from 1.62
+to 1.98 V over 0 to 70 C on SKY130.
+
+A res_high_po string divides a reference voltage into a gate difference dV.
+An nfet_01v8 pair in weak inversion turns dV into two currents whose ratio is
+exp(-kappa dV/UT), and an op-amp-free loop of four weak-inversion nfets
+multiplies that ratio by I_REF, so I_OUT = I_REF exp(-dEa/kT) with
+dEa = q kappa dV. Two pins select dEa among 50, 100, 150 and 200 meV. A
+current-starved ring oscillator turns I_OUT into the clock FSIG. A second ring
+of the same design runs on the 5 nA reference IWIN and gives the clock FWIN,
+whose 64 cycles (or 256, 1024 or 4096) make the counting window. Because both
+rings share one design and one die temperature, the window count is
+64 I_OUT / I_WIN and the oscillator constant cancels. The logic counts FSIG in
+every window, raises the count to the power 1, 2 or 4 in a serial multiplier
+and adds it to a 96-bit saturating accumulator. The power of 4 gives an
+apparent activation energy near 800 meV from the 200 meV setting.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+   VREF ──► dea_string ──VG1,VG2──► tl_core ──I_OUT──► ring (signal) ──FSIG──┐
+   SEL[1:0] ─┘ (res_high_po, 4:1 mux)   │ (pair, pfet mirrors,               ├─► tally_logic ─► COUNT, COUNT_VALID
+   IREF ────────────────────────────────┘  translinear loop)                 │   (window, Gray count,      ACC, ACC_OVF
+   IWIN ──────────────────────────────────────────────► ring (window) ──FWIN─┘    power of n, accumulator)
+                                                          WLEN[1:0], NPOW[1:0], RST_N ─┘
+
+The IP is delivered as SPICE subcircuits (ip/), the drawn translinear core
+(layout/tl_core.py), synthesisable SystemVerilog (rtl/tally_logic.sv) with its
+OpenROAD flow (flow/), and a Verilog-A model (model/tally.va).
+
+2. Pins
+=======
+
+The pins of the IP are listed below. FSIG and FWIN are internal nets between
+the analog part and the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VREF
+     - analog in
+     - reference of the setting string, 0.9 V, at most 1 uA drawn
+   * - IREF
+     - analog in
+     - 500 nA into the chip, translinear reference and pair tail
+   * - IWIN
+     - analog in
+     - 5 nA drawn from the window ring's bias diode
+   * - SEL[1:0]
+     - digital in
+     - dEa setting (section 5)
+   * - WLEN[1:0]
+     - digital in
+     - window of 64, 256, 1024 or 4096 FWIN cycles, synchronised to FWIN and
+       taken at the next window edge
+   * - NPOW[1:0]
+     - digital in
+     - power of each window count (0: 1, 1: 2, 2 and 3: 4), taken at the
+       release of RST_N
+   * - RST_N
+     - digital in
+     - asserted asynchronously (low), released synchronously in each clock
+       domain; clears COUNT, ACC and ACC_OVF
+   * - COUNT[16:0]
+     - digital out
+     - FSIG cycles in the last window
+   * - COUNT_VALID
+     - digital out
+     - strobe one FWIN cycle long, raised one FWIN cycle after COUNT and ACC
+       have both been updated for a window
+   * - ACC[95:0]
+     - digital out
+     - sum of the window counts raised to the power NPOW, in units of
+       4096-cycle windows, saturating
+   * - ACC_OVF
+     - digital out
+     - sticky, set when ACC has saturated
+
+3. Operating conditions
+=======================
+
+The IP is specified and verified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Die temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - VREF (behind at most 1 kohm)
+     -
+     - 0.9
+     -
+     - V
+   * - IREF
+     -
+     - 500
+     -
+     - nA
+   * - IWIN
+     -
+     - 5
+     -
+     - nA
+
+4. Electrical characteristics
+=============================
+
+The table below gives each figure as its least (Min), typical-corner (Typ)
+and greatest (Max) value over the sign-off corners tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, 0 C, high passives) and ff_hot (ff, 1.98 V, 70 C, low passives).
+Benches that span temperature set it themselves (0, 25, 50 and 70 C, or 0 and
+70 C), so the corner then sets process, supply and passives. Every figure comes
+from one `signoff run signoff/tally.toml` (bench named in the last column),
+except the first row, which comes from `signoff run signoff/tl_core.toml`.
+"Extracted" means that the translinear core is simulated on its drawn layout
+(capacitance only) while the string and the rings are schematics with
+estimated wire loads. "Model" means the Verilog-A model with parameters from
+block runs at the same corner. The limits are those of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 8 8 8 8 18
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit, bench, view
+   * - ln(I_OUT) deviation from a line in 1/kT, core alone
+     - 200 meV, 0 to 70 C
+     - 0.0037
+     - 0.0037
+     - 0.0039
+     - ln
+     - at most 0.05, core, extracted
+   * - ln(I_OUT) deviation from a line in 1/kT
+     - 200 meV, 0 to 70 C
+     - 0.0036
+     - 0.0037
+     - 0.0038
+     - ln
+     - at most 0.05, arrhenius, extracted
+   * - Apparent dEa, before trim
+     - SEL = 3 (200 meV)
+     - 199.3
+     - 199.6
+     - 199.8
+     - meV
+     - 170 to 230, arrhenius, extracted
+   * - Apparent dEa
+     - SEL = 2 (150 meV)
+     - 149.6
+     - 150.0
+     - 150.3
+     - meV
+     - arrhenius, extracted
+   * - Apparent dEa
+     - SEL = 1 (100 meV)
+     - 98.8
+     - 99.3
+     - 99.8
+     - meV
+     - arrhenius, extracted
+   * - Apparent dEa
+     - SEL = 0 (50 meV)
+     - 49.2
+     - 49.9
+     - 50.6
+     - meV
+     - arrhenius, extracted
+   * - Mismatch of dEa, sigma/mean
+     - 200 meV, 30 samples, tt
+     -
+     - 0.65
+     -
+     - %
+     - at most 3, arrhenius, extracted
+   * - I_OUT
+     - 200 meV, 0 C
+     - 97.5
+     - 99.7
+     - 102.1
+     - pA
+     - arrhenius, extracted
+   * - I_OUT
+     - 50 meV, 70 C
+     - 91.4
+     - 94.5
+     - 97.5
+     - nA
+     - arrhenius, extracted
+   * - Minimum drain-source voltage of MB
+     - all settings, 0 to 70 C
+     - 442
+     - 480
+     - 518
+     - mV
+     - arrhenius, extracted
+   * - Ring f/I, mean
+     - 30 pA to 100 nA, 0 and 70 C
+     - 0.2788
+     - 0.2825
+     - 0.2913
+     - kHz/nA
+     - ring, schematic
+   * - Ring f/I, deviation from its mean
+     - 30 pA (200 pA at 70 C) to 100 nA
+     - 1.02
+     - 1.19
+     - 1.19
+     - %
+     - at most 8, ring, schematic
+   * - Extra ring output edges with 1 mV supply ripple
+     - 79 pA, 100 kHz ripple
+     - 0
+     - 0
+     - 0
+     - edges
+     - at most 0, chatter, schematic
+   * - FWIN frequency
+     - IWIN = 5 nA, 200 meV
+     - 1408
+     - 1438
+     - 1488
+     - Hz
+     - startup, schematic
+   * - Window count, WLEN = 0
+     - 100 meV, 0 C
+     - 92
+     - 96
+     - 100
+     - counts
+     - at least 40, system, extracted
+   * - Window count, WLEN = 0
+     - 100 meV, 70 C
+     - 221
+     - 227
+     - 232
+     - counts
+     - system, extracted
+   * - Window count ratio, 70 C over 0 C
+     - 100 meV, WLEN = 0
+     - 2.32
+     - 2.36
+     - 2.40
+     -
+     - 2.0 to 2.8, system, extracted
+   * - ACC against the first COUNT
+     - power 1, 0 and 70 C
+     - 0
+     - 0
+     - 0
+     - counts
+     - at most 0, system, extracted
+   * - Model against transistors, count ratio
+     - 100 meV, 0 and 70 C
+     - 0.007
+     - 0.007
+     - 0.042
+     - %
+     - at most 5, model, model and extracted
+   * - Apparent dEa of ACC at power 4
+     - 200 meV, WLEN = 3
+     - 799.0
+     - 802.6
+     - 802.6
+     - meV
+     - 720 to 880 (stretch), model, model
+   * - Supply power, analog blocks and buffers
+     - 50 meV, 1.8 V, 27 C, tt
+     -
+     - 6.62
+     -
+     - uW
+     - at most 15, power, extracted
+   * - Logic power (estimate)
+     - FWIN 1.4 kHz, FSIG 20 kHz, tt Liberty
+     -
+     - 0.12
+     -
+     - uW
+     - flow, routed netlist
+   * - Current drawn from VREF
+     - 0.9 V behind 1 kohm, any setting
+     - 0.67
+     - 0.75
+     - 0.86
+     - uA
+     - at most 1, string, schematic
+   * - I_OUT overshoot after a 5% step of I_REF
+     - 50 and 200 meV, 1 us edge
+     - 1.6
+     - 2.5
+     - 3.8
+     - %
+     - at most 10, step, extracted
+   * - Start-up, supply ramp to I_OUT within 5%
+     - 200 meV, 100 us ramp
+     - 0.05
+     - 0.18
+     - 0.49
+     - windows
+     - at most 1, startup, extracted
+
+The logic rows are met as well: the self-checking logic bench reports no
+failed check in 1316 checks, the reset test sees no unknown output bit after
+reset in 7652 output samples, and the routed logic has no routing or DRC
+violation and a worst slack of 0.152 ns at the slow corner and 0.138 ns at
+the fast corner with a 5% derate (section 8).
+
+The curves below come from the same run. The first gives I_OUT against 1/kT
+at the four settings and three corners, the second the ring's f/I against its
+bias current at 0 and 70 C.
+
+.. image:: iout_arrhenius.png
+   :alt: I_OUT against 1/kT
+
+.. image:: ring_fi.png
+   :alt: ring f/I against bias current
+
+5. Settings
+===========
+
+SEL[1:0] selects the gate difference of the input pair and with it dEa. The
+string's taps are fractions of VREF, so dV follows the resistor ratio, and
+neither the res_high_po corner nor its temperature coefficient reaches dEa.
+The steps were fitted once to the slope of a typical-corner run, and no value
+depends on the corner. The table below gives the apparent dEa, I_OUT and the
+window count 64 I_OUT / I_WIN at the typical corner (bench arrhenius in
+`signoff run signoff/tally.toml`, tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 12 14 14 14
+
+   * - SEL
+     - dEa
+     - I_OUT, 0 C
+     - I_OUT, 25 C
+     - I_OUT, 70 C
+     - Count, 64 cycles, 0 C / 70 C
+     - Count, 4096 cycles, 0 C / 70 C
+     - Suggested WLEN
+   * - 0
+     - 49.9 meV
+     - 61.3 nA
+     - 73.1 nA
+     - 94.5 nA
+     - 785 / 1210
+     - 50,250 / 77,410
+     - 0
+   * - 1
+     - 99.3 meV
+     - 7.60 nA
+     - 10.8 nA
+     - 18.0 nA
+     - 97 / 230
+     - 6,225 / 14,720
+     - 0
+   * - 2
+     - 150.0 meV
+     - 882 pA
+     - 1.50 nA
+     - 3.24 nA
+     - 11 / 41
+     - 723 / 2,651
+     - 2 or 3
+   * - 3
+     - 199.6 meV
+     - 99.7 pA
+     - 203 pA
+     - 561 pA
+     - 1.3 / 7.2
+     - 82 / 460
+     - 3
+
+The curve below gives the window count against temperature. The lines are
+64 I_OUT / I_WIN from the arrhenius bench at tt. The black markers are the
+whole circuit's counts from the system bench at 100 meV (WLEN = 0) at each
+corner.
+
+.. image:: window_counts.png
+   :alt: window count against temperature
+
+WLEN[1:0] lengthens the window to 64 x 4^WLEN FWIN cycles (64, 256, 1024 or
+4096), so that the 150 and 200 meV settings give counts large enough to
+resolve. At 200 meV a 64-cycle window holds one count at 0 C, while a
+4096-cycle window holds about 80. NPOW[1:0] raises every window count to the
+power 1, 2 or 4 before it is added to ACC, which multiplies the apparent
+activation energy of ACC by the same factor.
+
+6. Counting and reading
+=======================
+
+6.1 Reset and start
+-------------------
+
+RST_N must be held low until VDD, VREF, IREF and IWIN have settled. NPOW must
+be set before RST_N is released and must not change around the release,
+because it is taken once, as the FWIN domain leaves reset, and ACC is then
+cleared. A sum of counts and fourth powers has no unit, so a new power needs a
+new reset. After the release each clock domain leaves reset two of its own
+cycles later. The first FWIN edge after the FSIG domain runs only loads the
+sample of the signal counter, and the first window starts there. I_OUT settles
+within half a 64-cycle window of the supply ramp (section 4), so the
+first window count after power-up is already within its accuracy.
+
+6.2 Windows
+-----------
+
+The signal ring clocks a free-running 17-bit Gray counter that is never
+gated. At each window edge the FWIN domain samples the Gray count through two
+flip-flops and takes the difference from the previous sample, exact modulo
+2^17. WLEN is synchronised into the FWIN domain and latched at each window
+edge, so a window keeps the length that it started with and a change takes
+effect at the next window. Each window therefore counts the FSIG cycles in
+exactly L FWIN cycles.
+
+6.3 Strobe and reading
+----------------------
+
+COUNT changes at the window edge and ACC after the multiplier. COUNT_VALID
+is raised one FWIN cycle after both have been updated and stays high for one
+FWIN cycle (0.68 to 0.76 ms), while COUNT, ACC and ACC_OVF are stable. The
+controller synchronises COUNT_VALID to its own clock and reads within the
+strobe. The strobe delay from the window edge is given below; it ends before
+the next window edge even with 64-cycle windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - NPOW
+     - Power
+     - Strobe after the window edge
+   * - 0
+     - 1
+     - 2 FWIN cycles
+   * - 1
+     - 2
+     - 19 FWIN cycles
+   * - 2, 3
+     - 4
+     - 53 FWIN cycles
+
+6.4 Accumulator units
+---------------------
+
+Each term is the window count raised to the power n and shifted left by
+(n-1) log2(4096/L) bits, that is 6, 4, 2 or 0 bits at power 2 and 18, 12, 6 or
+0 bits at power 4 for L = 64, 256, 1024 or 4096. ACC then counts in units of
+4096-cycle windows at every WLEN: each window adds (N 4096/L)^n L/4096, where
+N is its count. At power 1, ACC is the total number of FSIG cycles in all
+windows. ACC saturates at 2^96 - 1 and sets ACC_OVF, which stays set until
+reset, because a wrap would make the drug read younger than it is.
+
+7. Accumulator fill time
+========================
+
+The fill time is the time for ACC to reach 2^96 - 1 with a steady signal.
+The shift makes it the same at every WLEN. It is shortest at the 50 meV
+setting, where the counts are largest. The table below takes I_OUT from the
+arrhenius bench (`signoff run signoff/tally.toml`, tt and ff_hot, 50 meV),
+an FWIN period of 0.68 ms (the fastest window ring) and the mean term of a
+steady count (benches/logic/fill_time.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition (50 meV, any WLEN)
+     - Power 1
+     - Power 2
+     - Power 4
+   * - 25 C, tt (935 counts in 64 cycles)
+     - 1.2e17 years
+     - 2.0e12 years
+     - 544 years
+   * - 70 C, tt (1210 counts in 64 cycles)
+     - 9.0e16 years
+     - 1.2e12 years
+     - 195 years
+   * - 70 C, ff_hot (1248 counts in 64 cycles)
+     - 8.8e16 years
+     - 1.1e12 years
+     - 172 years
+
+At the higher settings the counts are smaller and the fill times longer by
+the ratio of the counts raised to the power n (at 100 meV and 70 C about
+760 times longer at power 4).
+
+8. Logic implementation
+=======================
+
+The logic is one synthesisable SystemVerilog module (rtl/tally_logic.sv) with
+two clock domains, FSIG and FWIN, which are asynchronous to each other. Only
+the Gray count, the FSIG domain's reset release and WLEN cross into the FWIN
+domain, each through two flip-flops. The serial multiplier is a shift-add
+unit that forms count^2 in 17 FWIN cycles and count^4 from it in 34 more, and
+the accumulator adds one term in one cycle with a 97-bit adder whose carry
+selects saturation.
+
+The logic goes through the PDK's stock OpenROAD flow on sky130hd by one
+script, flow/run.sh, which is the flow bench of the sign-off. Both clocks are
+constrained at 100 ns, far above their real rates (FWIN about 1.4 kHz, FSIG
+at most about 30 kHz), and are asynchronous to each other. The reset, WLEN
+and NPOW inputs and the outputs read within the strobe are false paths. Timing
+is judged on the routed database with its extracted parasitics at the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time,
+with a 5% derate. At 1.6 V the cells are slower cold than hot, so the cold
+views bracket the operating range. The table gives the results of the flow
+bench in `signoff run signoff/tally.toml`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing and DRC violations
+     - 0
+     - at most 0
+   * - Worst setup or hold slack, slow corner, 5% derate
+     - 0.152 ns
+     - at least 0
+   * - Worst setup or hold slack, fast corner, 5% derate
+     - 0.138 ns
+     - at least 0
+   * - Standard cells
+     - 3426
+     -
+   * - Core area (30% utilisation)
+     - 82,373 um2
+     -
+   * - Power at FWIN 1.4 kHz and FSIG 20 kHz, tt Liberty (estimate)
+     - 0.125 uW
+     -
+
+Hold sets the slack: the worst paths are the removal checks of the reset
+synchronisers, while setup keeps over 80 ns of margin. The power figure uses
+OpenSTA's default switching activity at the bench's clock rates and is an
+estimate. It adds about 2% to the analog supply power of section 4.
+
+9. Model
+========
+
+model/tally.va is a Verilog-A model of the analog part, compiled by OpenVAF
+(`make model`). It states
+
+   I_OUT = g I_REF exp(-dEa'/kT) + I_leak(T)
+
+with I_leak(T) = I_leak(70 C) exp(-E_leak (1/kT - 1/kT_70)), and writes each
+ring as a continuous phase in cycles with dphi/dt = K(T) I, K running linearly
+from its 0 C value to its 70 C value. The window count is the signal phase
+reached while the window phase advances by 64 x 4^WLEN cycles, and the logic
+takes its whole part. The die temperature enters as the voltage of the TEMP
+port, so that a history can change it with time. dEa', g, K and I_leak are
+fitted in the model bench from block runs of the string, the core and one
+ring at the same corner (tally Verilog-A model and long records, section 2).
+
+The model is compared with the transistors on the window-count ratio of
+row 5 in the model bench, at every corner. The transistor figure comes from
+short runs of the whole analog part at 0 and 70 C, in which the periods of
+FSIG and FWIN are measured over 5.5 window-ring periods, because the oscillator
+constant cancels in the ratio and a whole-circuit transient to the first
+strobe takes about 13 minutes a corner. The table gives the fitted parameters
+and the results (model bench in `signoff run signoff/tally.toml`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dEa' at the 100 meV and 200 meV settings (meV)
+     - 99.28, 198.77
+     - 99.82, 198.98
+     - 98.77, 198.55
+   * - g at the 100 meV and 200 meV settings
+     - 1.031, 0.930
+     - 1.020, 0.917
+     - 1.042, 0.943
+   * - K at 0 C and 70 C (Hz/nA)
+     - 282.0, 282.5
+     - 278.7, 279.1
+     - 290.1, 290.7
+   * - I_leak at 70 C (pA), E_leak (eV)
+     - 4.40, 0.967
+     - 4.38, 0.969
+     - 4.41, 0.965
+   * - Count ratio, transistors
+     - 2.3646
+     - 2.3765
+     - 2.3533
+   * - Count ratio, model
+     - 2.3647
+     - 2.3757
+     - 2.3543
+   * - Ratio error (at most 5%)
+     - 0.007%
+     - 0.032%
+     - 0.042%
+   * - Counts at 200 meV, WLEN = 3, 0, 25, 50, 70 C
+     - 81, 166, 302, 462
+     - 80, 162, 296, 452
+     - 83, 170, 309, 472
+   * - Apparent dEa of count^4 (720 to 880 meV)
+     - 802.6 meV
+     - 799.0 meV
+     - 801.3 meV
+
+The power-of-4 figure applies the logic's arithmetic (count^4, no shift at
+4096 cycles) to the model's whole counts at 200 meV and fits ln(count^4)
+against 1/kT. A storage history of two days each at 5, 25 and 40 C, run on
+the model at tt by `make model-history`, reads 6% (power 1) to 26% (power 4)
+above the ideal Arrhenius integral at 100 meV and 2.5% to 10% below it at
+200 meV before trim, because of g and of the difference between dEa' and the
+setting. After a one-temperature trim at 25 C, the whole history reads within
+0.6% of the ideal value at every power (tally Verilog-A model and long
+records, section 4).
+
+10. Layout
+==========
+
+The translinear core (pair, pfet mirrors and loop) is drawn by
+layout/tl_core.py from the kit's layers. The sixteen fingers of MA, MB, MC
+and MD form one common-centroid row with dummies at both ends, the input pair
+is interdigitated (ABBA) between dummies, and the eight pfet mirror fingers
+form one common-centroid row in an n-well ring. A substrate ring surrounds
+the nfets, and C_X is a 10 um by 10 um MIM capacitor. The cell is 76.2 um by
+51.4 um (3913 um2 by signoff's LVS). It has zero errors in the kit's KLayout
+deck and in Magic's full rules, and its extracted netlist matches the
+schematic (`signoff run signoff/tl_core.toml`). The setting string and the
+rings are not drawn. The plan's estimate is about 8,000 um2 for the string
+and 1,300 um2 for each ring.
+
+.. image:: tl_core_layout.png
+   :alt: tl_core layout
+
+11. Changes from the original circuit
+=====================================
+
+The architecture comes from "Watch-dog Circuit for Deterioration in Quality
+with Subthreshold MOSFETs" (Ueno, Hirose, Asai and Amemiya, in Japanese with
+an English title). The table lists what was changed for this IP and why. The
+paper's sections are cited by number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Part
+     - Original circuit
+     - This IP, and why
+   * - Process and range
+     - a 0.35 um process at 1.5 V from a button cell, simulated from -20 to
+       100 C (section 4)
+     - SKY130 from 1.62 to 1.98 V, 0 to 70 C, for a patch that is stored
+       refrigerated or at room temperature and worn on the body
+   * - Setting of dEa
+     - two gate voltages, V_GS1 of 500 mV and V_GS2 from 212 to 428 mV
+       (section 4.1)
+     - a res_high_po string that divides one reference, with a 4:1 mux, so
+       that dV is a resistor ratio and the passives' corner and temperature
+       coefficient do not reach dEa
+   * - Input pair
+     - apparent dEa low because the gate bias sits near threshold, outside
+       weak inversion; wider inputs proposed (section 4.1)
+     - M5 and M6 share their source and are wide enough to stay below an
+       inversion coefficient of 0.05 at ff and 70 C with the full 100 nA tail,
+       so dEa stays within 2% of its setting at every corner (section 4)
+   * - I_REF
+     - 100 nA; at 200 meV the output falls to leakage levels, and a larger
+       I_REF is proposed (section 4.1)
+     - 500 nA, so I_OUT at 200 meV and 0 C is near 100 pA, and the leakage
+       floor (4.4 pA at 70 C) is fitted into the model
+   * - Translinear loop
+     - four transistors M1 to M4 in a closed loop fed by mirrors (section 3.1)
+     - the same shared-gate, shared-source loop, with a feedback device MF
+       driven from MB's drain through a source follower, so that MB keeps its
+       drain voltage at every setting, and a compensation capacitor C_X on
+       X; the loop's stability is shown at every corner
+   * - Ring oscillator
+     - 13 stages with 500 fF loads, starved on one edge only; the fast
+       unstarved edge shortens each stage and raises f above the formula, and
+       starving both edges is proposed (sections 3.2 and 4.2)
+     - 3 stages starved on both edges, each followed by an unstarved sense
+       inverter so that every node swings rail to rail, cascoded nfet
+       mirrors, and a set-reset latch on the output so that a slow node near
+       its threshold cannot chatter (f/I within 1.2% over 30 pA to 100 nA)
+   * - Time base
+     - a counter of a ring on a temperature-independent reference current
+       (section 3.4)
+     - a second ring of the same design on the 5 nA IWIN, so that the
+       oscillator constant cancels in the count and 64 x 4^WLEN of its cycles
+       make the window
+   * - Counter
+     - master-slave flip-flop counter (section 3.3)
+     - a free-running 17-bit Gray counter on FSIG, sampled through two
+       flip-flops in the FWIN domain, so that no enable crosses into a slow
+       clock
+   * - Multiplier and accumulator
+     - serial multiplier and accumulator, count^n added every fixed interval
+       (sections 3.4 and 4.3)
+     - serial multiplier for powers 2 and 4 only, a 96-bit saturating
+       accumulator with a sticky overflow bit, terms shifted to 4096-cycle
+       units so that WLEN does not change the weight, NPOW taken only at
+       reset, and a COUNT_VALID strobe so that the controller reads stable
+       values
+
+12. Verification
+================
+
+`bash .ci/run` builds everything from source and runs `make test`: the unit
+tests of the measurement scripts, then `signoff run` on each configuration in
+signoff/. signoff/tally.toml holds every row of the specification at the three
+corners with the translinear core on its drawn layout, the project's own rows
+(ring chatter, string current, ACC against the first COUNT) and three planted
+faults: MF's gate tied to X (caught by the dEa row), the 200 meV mux input
+wired to the 150 meV tap (caught by the dEa row, and moving the model's dEa'
+from 198.8 to 149.8 meV), and an accumulator that wraps instead of saturating
+(caught by the logic bench). signoff/tl_core.toml holds the drawn core alone,
+with DRC, LVS, its linearity row and a layout fault (MB's source on VSS,
+caught by LVS). The benches of the blocks were also run once at the crossings
+of the ranges (ss at 0 C and 1.62 V with low passives, ff at 70 C and 1.62 V
+with high passives) and met every row there (tally results at the crossings).
+
+The following were not run: mismatch on the system and model benches, the
+storage history at corners other than tt, and a transistor-level run of the
+power-of-2 and power-of-4 modes, whose arithmetic is checked by the logic
+bench and whose apparent dEa is taken on the model.

@@ -1,0 +1,302 @@
+# ============================================================================
+# model_history.py  storage history of the model against Arrhenius
+# ============================================================================
+import os
+import sys
+
+import numpy as np
+
+from measure import model
+from measure.waveform import MeasureError, read_transient, read_values
+
+DAY  = 86400.0
+HOUR = 3600.0
+
+# Storage plateaus (C, days) in turn, joined by one-hour ramps
+PLATEAUS     = ((5, 2), (25, 2), (40, 2))
+RAMP         = HOUR
+HISTORY_STEP = 60.0
+
+# Counting modes: setting in meV and window length in FWIN cycles
+MODES    = ((100, 64), (200, 4096))
+POWERS   = (1, 2, 4)
+TRIM_C   = 25
+ACC_BITS = 96
+ACC_FULL = (1 << ACC_BITS) - 1
+CHUNK    = 1 << 20
+
+# Typical corner, schematic cells
+CORNER = "tt"
+VDD    = 1.8
+OSDI   = os.path.join(model.ROOT, "build", "model", "tally.osdi")
+CELLS  = ("dea_string", "tl_core", "ring")
+
+
+# ----------------------------------------------------------------------------
+# History
+# ----------------------------------------------------------------------------
+def temperature_points():
+    """Corners of the piecewise-linear storage temperature, in s and C."""
+    points = [(0.0, float(PLATEAUS[0][0]))]
+    for index, (celsius, days) in enumerate(PLATEAUS):
+        if index:
+            points.append((points[-1][0] + RAMP, float(celsius)))
+        points.append((points[-1][0] + days * DAY, float(celsius)))
+    return points
+
+
+def spans():
+    """Each plateau, and the whole history, as (name, start, stop) in s."""
+    points = temperature_points()
+    result = []
+    for index, (celsius, days) in enumerate(PLATEAUS):
+        start, stop = points[2 * index][0], points[2 * index + 1][0]
+        result.append((f"{celsius} C, {days} days", start, stop))
+    result.append(("whole history", 0.0, points[-1][0]))
+    return result
+
+
+def temperature_at(time):
+    times, levels = zip(*temperature_points())
+    return np.interp(time, times, levels)
+
+
+def oscillator_constant_at(celsius, k_cold, k_hot):
+    return k_cold + (k_hot - k_cold) * (celsius - model.COLD_C) / (model.HOT_C - model.COLD_C)
+
+
+# ----------------------------------------------------------------------------
+# Logic arithmetic
+# ----------------------------------------------------------------------------
+def window_counts(time, signal_phase, window_phase, window_cycles, first=0, number=None):
+    """End times and counts of windows first+1 .. first+number.
+
+    A window closes when the window phase reaches a multiple of its length, and
+    its count is the number of whole signal cycles begun since the last close,
+    as the Gray counter's difference of two samples gives it.
+    """
+    available = int(window_phase[-1] // window_cycles)
+    if number is None:
+        number = available - first
+    number = min(number, available - first)
+    if number <= 0:
+        return np.zeros(0), np.zeros(0, dtype=np.int64)
+    closes = np.arange(first, first + number + 1, dtype=float) * window_cycles
+    ends = np.interp(closes, window_phase, time)
+    phases = np.interp(ends, time, signal_phase)
+    whole = np.floor(phases).astype(np.int64)
+    return ends[1:], np.diff(whole)
+
+
+def accumulate(multiplicities, power, window_cycles):
+    """Saturating ACC from {count: windows}, and whether it saturated."""
+    total = sum(windows * model.term(count, power, window_cycles)
+                for count, windows in multiplicities.items())
+    return min(total, ACC_FULL), total >= ACC_FULL
+
+
+def ideal_integral(start, stop, dea, power, window_rate):
+    """Arrhenius integral in 4096-cycle windows of an ideal core over a span.
+
+    window_rate is the FWIN frequency that sets the time base, in Hz.
+    """
+    corners = [time for time, _ in temperature_points() if start < time < stop]
+    edges = np.array([start] + corners + [stop])
+    total = 0.0
+    for left, right in zip(edges[:-1], edges[1:]):
+        time = np.linspace(left, right, 2001)
+        current = model.I_REF * np.exp(-dea * model.inverse_kt(temperature_at(time)))
+        rate = window_rate / model.LONG_WINDOW_CYCLES * (
+            model.LONG_WINDOW_CYCLES * current / model.I_WIN) ** power
+        total += float(np.sum(np.diff(time) * (rate[1:] + rate[:-1]) / 2))
+    return total
+
+
+# ----------------------------------------------------------------------------
+# Decks and files
+# ----------------------------------------------------------------------------
+def kit_files(folder):
+    """Header with the kit's typical corner, schematic netlist and ngspice start-up."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasureError("PDK_ROOT is not set")
+    library = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    cells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                         "sky130_fd_sc_hd.spice")
+    for path in (library, cells, OSDI):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path} is missing")
+
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(f"* sky130 {CORNER}, {VDD} V\n.lib {library} {CORNER}\n"
+                     f".option gmin=1e-15\n.param vdd={VDD}\n.include \"{cells}\"\n")
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        handle.write("* schematic cells\n")
+        for cell in CELLS:
+            handle.write(f".include {os.path.join(model.ROOT, 'ip', cell + '.spice')}\n")
+    init = os.path.join(folder, "spice")
+    os.makedirs(init, exist_ok=True)
+    with open(os.path.join(init, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                     f"set ngbehavior=hsa\nosdi '{OSDI}'\n")
+    return header, netlist, init
+
+
+def history_deck(cards, ring):
+    points = " ".join(f"{time:.9g} {celsius:g}" for time, celsius in temperature_points())
+    stop = temperature_points()[-1][0]
+    models = []
+    instances = []
+    outputs = ["celsius"]
+    lets = ["let celsius = v(temp)"]
+    for setting, _ in MODES:
+        models.append(model.model_line(f"tally_{setting}", {**cards[setting], **ring}))
+        instances.append(f"N{setting} temp signal_{setting} window_{setting} tally_{setting}")
+        lets += [f"let signal{setting} = v(signal_{setting})",
+                 f"let window{setting} = v(window_{setting})"]
+        outputs += [f"signal{setting}", f"window{setting}"]
+    return f"""\
+* model history: storage at {', '.join(f'{c} C' for c, _ in PLATEAUS)} in turn
+{chr(10).join(models)}
+
+* Storage temperature in C, as a voltage
+VTEMP temp 0 pwl({points})
+{chr(10).join(instances)}
+
+.control
+set numdgt = 15
+set wr_singlescale
+set wr_vecnames
+tran {HISTORY_STEP:g} {stop:.9g} 0 {HISTORY_STEP:g} uic
+{chr(10).join(lets)}
+wrdata model_history.txt {' '.join(outputs)}
+.endc
+
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+def multiplicities_by_span(time, signal_phase, window_phase, window_cycles):
+    """{span name: {count: windows}}, each window placed by its end time."""
+    table = {name: {} for name, _, _ in spans()}
+    first = 0
+    while True:
+        ends, counts = window_counts(time, signal_phase, window_phase, window_cycles,
+                                     first, CHUNK)
+        if len(counts) == 0:
+            break
+        if np.any(counts < 0):
+            raise MeasureError("a window count is negative")
+        first += len(counts)
+        for name, start, stop in spans():
+            inside = counts[(ends > start) & (ends <= stop)]
+            values, windows = np.unique(inside, return_counts=True)
+            for count, number in zip(values.tolist(), windows.tolist()):
+                table[name][count] = table[name].get(count, 0) + number
+    return table
+
+
+def records(data, cards, ring):
+    window_rate = oscillator_constant_at(TRIM_C, ring["k_cold"], ring["k_hot"]) * model.I_WIN
+    rows = []
+    for setting, window_cycles in MODES:
+        table = multiplicities_by_span(data["time"], data[f"signal{setting}"],
+                                       data[f"window{setting}"], window_cycles)
+        dea = setting / 1000
+        for power in POWERS:
+            ratios = {}
+            for name, start, stop in spans():
+                acc, saturated = accumulate(table[name], power, window_cycles)
+                ideal = ideal_integral(start, stop, dea, power, window_rate)
+                windows = sum(table[name].values())
+                if not windows:
+                    raise MeasureError(f"no window closes within {name}")
+                mean = sum(count * number for count, number in table[name].items()) / windows
+                ratios[name] = acc / ideal
+                rows.append({"setting": setting, "window": window_cycles, "power": power,
+                             "span": name, "windows": windows, "mean_count": mean,
+                             "acc": acc, "saturated": saturated, "ideal": ideal,
+                             "error_pct": 100 * (acc / ideal - 1)})
+            trim = ratios[f"{TRIM_C} C, {dict(PLATEAUS)[TRIM_C]} days"]
+            for row in rows[-len(spans()):]:
+                row["trimmed_pct"] = 100 * (ratios[row["span"]] / trim - 1)
+    return rows
+
+
+def table_text(rows):
+    header = ("Setting", "Window", "Power", "Span", "Windows", "Mean count", "ACC",
+              "Ideal", "Error %", "After trim %")
+    lines = [[f"{row['setting']} meV", f"{row['window']}", f"{row['power']}", row["span"],
+              f"{row['windows']}", f"{row['mean_count']:.3f}",
+              f"{row['acc']}" + (" (saturated)" if row["saturated"] else ""),
+              f"{row['ideal']:.6e}", f"{row['error_pct']:+.3f}", f"{row['trimmed_pct']:+.3f}"]
+             for row in rows]
+    widths = [max(len(text) for text in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(name.ljust(width) for name, width in zip(header, widths)).rstrip(),
+            rule]
+    text += ["  ".join(field.ljust(width) for field, width in zip(line, widths)).rstrip()
+             for line in lines]
+    text.append(rule)
+    return "\n".join(text)
+
+
+def parameter_text(settings, ileak, eleak, constants):
+    lines = [f"{nominal} meV setting: dEa' = {1000 * fitted['dea']:.3f} meV, "
+             f"g = {fitted['gain']:.5f}" for nominal, fitted in settings.items()]
+    lines += [f"I_leak(70 C) = {ileak * 1e12:.4g} pA, E_leak = {eleak:.4g} eV",
+              f"K(0 C) = {constants[model.COLD_C] * 1e-9:.5g} Hz/nA, "
+              f"K(70 C) = {constants[model.HOT_C] * 1e-9:.5g} Hz/nA"]
+    return "\n".join(lines)
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+    folder = os.path.abspath(folder)
+    header, netlist, init = kit_files(folder)
+    os.environ["SPICE_USERINIT_DIR"] = init
+
+    # Block runs at the typical corner
+    decks = {f"model_ring_{celsius}c.sp": model.ring_deck(header, netlist, VDD, celsius)
+             for celsius in model.RING_CURRENTS}
+    decks["model_blocks.sp"] = model.block_deck(header, netlist, VDD)
+    model.run_decks(folder, decks)
+    values = read_values(os.path.join(folder, "model_blocks.txt"), model.block_keys())
+    ileak, eleak, settings = model.core_parameters(values)
+    constants, _ = model.ring_constants(folder, VDD)
+
+    # History on the model
+    ring = {"iref": model.I_REF, "iwin": model.I_WIN, "k_cold": constants[model.COLD_C],
+            "k_hot": constants[model.HOT_C], "ileak": ileak, "eleak": eleak}
+    cards = {setting: {"dea": settings[setting]["dea"], "gain": settings[setting]["gain"]}
+             for setting, _ in MODES}
+    model.run_decks(folder, {"model_history.sp": history_deck(cards, ring)})
+    columns = ["celsius"] + [f"{kind}{setting}" for setting, _ in MODES
+                             for kind in ("signal", "window")]
+    time, data = read_transient(os.path.join(folder, "model_history.txt"), columns)
+    data["time"] = time
+    expected = temperature_at(time)
+    if np.max(np.abs(data["celsius"] - expected)) > 1e-6:
+        raise MeasureError("history temperature does not follow its plateaus")
+
+    text = (parameter_text(settings, ileak, eleak, constants) + "\n\n"
+            + table_text(records(data, cards, ring)) + "\n")
+    with open(os.path.join(folder, "history.txt"), "w") as handle:
+        handle.write(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: python3 -m measure.model_history FOLDER", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main(sys.argv[1])
+    except MeasureError as error:
+        print(f"model_history.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,24 @@
+# ============================================================================
+# model.mk  Verilog-A model of tally and its long records
+# ============================================================================
+
+MODEL_OSDI    := build/model/tally.osdi
+MODEL_HISTORY := build/model/history
+PYTHON        ?= python3
+
+.PHONY: model model-history
+
+# ----------------------------------------------------------------------------
+# Compiled model
+# ----------------------------------------------------------------------------
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/tally.va
+	mkdir -p $(dir $@)
+	openvaf model/tally.va -o $@
+
+# ----------------------------------------------------------------------------
+# Long records, outside CI
+# ----------------------------------------------------------------------------
+model-history: $(MODEL_OSDI)
+	$(PYTHON) -m measure.model_history $(MODEL_HISTORY)

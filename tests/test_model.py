@@ -1,0 +1,297 @@
+# ============================================================================
+# test_model.py  parameter fit and window arithmetic of the model bench
+# ============================================================================
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import model
+from measure.waveform import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BOLTZMANN_EV = 8.617333262e-5
+I_REF = 500e-9
+
+
+def inverse_kt(celsius):
+    return 1 / (BOLTZMANN_EV * (celsius + 273.15))
+
+
+def signal(celsius, dea, gain):
+    return gain * I_REF * math.exp(-dea * inverse_kt(celsius))
+
+
+def floor(celsius, ileak, eleak):
+    return ileak * math.exp(-eleak * (inverse_kt(celsius) - inverse_kt(70)))
+
+
+# ----------------------------------------------------------------------------
+# Core fit
+# ----------------------------------------------------------------------------
+# At 200 meV a 20 pA floor is about 3% of I_OUT at 70 C, so a fit that
+# ignored it would move dEa' by several meV
+DEA, GAIN, ILEAK, ELEAK = 0.2, 0.93, 20e-12, 0.95
+
+
+def test_leakage_law_recovered():
+    temperatures = (50, 70)
+    ileak, eleak = model.fit_leakage(temperatures, [floor(t, ILEAK, ELEAK) for t in temperatures])
+    assert ileak == pytest.approx(ILEAK, rel=1e-9)
+    assert eleak == pytest.approx(ELEAK, rel=1e-9)
+    assert model.leakage(25, ileak, eleak) == pytest.approx(floor(25, ILEAK, ELEAK), rel=1e-9)
+
+
+def test_core_fit_recovers_slope_gain_and_floor():
+    temperatures = (0, 25, 50, 70)
+    currents = [signal(t, DEA, GAIN) + floor(t, ILEAK, ELEAK) for t in temperatures]
+    dea, gain, residual = model.fit_core(temperatures, currents, ILEAK, ELEAK)
+    assert dea == pytest.approx(DEA, rel=1e-9)
+    assert gain == pytest.approx(GAIN, rel=1e-9)
+    assert residual < 1e-9
+    for celsius, current in zip(temperatures, currents):
+        assert model.core_current(celsius, dea, gain, ILEAK, ELEAK) == pytest.approx(current)
+
+
+def test_core_fit_sees_the_floor():
+    temperatures = (0, 25, 50, 70)
+    currents = [signal(t, DEA, GAIN) + floor(t, ILEAK, ELEAK) for t in temperatures]
+    dea, _, _ = model.fit_core(temperatures, currents, 0, ELEAK)
+    assert abs(dea - DEA) > 0.003
+
+
+def test_core_fit_is_not_swapped_in_temperature():
+    temperatures = (70, 50, 25, 0)
+    currents = [signal(t, DEA, GAIN) for t in temperatures]
+    dea, gain, _ = model.fit_core(temperatures, currents, 0, ELEAK)
+    assert dea == pytest.approx(DEA, rel=1e-9)
+    assert gain == pytest.approx(GAIN, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents", [
+    [1e-10, 2e-10, -3e-10, 5e-10],
+    [1e-10, 2e-10, float("nan"), 5e-10],
+    [1e-10, 2e-10, 3e-10, 1e-11],
+])
+def test_core_fit_rejects_currents_under_the_floor(currents):
+    with pytest.raises(MeasureError):
+        model.fit_core((0, 25, 50, 70), currents, 2e-11, 0.0)
+
+
+@pytest.mark.parametrize("floors", [[0.0, 1e-12], [1e-12], [-1e-12, 1e-12]])
+def test_leakage_fit_rejects_bad_floors(floors):
+    with pytest.raises(MeasureError):
+        model.fit_leakage((50, 70)[:len(floors)], floors)
+
+
+# ----------------------------------------------------------------------------
+# Ring constant and count ratio
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_oscillator_constant_and_worst_spread(order):
+    currents = (100e-12, 5e-9, 7.5e-9)[::order]
+    constants = (2.8e11, 2.8e11, 2.9e11)[::order]
+    periods = [1 / (k * i) for k, i in zip(constants, currents)]
+    mean, spread = model.oscillator_constant(currents, periods)
+    assert mean == pytest.approx(np.mean(constants))
+    assert spread == pytest.approx((2.9e11 / np.mean(constants) - 1) * 100)
+
+
+def test_count_ratio_from_periods():
+    # Counts 80 at 0 C and 200 at 70 C in 64-cycle windows
+    cold = (700e-6 / 80 * 64, 700e-6)
+    hot = (690e-6 / 200 * 64, 690e-6)
+    assert model.count_ratio(cold, hot) == pytest.approx(2.5)
+    assert model.count_ratio(hot, cold) == pytest.approx(0.4)
+
+
+def test_ratio_error_in_both_orders():
+    assert model.ratio_error_pct(2.5, 2.4) == pytest.approx(100 / 24)
+    assert model.ratio_error_pct(2.4, 2.5) == pytest.approx(4.0)
+
+
+# ----------------------------------------------------------------------------
+# Window arithmetic
+# ----------------------------------------------------------------------------
+def test_terms_take_the_shift_of_the_window():
+    assert model.term(81, 1, 4096) == 81
+    assert model.term(81, 4, 4096) == 81 ** 4
+    assert model.term(3, 4, 64) == 81 << 18
+    assert model.term(5, 2, 1024) == 25 << 2
+    assert model.term(5, 1, 64) == 5
+
+
+@pytest.mark.parametrize("count, window", [(3, 100), (-1, 64), (2.5, 64), (3, 8192)])
+def test_terms_reject_bad_input(count, window):
+    with pytest.raises(MeasureError):
+        model.term(count, 4, window)
+
+
+def test_power_dea_on_known_counts():
+    # Four times the count is 256 times the term at power 4
+    expected = 1000 * math.log(256) / (inverse_kt(0) - inverse_kt(70))
+    assert model.power_dea_mev((0, 70), (100, 400), 4, 4096) == pytest.approx(expected)
+    assert model.power_dea_mev((70, 0), (400, 100), 4, 4096) == pytest.approx(expected)
+    assert model.power_dea_mev((0, 70), (100, 400), 4, 64) == pytest.approx(expected)
+    assert model.power_dea_mev((0, 70), (100, 400), 1, 4096) == pytest.approx(expected / 4)
+    assert model.power_dea_mev((0, 70), (400, 100), 4, 4096) == pytest.approx(-expected)
+
+
+def test_power_dea_rejects_zero_count():
+    with pytest.raises(MeasureError):
+        model.power_dea_mev((0, 25, 50, 70), (0, 1, 3, 5), 4, 64)
+
+
+# ----------------------------------------------------------------------------
+# Periods
+# ----------------------------------------------------------------------------
+def pulses(rises, widths, stop, vdd=1.8, edge=1e-6):
+    """Piecewise-linear pulse train rising at the given times."""
+    time = [0.0]
+    level = [0.0]
+    for rise, width in zip(rises, widths):
+        time += [rise, rise + edge, rise + width, rise + width + edge]
+        level += [0.0, vdd, vdd, 0.0]
+    time.append(stop)
+    level.append(0.0)
+    return np.array(time), np.array(level)
+
+
+def test_period_of_known_wave():
+    period = 700e-6
+    # The first cycle is long, as after a kick, and the duty cycle wanders,
+    # so only rising edges give the period
+    rises = [100e-6, 100e-6 + 1.3 * period] + [100e-6 + (1.3 + n) * period for n in range(1, 5)]
+    widths = [0.5 * period, 0.3 * period, 0.6 * period, 0.2 * period, 0.7 * period, 0.4 * period]
+    time, level = pulses(rises, widths, rises[-1] + period)
+    assert model.settled_period(time, level, 0.9, "test") == pytest.approx(period, rel=1e-9)
+
+
+def test_period_needs_three_whole_cycles():
+    period = 700e-6
+    rises = [100e-6 + n * period for n in range(4)]
+    time, level = pulses(rises, [period / 2] * 4, rises[-1] + period)
+    with pytest.raises(MeasureError):
+        model.settled_period(time, level, 0.9, "test")
+
+
+def test_drifting_period_fails():
+    rises = np.cumsum([100e-6] + [700e-6 * (1 + 0.001 * n) for n in range(6)])
+    time, level = pulses(rises, [300e-6] * len(rises), rises[-1] + 800e-6)
+    with pytest.raises(MeasureError, match="drifts"):
+        model.settled_period(time, level, 0.9, "test")
+
+
+def test_extra_edge_fails():
+    period = 700e-6
+    rises = sorted([100e-6 + n * period for n in range(6)] + [100e-6 + 2.6 * period])
+    widths = [10e-6] * len(rises)
+    time, level = pulses(rises, widths, rises[-1] + period)
+    with pytest.raises(MeasureError, match="extra or missing edge"):
+        model.settled_period(time, level, 0.9, "test")
+
+
+# ----------------------------------------------------------------------------
+# Decks against their readers
+# ----------------------------------------------------------------------------
+def test_block_deck_prints_every_key_once():
+    deck = model.block_deck("header.spice", "cells.spice", 1.8)
+    printed = re.findall(r"^print (\S+) >> model_blocks.txt$", deck, re.MULTILINE)
+    assert sorted(printed) == sorted(model.block_keys())
+
+
+def test_system_deck_kicks_both_rings_and_strips_includes():
+    deck = model.system_deck("header.spice", "cells.spice", 1.8, 70)
+    assert ".include dea_string.spice" not in deck
+    assert ".subckt tally_analog" in deck
+    assert "v(xana.xrsig.n1)=1.8" in deck
+    assert "v(xana.xrwin.n1)=1.8" in deck
+    assert "option temp = 70" in deck
+
+
+# ----------------------------------------------------------------------------
+# Model equations, through OpenVAF and ngspice
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def compiled_model(tmp_path):
+    osdi = tmp_path / "tally.osdi"
+    result = subprocess.run(["openvaf", os.path.join(ROOT, "model", "tally.va"), "-o", str(osdi)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    return str(init)
+
+
+def test_model_counts_follow_its_equations(tmp_path, compiled_model, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", compiled_model)
+    ring = {"iref": I_REF, "iwin": 5e-9, "k_cold": 2.80e11, "k_hot": 2.86e11,
+            "ileak": ILEAK, "eleak": ELEAK}
+    ratio = {"dea": 0.1, "gain": 1.03}
+    power4 = {"dea": DEA, "gain": GAIN}
+    phases = model.model_run(str(tmp_path), ratio, power4, ring)
+
+    def count(celsius, dea, gain, cycles):
+        return cycles * (signal(celsius, dea, gain) + floor(celsius, ILEAK, ELEAK)) / 5e-9
+
+    assert phases["phase_cold"] == pytest.approx(count(0, 0.1, 1.03, 64), rel=1e-4)
+    assert phases["phase_hot"] == pytest.approx(count(70, 0.1, 1.03, 64), rel=1e-4)
+    for celsius in (0, 25, 50, 70):
+        assert phases[f"phase_4_{celsius}"] == pytest.approx(count(celsius, DEA, GAIN, 4096),
+                                                             rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+def test_failing_deck_fails(tmp_path):
+    (tmp_path / "bad.sp").write_text("bad deck\nX1 a b nosuchcell\n.end\n")
+    with pytest.raises(MeasureError):
+        model.run_ngspice(str(tmp_path), "bad.sp")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    (tmp_path / "any.sp").write_text("any deck\n.end\n")
+    with pytest.raises(MeasureError):
+        model.run_ngspice(str(tmp_path), "any.sp")
+
+
+def test_missing_block_values_fail(tmp_path):
+    lines = [f"{key} = 1e-9" for key in model.block_keys() if key != "iout_s3_t50"]
+    (tmp_path / "model_blocks.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        model.read_values(str(tmp_path / "model_blocks.txt"), model.block_keys())
+
+
+def test_garbled_ring_file_fails(tmp_path):
+    (tmp_path / model.ring_file(0, 0)).write_text("time out\n0 0\n1e-6 garbled\n")
+    with pytest.raises(MeasureError):
+        model.ring_constants(str(tmp_path), 1.8)
+
+
+def test_missing_system_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.system_periods(str(tmp_path), 1.8, 0)
+
+
+@pytest.mark.parametrize("environment", [
+    {},
+    {"SIGNOFF_HEADER": "missing.spice", "SIGNOFF_NETLIST": "missing.spice", "SIGNOFF_VDD": "1.8"},
+    {"SIGNOFF_VDD": "garbled"},
+])
+def test_bench_without_its_inputs_fails(tmp_path, environment):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    env.update({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                "SIGNOFF_NETLIST": str(header), **environment})
+    result = subprocess.run([sys.executable, "-m", "measure.model"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""

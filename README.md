@@ -8,13 +8,16 @@ I_OUT into pulses, and a second ring of the same design on a 5 nA reference
 sets the counting window (64 of its cycles). The logic counts the pulses of
 every window, so the controller can judge how far the drug has aged from its
 real temperature history instead of from a fixed expiry date. Two pins set
-dEa to 50, 100, 150 or 200 meV.
+dEa to 50, 100, 150 or 200 meV. The logic raises each window count to the
+power 1, 2 or 4 and adds it to a 96-bit saturating accumulator, so the
+200 meV setting also serves a drug with an activation energy near 800 meV.
+The datasheet is doc/datasheet.rst.
 
 ```
  VREF ──► dea_string ──VG1,VG2──► tl_core ──I_OUT──► ring (signal) ──FSIG──┐
  SEL[1:0] ─┘ (res_high_po, 4:1 mux)   │ (pair, pfet mirrors,               ├─► tally_logic ─► COUNT, COUNT_VALID
- IREF ────────────────────────────────┘  translinear loop)                 │   (window, Gray count)
- IWIN ──────────────────────────────────────────────► ring (window) ──FWIN─┘
+ IREF ────────────────────────────────┘  translinear loop)                 │   (window, Gray count,      ACC, ACC_OVF
+ IWIN ──────────────────────────────────────────────► ring (window) ──FWIN─┘    power of n, accumulator)
 ```
 
 The technique that sets this design apart is the op-amp-free translinear
@@ -34,7 +37,8 @@ runs `signoff run signoff/tally.toml` and `signoff run signoff/tl_core.toml`.
 The View column says what was simulated. "Extracted" means the translinear
 core on its drawn layout (capacitance only), with the string and the rings
 on their schematics with estimated wire loads. "Schematic" means every block
-on its schematic.
+on its schematic, "model" the Verilog-A model with parameters from block runs
+at the same corner, and "RTL" and "routed" the logic.
 
 | Row | Figure | Limit | Worst | At | View |
 |---|---|---|---|---|---|
@@ -44,29 +48,35 @@ on its schematic.
 | 3 | mismatch sigma/mean of dEa, 30 samples | at most 3% | 0.65% | tt | extracted |
 | 3 | the same on the schematic core | at most 3% | 0.58% | tt | schematic |
 | 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 1.19% | tt | schematic |
-| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.34 (2.34 to 2.38) | ff_hot | extracted |
-| 5 | window count at 0 C, 100 meV | at least 40 | 93 | ss_cold | extracted |
+| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.40 (2.32 to 2.40) | ss_cold | extracted |
+| 5 | window count at 0 C, 100 meV | at least 40 | 92 | ss_cold | extracted |
 | 5 | the same two rows at tt alone | as above | 2.36 and 96 | tt | extracted |
 | 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 6.62 uW | tt | extracted |
 | stability | I_OUT overshoot after a 5% step of I_REF | at most 10% | 3.8% (1.6 to 3.8) | ss_cold | extracted |
 | start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.49 window | ss_cold | extracted |
+| model | model against transistors, count ratio of row 5 | at most 5% | 0.042% (0.007 to 0.042) | ff_hot | model, extracted |
+| model, stretch | apparent dEa of the power-of-4 mode, 200 meV, 4096-cycle windows | 720 to 880 meV | 799.0 meV (799.0 to 802.6) | ss_cold | model |
+| logic | failed checks of the logic bench around the model's rates | 0 | 0 of 1316 | | RTL |
+| logic | unknown outputs after reset in Icarus | 0 | 0 | | RTL |
+| flow | routing and DRC violations, sky130hd | 0 | 0 | | routed |
+| flow | worst slack, slow and fast corners, 5% derate | at least 0 | 0.152 and 0.138 ns | | routed |
 | chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner | schematic |
 | string | current drawn from VREF, worst setting | at most 1 uA | 0.855 uA | ff_hot | schematic |
+| accumulator | ACC against the first valid COUNT, power 1, 0 and 70 C | 0 | 0 | every corner | extracted |
 
 The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
 --corner tt --schematic`. A 200-sample mismatch run on the extracted core at
 tt (`signoff sim signoff/tally.toml arrhenius --corner tt --samples 200`,
-outside CI) gave 0.635%. The planted faults are caught: MF's gate on X
-moves dEa to 220.9 to 241.5 meV, and MB's source strapped to VSS in the
-layout fails LVS. The block benches at the crossings of the ranges (ss,
-0 C, 1.62 V with low passives, and ff, 70 C, 1.62 V with high passives) meet
-every row, as recorded in doc/crossings.rst from `make crossings`.
-
-The Verilog-A model, its agreement with the transistors, the power-of-4
-mode, the accumulator, the logic's bench around the model and its OpenROAD
-flow are not built yet. They stand in signoff/pending with their planted
-faults, so a whole run of signoff/tally.toml ends in SIGNOFF OPEN, while
-signoff/tl_core.toml ends in SIGNOFF PASS.
+outside CI) gave 0.635%. The routed logic's power at the bench's clock rates
+is estimated at 0.125 uW (flow bench, tt Liberty). The planted faults are
+caught: MF's gate on X moves dEa to 220.9 to 241.5 meV, the 200 meV mux
+input wired to the 150 meV tap moves it to about 150 meV (and the model's
+dEa' from 198.8 to 149.8 meV), an accumulator that wraps fails the logic
+bench, and MB's source strapped to VSS in the layout fails LVS. The block
+benches at the crossings of the ranges (ss, 0 C, 1.62 V with low passives,
+and ff, 70 C, 1.62 V with high passives) meet every row, as recorded in
+doc/crossings.rst from `make crossings`. Both configurations end in SIGNOFF
+PASS, and signoff/pending is empty.
 
 ## Drawn core
 
@@ -83,15 +93,20 @@ LVS, with zero errors in the kit's KLayout deck and in Magic's full rules.
 ## Use
 
 ```
-make          # co-simulation library of the logic and the core's GDS
-make demo     # whole circuit at tt: window counts at 0 and 70 C (about 12 minutes)
-make test     # unit tests, then signoff run on each configuration in signoff/
-make crossings  # block benches at the crossings of the ranges, outside CI
+make                # co-simulation library, the core's GDS and the compiled model
+make demo           # whole circuit at tt: window counts at 0 and 70 C (about 13 minutes)
+make test           # unit tests, then signoff run on each configuration in signoff/
+make crossings      # block benches at the crossings of the ranges, outside CI
+make model-history  # storage history on the model, outside CI (doc/model_records.rst)
+make plots          # datasheet curves from the last signoff run of signoff/tally.toml
 ```
 
 `make` builds the co-simulation library of the logic (Verilator through
-ngspice's vlnggen) and draws the translinear core with layout/tl_core.py
-(KLayout's Python module, from $PYTHON_EXE) into build/gds/tl_core.gds.
+ngspice's vlnggen), draws the translinear core with layout/tl_core.py
+(KLayout's Python module, from $PYTHON_EXE) into build/gds/tl_core.gds, and
+compiles model/tally.va with OpenVAF into build/model/tally.osdi. The flow
+bench (flow/run.sh) runs the logic through OpenROAD-flow-scripts in
+$FLOW_HOME in its own run folder.
 `make test` needs the sign-off tool `signoff`, which the project does not
 provide. Only a run that ends in SIGNOFF PASS is signed off. A run that ends
 in SIGNOFF OPEN has every failing item listed in signoff/pending, which CI
@@ -104,16 +119,19 @@ prints.
 | ip/ | one SPICE subcircuit a block: dea_string, tl_core, ring, and the top level tally_analog |
 | layout/ | tl_core.py, the klayout.db script that draws the core |
 | rtl/ | tally_logic, the counting logic in SystemVerilog |
-| benches/ | ngspice testbenches, one a figure group, and the co-simulation wrapper |
-| measure/ | measurement scripts that the benches run after ngspice |
-| tests/ | unit tests, the logic testbench, planted faults and test cases |
+| model/ | tally.va, the Verilog-A model, and its make fragment |
+| flow/ | the OpenROAD flow script of the logic, its design configuration and constraints |
+| benches/ | ngspice testbenches, the logic testbenches (benches/logic) and the co-simulation wrapper |
+| measure/ | measurement scripts that the benches run after ngspice, and the model bench |
+| tests/ | unit tests, planted faults and test cases |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the sign-off configuration with the two crossing corners |
-| doc/ | design review record, design notes, results at the crossings, layout plot |
+| doc/ | datasheet with its curves and their script (plots.py), model records, design review record, design notes, results at the crossings |
 
 ## Requirements
 
-ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic,
-Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT,
+ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenVAF,
+Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Magic, Netgen,
+KLayout with its Python module, the sky130A PDK under PDK_ROOT,
 `signoff`, and Python 3 with numpy, scipy, matplotlib and pytest
 (requirements.txt). .ci/run installs the Python packages.
