@@ -76,8 +76,8 @@ the analog part and the logic.
        release of RST_N
    * - RST_N
      - digital in
-     - asserted asynchronously (low), released synchronously in each clock
-       domain; clears COUNT, ACC and ACC_OVF
+     - asserted asynchronously (low) and released synchronously in each
+       clock domain, clears COUNT, ACC and ACC_OVF
    * - COUNT[16:0]
      - digital out
      - FSIG cycles in the last window
@@ -435,8 +435,9 @@ cleared. A sum of counts and fourth powers has no unit, so a new power needs a
 new reset. After the release each clock domain leaves reset two of its own
 cycles later. The first FWIN edge after the FSIG domain runs only loads the
 sample of the signal counter, and the first window starts there. I_OUT settles
-within half a 64-cycle window of the supply ramp (section 4), so the
-first window count after power-up is already within its accuracy.
+within half a 64-cycle window of the supply ramp at 200 meV (section 4). The
+first count after power-up includes that settling unless RST_N is released
+one window after the ramp.
 
 6.2 Windows
 -----------
@@ -454,10 +455,11 @@ exactly L FWIN cycles.
 
 COUNT changes at the window edge and ACC after the multiplier. COUNT_VALID
 is raised one FWIN cycle after both have been updated and stays high for one
-FWIN cycle (0.68 to 0.76 ms), while COUNT, ACC and ACC_OVF are stable. The
-controller synchronises COUNT_VALID to its own clock and reads within the
-strobe. The strobe delay from the window edge is given below; it ends before
-the next window edge even with 64-cycle windows.
+FWIN cycle (0.67 to 0.71 ms at IWIN = 5 nA), while COUNT, ACC and ACC_OVF
+are stable. The controller synchronises COUNT_VALID to its own clock and
+reads within the strobe. The strobe delay from the window edge is given
+below. The strobe ends before the next window edge even with 64-cycle
+windows.
 
 .. list-table::
    :header-rows: 1
@@ -493,9 +495,10 @@ reset, because a wrap would make the drug read younger than it is.
 The fill time is the time for ACC to reach 2^96 - 1 with a steady signal.
 The shift makes it the same at every WLEN. It is shortest at the 50 meV
 setting, where the counts are largest. The table below takes I_OUT from the
-arrhenius bench (`signoff run signoff/tally.toml`, tt and ff_hot, 50 meV),
-an FWIN period of 0.68 ms (the fastest window ring) and the mean term of a
-steady count (benches/logic/fill_time.py).
+arrhenius bench (`signoff run signoff/tally.toml`, tt and ff_hot, 50 meV) and
+an FWIN period of 0.672 ms (the fastest window ring, 1488 Hz at ff_hot in the
+startup bench). The mean term of a steady count and the fill time come from
+the functions in benches/logic/fill_time.py.
 
 .. list-table::
    :header-rows: 1
@@ -507,16 +510,16 @@ steady count (benches/logic/fill_time.py).
      - Power 4
    * - 25 C, tt (935 counts in 64 cycles)
      - 1.2e17 years
-     - 2.0e12 years
-     - 544 years
-   * - 70 C, tt (1210 counts in 64 cycles)
-     - 9.0e16 years
+     - 1.9e12 years
+     - 538 years
+   * - 70 C, tt (1209 counts in 64 cycles)
+     - 8.9e16 years
      - 1.2e12 years
-     - 195 years
+     - 193 years
    * - 70 C, ff_hot (1248 counts in 64 cycles)
-     - 8.8e16 years
+     - 8.7e16 years
      - 1.1e12 years
-     - 172 years
+     - 170 years
 
 At the higher settings the counts are smaller and the fill times longer by
 the ratio of the counts raised to the power n (at 100 meV and 70 C about
@@ -701,13 +704,13 @@ paper's sections are cited by number.
        coefficient do not reach dEa
    * - Input pair
      - apparent dEa low because the gate bias sits near threshold, outside
-       weak inversion; wider inputs proposed (section 4.1)
+       weak inversion, and wider inputs proposed (section 4.1)
      - M5 and M6 share their source and are wide enough to stay below an
        inversion coefficient of 0.05 at ff and 70 C with the full 100 nA tail,
        so dEa stays within 2% of its setting at every corner (section 4)
    * - I_REF
-     - 100 nA; at 200 meV the output falls to leakage levels, and a larger
-       I_REF is proposed (section 4.1)
+     - 100 nA, with which the output falls to leakage levels at 200 meV, and
+       a larger I_REF proposed (section 4.1)
      - 500 nA, so I_OUT at 200 meV and 0 C is near 100 pA, and the leakage
        floor (4.4 pA at 70 C) is fitted into the model
    * - Translinear loop
@@ -715,11 +718,11 @@ paper's sections are cited by number.
      - the same shared-gate, shared-source loop, with a feedback device MF
        driven from MB's drain through a source follower, so that MB keeps its
        drain voltage at every setting, and a compensation capacitor C_X on
-       X; the loop's stability is shown at every corner
+       X, with the loop's stability shown at every corner
    * - Ring oscillator
-     - 13 stages with 500 fF loads, starved on one edge only; the fast
-       unstarved edge shortens each stage and raises f above the formula, and
-       starving both edges is proposed (sections 3.2 and 4.2)
+     - 13 stages with 500 fF loads, starved on one edge only, whose fast
+       unstarved edge shortens each stage and raises f above the formula,
+       and starving both edges proposed (sections 3.2 and 4.2)
      - 3 stages starved on both edges, each followed by an unstarved sense
        inverter so that every node swings rail to rail, cascoded nfet
        mirrors, and a set-reset latch on the output so that a slow node near
@@ -749,7 +752,8 @@ paper's sections are cited by number.
 
 `bash .ci/run` builds everything from source and runs `make test`: the unit
 tests of the measurement scripts, then `signoff run` on each configuration in
-signoff/. signoff/tally.toml holds every row of the specification at the three
+signoff/. On a clean clone it took 18 min 43 s on 8 cores, and both
+configurations ended in SIGNOFF PASS. signoff/tally.toml holds every row of the specification at the three
 corners with the translinear core on its drawn layout, the project's own rows
 (ring chatter, string current, ACC against the first COUNT) and three planted
 faults: MF's gate tied to X (caught by the dEa row), the 200 meV mux input

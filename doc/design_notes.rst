@@ -239,4 +239,64 @@ against 0.94 ns on a small flip-flop and gate path).
 5.5 Bench times of the whole CI run
 -----------------------------------
 
-BENCH_TIMES
+One `bash .ci/run` on a clean clone with CI=true and an empty HOME took
+18 min 43 s (1123 s) on 8 cores, against the aim of 30 minutes. It ran the
+unit tests (252, 63 s), `signoff run signoff/tally.toml` (spec check
+1010 s, the three planted faults 31 s) and `signoff run signoff/tl_core.toml`
+(DRC, LVS, extraction, core bench and layout fault, under 15 s). The wall
+time of each bench run, from the run folders of that CI run, is given below.
+The corners and benches run side by side, so the system bench sets the
+length of the run. It took about a fifth longer than in the previous whole
+CI run (748 to 798 s), with more benches beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system
+     - 951 s
+     - 1002 s
+     - 939 s
+   * - startup
+     - 394 s
+     - 453 s
+     - 429 s
+   * - power (tt only)
+     - 246 s
+     -
+     -
+   * - flow (no corners)
+     - 449 s
+     -
+     -
+   * - model
+     - 90 s
+     - 87 s
+     - 101 s
+   * - ring
+     - 104 s
+     - 94 s
+     - 117 s
+   * - chatter
+     - 102 s
+     - 96 s
+     - 146 s
+   * - logic (no corners)
+     - 33 s
+     -
+     -
+   * - arrhenius (each of 30 mismatch samples at tt, 1 to 2 s)
+     - 2 s
+     - 2 s
+     - 2 s
+   * - step
+     - 1 s
+     - 2 s
+     - 2 s
+   * - string
+     - 1 s
+     - 1 s
+     - 1 s

@@ -94,7 +94,7 @@ LVS, with zero errors in the kit's KLayout deck and in Magic's full rules.
 
 ```
 make                # co-simulation library, the core's GDS and the compiled model
-make demo           # whole circuit at tt: window counts at 0 and 70 C (about 13 minutes)
+make demo           # whole circuit at tt: window counts at 0 and 70 C (about 13 to 16 minutes)
 make test           # unit tests, then signoff run on each configuration in signoff/
 make crossings      # block benches at the crossings of the ranges, outside CI
 make model-history  # storage history on the model, outside CI (doc/model_records.rst)
