@@ -753,7 +753,11 @@ paper's sections are cited by number.
 `bash .ci/run` builds everything from source and runs `make test`: the unit
 tests of the measurement scripts, then `signoff run` on each configuration in
 signoff/. On a clean clone it took 18 min 43 s on 8 cores, and both
-configurations ended in SIGNOFF PASS. signoff/tally.toml holds every row of the specification at the three
+configurations ended in SIGNOFF PASS. A second run on a clean clone of the
+same sources took 18 min 49 s, and in that clone after it
+`signoff run signoff/tl_core.toml --release` and
+`signoff run signoff/tally.toml --release` (the release bars, with nothing
+open) both ended in SIGNOFF PASS. signoff/tally.toml holds every row of the specification at the three
 corners with the translinear core on its drawn layout, the project's own rows
 (ring chatter, string current, ACC against the first COUNT) and three planted
 faults: MF's gate tied to X (caught by the dEa row), the 200 meV mux input

@@ -111,6 +111,9 @@ $FLOW_HOME in its own run folder.
 provide. Only a run that ends in SIGNOFF PASS is signed off. A run that ends
 in SIGNOFF OPEN has every failing item listed in signoff/pending, which CI
 prints.
+`signoff run signoff/tally.toml --release` and
+`signoff run signoff/tl_core.toml --release`, run on a clean clone after CI,
+both end in SIGNOFF PASS (datasheet, section 12).
 
 ## Contents
 
