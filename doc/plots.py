@@ -74,8 +74,14 @@ def system_counts(spec):
     return counts
 
 
-def caption(figure, text):
+def finish(figure, axes, title, text, path):
+    """Title, grid and the caption naming the run, then write the PNG."""
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
     figure.text(0.01, 0.01, text, fontsize=6.5, color="0.3", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
 
 
 # ----------------------------------------------------------------------------
@@ -98,13 +104,9 @@ def plot_arrhenius(spec, run, out):
                               color=color, linewidth=0.8)
     axes.set_xlabel("1/kT (1/eV)")
     axes.set_ylabel("I_OUT (A)")
-    axes.set_title("I_OUT against 1/kT at the four settings", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, title="o tt, v ss_cold, ^ ff_hot", title_fontsize=6.5)
-    caption(figure, f"{run}, bench arrhenius; lines: fit at tt")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "iout_arrhenius.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axes, "I_OUT against 1/kT at the four settings",
+           f"{run}, bench arrhenius; lines: fit at tt", out / "iout_arrhenius.png")
 
 
 def plot_ring(spec, run, out):
@@ -122,13 +124,9 @@ def plot_ring(spec, run, out):
                           linewidth=0.6, fillstyle="none", label=label)
     axes.set_xlabel("bias current (A)")
     axes.set_ylabel("f / I (kHz/nA)")
-    axes.set_title("Ring oscillator f/I at 0 and 70 C", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, title="o tt, v ss_cold, ^ ff_hot", title_fontsize=6.5)
-    caption(figure, f"{run}, bench ring")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "ring_fi.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axes, "Ring oscillator f/I at 0 and 70 C", f"{run}, bench ring",
+           out / "ring_fi.png")
 
 
 def plot_counts(spec, run, out):
@@ -143,14 +141,10 @@ def plot_counts(spec, run, out):
                       label=f"whole circuit, {corner}")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("count in a 64-cycle window")
-    axes.set_title("Window count against temperature", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6.5, ncol=2)
-    caption(figure, f"{run}; lines: 64 I_OUT / I_WIN from bench arrhenius at tt; "
-                    "black: bench system, 100 meV")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "window_counts.png", dpi=110)
-    plt.close(figure)
+    finish(figure, axes, "Window count against temperature",
+           f"{run}; lines: 64 I_OUT / I_WIN from bench arrhenius at tt; "
+           "black: bench system, 100 meV", out / "window_counts.png")
 
 
 # ----------------------------------------------------------------------------
