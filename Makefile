@@ -13,7 +13,7 @@ CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowv
 CROSSING_BENCHES := arrhenius ring step startup chatter string
 CROSSING_CORES   ?= 3
 
-.PHONY: all layout demo test unit signoff crossings plots clean
+.PHONY: all layout demo demo-circuit test unit signoff crossings plots clean
 
 all: cosim layout model
 
@@ -29,10 +29,21 @@ build/gds/tl_core.gds: layout/tl_core.py
 include model/model.mk
 
 # ----------------------------------------------------------------------------
+# Block runs at tt, fitted model and a short storage history
+# ----------------------------------------------------------------------------
+demo: model
+	$(PYTHON) -m measure.demo
+
+# ----------------------------------------------------------------------------
 # Whole circuit at the typical corner
 # ----------------------------------------------------------------------------
-demo: all
-	signoff sim signoff/tally.toml system --corner tt
+# Progress lines come from the run folder while signoff runs the bench
+DEMO_CIRCUIT := build/demo-circuit
+
+demo-circuit: all
+	@signoff sim --out $(DEMO_CIRCUIT) signoff/tally.toml system --corner tt & pid=$$!; \
+	$(PYTHON) -m measure.system --follow $(DEMO_CIRCUIT)/spec/system/tt $$pid; \
+	wait $$pid
 
 # ----------------------------------------------------------------------------
 # Unit tests, then sign-off of every configuration

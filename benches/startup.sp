@@ -5,10 +5,12 @@
 
 .include $ROOT/ip/tally_analog.spice
 
-* The rings' output latches are stiff next to their slow inputs. With the
-* trapezoidal rule and default tolerances they flip for a step at slow edges,
-* so tight charge tolerances and backward Euler (xmu = 0) are used.
-.option trtol=1 abstol=1e-14 chgtol=1e-17 xmu=0
+* With the default tolerances the ring stages' fast edges flip for a step
+* beside their slow nodes, which adds FSIG and FWIN edges, so tight current
+* and charge tolerances and backward Euler (xmu = 0) are used.
+* The post script fails on an output pulse far shorter than a window-ring
+* period. Device bypass skips the string and core while their voltages hold.
+.option trtol=1 abstol=1e-14 chgtol=1e-16 xmu=0 bypass=1
 
 * ----------------------------------------------------------------------------
 * Supplies and bench references

@@ -1,14 +1,16 @@
-* system: window counts of the whole circuit at 0 and 70 C, 100 meV
+* whole circuit with the counting logic, 100 meV
 * ============================================================================
 * system.sp  whole circuit with the counting logic in co-simulation
 * ============================================================================
 
 .include $ROOT/ip/tally_analog.spice
 
-* The rings' output latches are stiff next to their slow inputs. With the
-* trapezoidal rule and default tolerances they flip for a step at slow edges,
-* so tight charge tolerances and backward Euler (xmu = 0) are used.
-.option trtol=1 abstol=1e-14 chgtol=1e-17 xmu=0
+* With the default tolerances the ring stages' fast edges flip for a step
+* beside their slow nodes, which adds FSIG and FWIN edges, so tight current
+* and charge tolerances and backward Euler (xmu = 0) are used.
+* The bench fails on an output pulse far shorter than its period. Device
+* bypass skips the string and core while their voltages hold.
+.option trtol=1 abstol=1e-14 chgtol=1e-16 xmu=0 bypass=1
 
 * ----------------------------------------------------------------------------
 * Supplies and bench references
@@ -78,39 +80,5 @@ Bacc    acc_low 0 V = v(a0) + 2*v(a1) + 4*v(a2) + 8*v(a3) + 16*v(a4)
 Bhigh   acc_high 0 V = v(ahigh) + v(ovf)
 
 .save v(count_value) v(acc_low) v(acc_high) v(valid) v(fsig) v(fwin)
-
-* ----------------------------------------------------------------------------
-* Two transients, 0 C and 70 C
-* ----------------------------------------------------------------------------
-.control
-* Each transient stops at the first COUNT_VALID strobe after reset. At
-* power 1 it comes about 71 window-ring cycles after the reset release (two
-* synchroniser cycles, the loading edge, a 64-cycle window and two cycles to
-* the strobe), 51.6 ms at the slowest window ring (0.72 ms), so 80 ms leaves
-* room.
-option temp = 0
-stop when v(valid) > 0.5
-tran 5u 80m 0 20u
-meas tran count_cold find v(count_value) when v(valid)=0.5 rise=1
-meas tran acc_cold find v(acc_low) when v(valid)=0.5 rise=1
-meas tran high_cold find v(acc_high) when v(valid)=0.5 rise=1
-delete all
-
-reset
-option temp = 70
-stop when v(valid) > 0.5
-tran 5u 80m 0 20u
-meas tran count_hot find v(count_value) when v(valid)=0.5 rise=1
-meas tran acc_hot find v(acc_low) when v(valid)=0.5 rise=1
-meas tran high_hot find v(acc_high) when v(valid)=0.5 rise=1
-delete all
-
-let count_cold = tran1.count_cold
-let count_ratio = count_hot / count_cold
-* ACC against the first valid COUNT, both transients; zero when they agree
-let acc_cold_error = abs(tran1.acc_cold - tran1.count_cold) + tran1.high_cold
-let acc_error = acc_cold_error + abs(acc_hot - count_hot) + high_hot
-print count_cold count_hot count_ratio acc_error
-.endc
 
 .end

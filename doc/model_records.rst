@@ -14,11 +14,19 @@ OpenVAF into build/model/tally.osdi (``make model``). It states the core as
 
 and each ring as a continuous phase in cycles, dphi/dt = K(T) I, where K(T)
 runs linearly from its value at 0 C to its value at 70 C. The signal ring
-runs on I_OUT and the window ring on I_WIN (5 nA). OpenVAF is continuous-time
-only, so the model holds no event. Each phase is the voltage of a node that
-integrates K(T) I on 1 F, and the deck reads a window count as the signal
-phase at the time when the window phase reaches 64 (or 4096) cycles. The
-logic takes the whole number of cycles, which is the floor of that phase.
+runs on I_OUT. The window ring runs on
+
+   I_WIN(T) = iwin + gwin V_IWIN(T)
+
+which is the reference current plus the current that a conductance across
+the reference draws at the window ring's bias pin voltage V_IWIN. V_IWIN
+runs linearly from its value at 0 C to its value at 70 C. The model bench
+sets gwin to the 0.1 nS (10 GOhm) of its window reference, and the storage
+history sets it to zero. OpenVAF is continuous-time only, so the model holds
+no event. Each phase is the voltage of a node that integrates K(T) I on 1 F,
+and the deck reads a window count as the signal phase at the time when the
+window phase reaches 64 (or 4096) cycles. The logic takes the whole number
+of cycles, which is the floor of that phase.
 
 The ports are listed below.
 
@@ -50,18 +58,24 @@ The parameters and their sources are these.
    * - gain
      - 1
      - intercept of the same fit over I_REF
+   * - ileak
+     - A
+     - the part of the measured leakage floor at 70 C that the fit of the selected setting keeps
+   * - eleak
+     - eV
+     - activation energy of the measured leakage floor
    * - iref, iwin
      - A
      - bench references, 500 nA and 5 nA
+   * - gwin
+     - S
+     - conductance across the window reference, 0.1 nS in the model bench
+   * - vwin_cold, vwin_hot
+     - V
+     - mean bias pin voltage of the window ring in its own runs at 0 C and at 70 C
    * - k_cold, k_hot
      - Hz/A
      - mean f/I of the ring runs at 0 C and at 70 C
-   * - ileak
-     - A
-     - leakage floor at 70 C
-   * - eleak
-     - eV
-     - activation energy of the leakage floor
 
 2. Parameters from block runs
 =============================
@@ -73,8 +87,8 @@ The model bench (``python3 -m measure.model``, one run a corner) simulates
 the setting string and the translinear core, loaded by the signal ring's bias
 network as in the arrhenius bench, at 0, 25, 50 and 70 C and at all four
 settings. The core is its extracted layout, and the string and the ring bias
-are schematics. At each setting dEa' and g come from a straight-line fit of
-ln(I_OUT - I_leak(T)) against 1/kT.
+are schematics. At each setting dEa', g and the part of the leakage floor
+that is kept come from one fit, described in section 2.2.
 
 2.2 Leakage floor
 -----------------
@@ -82,18 +96,27 @@ ln(I_OUT - I_leak(T)) against 1/kT.
 The floor is read from a second core in the same deck, whose reference pin is
 held 0.3 V below VSS through 1 kOhm. Every nfet gate in that core is then
 off, and the current that its output draws from a ring bias network is the
-junction leakage of the output node, which adds to I_OUT in operation. The
-floor at 50 and 70 C sets I_leak(70 C) and E_leak. At 0 and 25 C it falls
-to tens of fA, where the simulator's junction conductance (gmin, 1 fS) would
-bend the law.
+junction leakage of the output node. The floor at 50 and 70 C sets
+I_leak(70 C) and E_leak. At 0 and 25 C it falls to tens of fA, where the
+simulator's junction conductance (gmin, 1 fS) would bend the law.
 
-Two other definitions were tried and dropped. With VG2 pulled to VSS the
-loop lost regulation (X at 0.33 V, below SL at 0.35 V, in a scratch run on
-the schematic core at 70 C), and the floor read 18.6 pA at 70 C. Subtracted
-from I_OUT it raised the largest residual of the 200 meV fit from 0.0037 to
-0.0129. With the reference pin at VSS, the output devices still conducted at
-a gate-source voltage near -0.04 V and the floor read 15 pA at 70 C, of
-which 10.6 pA was channel current that does not exist in operation.
+At each setting the fit subtracts a fraction s of the measured floor from
+I_OUT and fits ln(I_OUT - s I_leak(T)) against 1/kT by least squares. The
+fraction is chosen from 0 to 1 in steps of 0.001 for the smallest sum of
+squared residuals, so the floor is kept only as far as it lowers the
+residual, and the model card of the setting carries s I_leak(70 C). The
+figure leak_scale_N gives s at the N meV setting. Subtracting the whole floor
+at every setting, as the model did before, raised the largest residual of
+the 200 meV fit from 0.0036 to 0.0060 at ss_cold and moved dEa' from 199.79
+to 198.98 meV. The fit now keeps the whole floor at 50, 100 and 150 meV,
+where it lowers the residual slightly, and none of it at 200 meV.
+
+Two other definitions of the floor were tried and dropped. With VG2 pulled
+to VSS the loop lost regulation (X at 0.33 V, below SL at 0.35 V, in a
+scratch run on the schematic core at 70 C), and the floor read 18.6 pA at
+70 C. With the reference pin at VSS, the output devices still conducted at a
+gate-source voltage near -0.04 V and the floor read 15 pA at 70 C, of which
+10.6 pA was channel current that does not exist in operation.
 
 2.3 Rings
 ---------
@@ -102,19 +125,38 @@ One ring with its next stage (a flip-flop clock pin and 5 fF) runs from a
 20 us supply ramp at three bias currents a temperature: 100 pA, 5 nA and
 7.5 nA at 0 C, and 560 pA, 5 nA and 18 nA at 70 C. These are the signal
 currents at 200 meV and 100 meV and the window current. Each run lasts 5.5
-nominal periods (N C_P VDD / I with N C_P = 2.1 pF). K at each temperature
-is the mean f/I of its three runs, and k_spread_pct gives the largest
-deviation of a run from it.
+nominal periods (N C_P VDD / I with N C_P = 2.1 pF) with the step held under
+1/300 of a period. K at each temperature is the mean f/I of its three runs,
+and k_spread_pct gives the largest deviation of a run from it.
 
-2.4 Fitted values
+ngspice's ``reset`` restores the temperature of the corner's header. Every
+deck of the bench therefore sets its temperature after each ``reset``, and
+the bench reads the analysis temperatures that each deck's log reports
+("Doing analysis at TEMP = ...") and compares them, in order, with those
+that the deck meant to run. A missing, extra or different temperature fails
+the bench. The model's own deck has no header and runs at ngspice's 27 C,
+because the model takes its temperature from the TEMP port.
+
+2.4 Window reference
+--------------------
+
+The window ring runs alone with its next stage on the bench's window
+reference (5 nA in parallel with 10 GOhm) at 0, 25, 50 and 70 C, 5.5
+nominal periods each. The mean voltage of its bias pin over the whole
+periods after the first gives vwin_cold and vwin_hot at 0 and 70 C, and the
+periods at all four temperatures are the transistor window periods of
+section 3. The resistance adds 1.3% (ss_cold, 0 C) to 2.35% (ff_hot, 70 C) to the 5 nA,
+as the figures iwin_cold_na and iwin_hot_na show.
+
+2.5 Fitted values
 -----------------
 
 The table gives the fitted parameters at the three sign-off corners, from
-the runs of section 3.
+the runs of section 3.2.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 18 18 18
+   :widths: 40 12 16 16 16
 
    * - Figure
      - Unit
@@ -123,7 +165,7 @@ the runs of section 3.
      - ff_hot
    * - dea_fit_50_mev
      - meV
-     - 49.846
+     - 49.847
      - 50.607
      - 49.148
    * - dea_fit_100_mev
@@ -138,9 +180,9 @@ the runs of section 3.
      - 149.48
    * - dea_fit_200_mev
      - meV
-     - 198.77
-     - 198.98
-     - 198.55
+     - 199.56
+     - 199.79
+     - 199.33
    * - gain_100
      - 1
      - 1.0306
@@ -148,75 +190,109 @@ the runs of section 3.
      - 1.0416
    * - gain_200
      - 1
-     - 0.92954
-     - 0.91678
-     - 0.94263
-   * - fit_dev_200 (largest ln residual)
+     - 0.96019
+     - 0.94757
+     - 0.97317
+   * - leak_scale_50, _100, _150, _200 (part of the floor kept)
+     - 1
+     - 1, 1, 1, 0
+     - 1, 1, 1, 0
+     - 1, 1, 1, 0
+   * - fit_residual_200 (largest ln residual of the 200 meV fit)
      - ln
-     - 0.0060
-     - 0.0060
-     - 0.0061
-   * - model_dev_pct (model against block runs, 100 and 200 meV)
+     - 0.0037
+     - 0.0036
+     - 0.0038
+   * - model_dev_200_pct (model's I_OUT against the 200 meV block runs, worst of four temperatures)
      - %
-     - 0.600
-     - 0.595
-     - 0.604
-   * - ileak_pa (70 C)
+     - 0.369
+     - 0.360
+     - 0.378
+   * - ileak_pa (measured floor at 70 C)
      - pA
      - 4.396
-     - 4.385
+     - 4.384
      - 4.414
    * - eleak_ev
      - eV
      - 0.967
      - 0.969
      - 0.965
+   * - iwin_cold_na, iwin_hot_na (window current with the source resistance)
+     - nA
+     - 5.0841, 5.0984
+     - 5.0650, 5.0793
+     - 5.1032, 5.1175
    * - k_cold_hz_per_na
      - Hz/nA
-     - 282.04
+     - 282.38
      - 278.66
-     - 290.09
+     - 291.21
    * - k_hot_hz_per_na
      - Hz/nA
-     - 282.50
-     - 279.12
+     - 281.97
+     - 278.43
      - 290.68
    * - k_spread_pct
      - %
-     - 0.456
+     - 0.462
      - 0.500
-     - 0.535
+     - 0.408
 
 3. Model against the transistors
 ================================
 
-3.1 Transistor figure
----------------------
+3.1 Transistor runs
+-------------------
 
-The transistor figure is the window-count ratio of row 5 at 100 meV, taken
-from a short run of the whole analog part (string, core and both rings, as
-tally_analog) at 0 C and at 70 C. Each run starts from the computed operating
-point with both rings held in their power-up state (N1 high, N2, N3 and the
-latch output low), so I_OUT is settled from the start, and runs for 5.5
-nominal window-ring periods. The periods of FSIG and FWIN are the means over
-the rising edges after the first cycle. A period more than 1% from the
-median of its run, or a drift of more than 0.2% between the first and last
-halves of the run, fails the bench. The ratio is
+The transistor figures come from short runs of single rings, each of 5.5
+nominal periods with the step held under 1/300 of a period, because a
+whole-circuit transient over many window periods takes minutes. The signal
+ring runs on the string and the core in tally_analog, at 100 meV at 0 and
+70 C and at 200 meV at 25 and 50 C. The window ring's bias pin in that deck
+is held at VDD through 1 kOhm, so the window ring carries no current and
+stays in its power-up state. The run length comes from I_OUT of the block
+runs. Each run starts from the computed operating point with both rings held
+in their power-up state (N1 high, N2, N3 and the latch output low), so I_OUT
+is settled from the start. The window periods come from the runs of
+section 2.4.
 
-   ratio = (T_win(70 C) / T_sig(70 C)) / (T_win(0 C) / T_sig(0 C))
+The period of each run is the mean over the rising edges after the first
+cycle. A period more than 1% from the median of its run, or a drift of more
+than 0.2% between the first and last halves of the run, fails the bench. A
+transistor window count is
 
-and the model's ratio is the ratio of its continuous counts. The agreement
-row judges ratio_error_pct = 100 abs(ratio_model / ratio_transistor - 1).
+   count = L T_win(T) / T_sig(T)
 
-3.2 Results
+for a window of L cycles, and the model's count is its continuous phase at
+the close of the window.
+
+3.2 Figures
 -----------
 
-The figures come from one run at each corner, one corner at a time, with the
-sign-off configuration holding the model bench and the compiled model::
+The bench prints three comparisons. The fit uses I_OUT of the block runs at
+0, 25, 50 and 70 C and the mean f/I of the ring runs, and no window count.
+The first comparison follows the fitted I_OUT(70 C) / I_OUT(0 C) closely,
+while the other two compare absolute window counts, which the fit did not
+use.
 
-   signoff sim CONFIG model --corner CORNER
+- ratio_error_pct (row model_agreement, at most 5%) compares the period
+  ratio of the short runs, (T_win(70 C) / T_sig(70 C)) / (T_win(0 C) /
+  T_sig(0 C)) at 100 meV, with the model's count ratio at the same
+  temperatures. Both are taken at the two temperatures of the fit.
+- count_error_pct (own row model_counts, at most 2%) is the worse of the
+  absolute 64-cycle window counts at 0 and 70 C, 100 meV, model against
+  transistors. count_cold_error_pct and count_hot_error_pct keep their signs.
+- count4_error_pct (own row model_counts4, at most 2%) is the worse of the
+  4096-cycle window counts at 25 and 50 C, 200 meV, model against
+  transistors. The model's K and V_IWIN are interpolated there.
 
-The table gives the figures of the agreement row and the counts behind it.
+The figures come from one run at each corner, one corner at a time, with a
+configuration that holds the model bench and the compiled model::
+
+   signoff sim CONFIG model --corner CORNER --out build/runs/model_CORNER
+
+The table gives the figures and the counts behind them.
 
 .. list-table::
    :header-rows: 1
@@ -227,47 +303,70 @@ The table gives the figures of the agreement row and the counts behind it.
      - ss_cold
      - ff_hot
    * - ratio_transistor
-     - 2.3645
-     - 2.3765
-     - 2.3533
+     - 2.3646
+     - 2.3764
+     - 2.3534
    * - ratio_model
-     - 2.3647
-     - 2.3757
-     - 2.3543
+     - 2.3581
+     - 2.3691
+     - 2.3478
    * - ratio_error_pct (at most 5)
-     - 0.0071
-     - 0.032
-     - 0.042
-   * - count_cold_transistor
-     - 95.758
-     - 92.985
-     - 98.515
-   * - count_hot_transistor
-     - 226.43
-     - 220.98
-     - 231.84
-   * - count_cold_model (whole count)
-     - 97.156 (97)
-     - 93.993 (93)
-     - 100.34 (100)
-   * - count_hot_model (whole count)
-     - 229.75 (229)
-     - 223.30 (223)
-     - 236.24 (236)
-   * - wall time of the bench
-     - 1 min 17 s
-     - 1 min 16 s
-     - 1 min 32 s
+     - 0.272
+     - 0.309
+     - 0.238
+   * - count_cold_transistor, count_cold_model
+     - 95.757, 95.548
+     - 92.986, 92.787
+     - 98.514, 98.312
+   * - count_hot_transistor, count_hot_model
+     - 226.42, 225.31
+     - 220.97, 219.82
+     - 231.84, 230.81
+   * - count_cold_error_pct, count_hot_error_pct
+     - -0.219, -0.490
+     - -0.214, -0.522
+     - -0.205, -0.442
+   * - count_error_pct (at most 2)
+     - 0.490
+     - 0.522
+     - 0.442
+   * - count4_25c_transistor, count4_25c_model
+     - 162.74, 163.58
+     - 159.65, 160.60
+     - 165.95, 166.69
+   * - count4_50c_transistor, count4_50c_model
+     - 297.69, 298.04
+     - 292.28, 292.81
+     - 303.31, 303.49
+   * - count4_25c_error_pct, count4_50c_error_pct
+     - +0.521, +0.116
+     - +0.593, +0.180
+     - +0.447, +0.059
+   * - count4_error_pct (at most 2)
+     - 0.521
+     - 0.593
+     - 0.447
+   * - CPU time of the bench (wall time)
+     - 126 s (2 min 7 s)
+     - 118 s (1 min 59 s)
+     - 145 s (2 min 25 s)
 
-The model's counts are 1.5 to 1.9% above the transistor counts. The model
-takes I_WIN as exactly 5 nA, while the 10 GOhm source impedance across the
-bench's IWIN source draws a little more from the window ring's bias diode.
-At tt and 0 C the window ring runs with a period of 695.3 us in the whole
-circuit against 707.9 us on exactly 5 nA. The offset is nearly the same at
-0 and 70 C, so it cancels in the ratio.
+The model's counts at 100 meV are 0.2 to 0.5% below the transistor counts,
+and its 200 meV counts 0.1 to 0.6% above them. The rest of the difference
+is the oscillator constant, which the model holds equal in both rings. In
+the transistor runs at ss_cold, f/I of the window ring falls from 279.2 to
+278.5 Hz/nA between 0 and 70 C, while that of the signal ring at 100 meV
+rises from 279.5 to 279.6 Hz/nA and that at 200 meV reads 277.2 Hz/nA.
+Before the window current was modelled, the model's count ratio agreed with
+the transistors to 0.03%, because the rise of I_WIN with V_IWIN (+0.28%
+from 0 to 70 C) cancelled this difference, and its absolute counts were
+1.1 to 1.9% high.
 
-At most three ngspice runs go at once in the bench, each on one thread. The
-longest is the whole-circuit run at 70 C.
+The bench runs its ngspice decks one at a time, each on one thread, because
+signoff passes no job count to a command bench and each bench run is one of
+its jobs. The block runs take about 2 s, the six ring runs 38 to 46 s, the
+four signal runs 54 to 66 s, the four window runs 23 to 30 s and the model
+run under 1 s.
 
 3.3 Power-of-4 mode
 -------------------
@@ -285,37 +384,47 @@ shift at 4096 cycles, and dea4_mev is the slope of ln(term) against 1/kT.
      - ss_cold
      - ff_hot
    * - count4_0c
-     - 81
      - 80
-     - 83
+     - 78
+     - 82
    * - count4_25c
+     - 163
+     - 160
      - 166
-     - 162
-     - 170
    * - count4_50c
-     - 302
-     - 296
-     - 309
+     - 298
+     - 292
+     - 303
    * - count4_70c
-     - 462
      - 452
-     - 472
+     - 444
+     - 460
    * - dea4_mev (720 to 880)
-     - 802.60
-     - 799.01
-     - 801.29
+     - 799.54
+     - 802.47
+     - 796.15
 
-3.4 Failure met in the short run
---------------------------------
+3.4 Failures met in the short runs
+----------------------------------
 
 With the system bench's simulator options (trtol=1, abstol=1e-14,
 chgtol=1e-17, xmu=0), the first ff_hot run failed its own check. At 0 C the
 signal ring's output latch flipped for one step and back while both of its
 inputs held it (SETN and RSTN high), which gave a 4 ns pulse on FSIG 62 us
 after a regular edge. The bench reported a period spread instead of a
-figure. The short runs now use gear integration with abstol=1e-18 and
-chgtol=1e-18, as the ring bench does, and all three corners then pass the
-checks of section 3.1.
+figure. The short runs use gear integration with abstol=1e-18 and
+chgtol=1e-18, as the ring bench does.
+
+The ring deck set the temperature once, before the first ``reset``, so every
+ring run ran at the header's temperature. At ss_cold the 70 C runs read
+"Doing analysis at TEMP = 0.000000", and K rose 0.17% from 0 to 70 C where
+the ring falls 0.08%. The temperature check of section 2.3 now catches this.
+
+With the window ring's bias network added to the block deck, the operating
+point at 0 C failed gmin and source stepping at the first three settings,
+and ngspice's fallback, a transient operating point, gave an I_OUT of
+-360 nA at 100 meV. The bias pin voltage now comes from the window ring's
+own runs, and a log line "source stepping failed" fails the bench.
 
 4. Storage history
 ==================
@@ -327,16 +436,20 @@ The record is made by the target below, outside CI::
 
    make model-history
 
-It writes a header that loads the kit's typical corner (``.lib`` of the
-combined sky130 library, gmin=1e-15, 1.8 V) and runs the block runs of
-section 2 through ngspice on the schematics of all three cells. It then runs
-the model through a storage history of 2 days at 5 C, 2 days at 25 C and
-2 days at 40 C in turn, joined by one-hour ramps, in real time with steps of
-up to 60 s. Both the 100 meV setting with 64-cycle windows and the 200 meV
-setting with 4096-cycle windows are simulated in the same run. Within a
-plateau each phase grows linearly, so every window close is found afterwards
-from the phases, written with 15 digits. Each window's count is the
-difference of the whole signal cycles at its two closes.
+The record is the model alone at tt. It writes a header that loads the
+kit's typical corner (``.lib`` of the combined sky130 library, gmin=1e-15,
+1.8 V), runs the block runs and the ring runs of section 2 through ngspice on
+the schematics of all three cells, and fits the model. No transistor run
+and no RTL take part in the history itself. The window ring runs on exactly
+5 nA (gwin = 0), the current of the ideal integral below.
+
+The model then runs through a storage history of 2 days at 5 C, 2 days at
+25 C and 2 days at 40 C in turn, joined by one-hour ramps, in real time with
+steps of up to 60 s. Both the 100 meV setting with 64-cycle windows and the
+200 meV setting with 4096-cycle windows are simulated in the same run.
+Within a plateau each phase grows linearly, so every window close is found
+afterwards from the phases, written with 15 digits. Each window's count is
+the difference of the whole signal cycles at its two closes.
 
 Each window adds count^n shifted left by (n - 1) log2(4096/L) bits to a
 96-bit accumulator that saturates. The ideal value is the Arrhenius integral
@@ -348,7 +461,9 @@ with the setting's nominal dEa and with f_25 the model's window frequency at
 25 C. The error is ACC over the ideal value, less one. The last column gives
 the error after a one-temperature trim at 25 C, which scales each power so
 that the 25 C plateau reads its ideal value. A window is placed in the span
-where it closes, and the whole history includes the ramps.
+where it closes, and the whole history includes the ramps. The 5 C and
+40 C plateaus err in opposite directions after the trim, so the whole history
+reads less than its worst plateau, and the record gives both.
 
 4.2 Parameters
 --------------
@@ -361,56 +476,78 @@ The block runs at tt gave the parameters below, with the schematic core.
 
    * - Parameter
      - Value
-   * - dEa' and g, 100 meV setting
+   * - dEa' and g, 100 meV setting (whole floor kept)
      - 99.281 meV, 1.03059
-   * - dEa' and g, 200 meV setting
-     - 198.768 meV, 0.92957
-   * - I_leak(70 C) and E_leak
+   * - dEa' and g, 200 meV setting (no floor kept)
+     - 199.563 meV, 0.96022
+   * - largest ln residual of the 200 meV fit
+     - 0.0037
+   * - measured floor I_leak(70 C) and E_leak
      - 4.396 pA, 0.9674 eV
    * - K(0 C) and K(70 C)
-     - 282.04 Hz/nA, 282.50 Hz/nA
+     - 282.38 Hz/nA, 281.97 Hz/nA
 
 4.3 Results
 -----------
 
-The table is the one that the target wrote in build/model/history/history.txt.
-The target ran in 30 s. No accumulator saturated.
+The tables are the ones that the target wrote in
+build/model/history/history.txt. The target ran in 54 s on one thread. No
+accumulator saturated. The first table gives every span.
 
 =======  ======  =====  =============  ========  ==========  ======================  ============  =======  ============
 Setting  Window  Power  Span           Windows   Mean count  ACC                     Ideal         Error %  After trim %
 =======  ======  =====  =============  ========  ==========  ======================  ============  =======  ============
-100 meV  64      1      5 C, 2 days    3807996   104.808     399108196               3.759996e+08  +6.146   +0.154
-100 meV  64      1      25 C, 2 days   3809778   138.378     527187660               4.974274e+08  +5.983   +0.000
-100 meV  64      1      40 C, 2 days   3811113   166.516     634612960               5.993743e+08  +5.879   -0.098
-100 meV  64      1      whole history  11587623  136.578     1582612415              1.493279e+09  +5.982   -0.000
-100 meV  64      2      5 C, 2 days    3807996   104.808     2677148103040           2.374954e+12  +12.724  +0.355
-100 meV  64      2      25 C, 2 days   3809778   138.378     4668916494336           4.156615e+12  +12.325  +0.000
-100 meV  64      2      40 C, 2 days   3811113   166.516     6763164230016           6.034990e+12  +12.066  -0.231
-100 meV  64      2      whole history  11587623  136.578     14302408434112          1.273857e+13  +12.276  -0.043
-100 meV  64      4      5 C, 2 days    3807996   104.808     120463130411663884288   9.475248e+19  +27.135  +0.760
-100 meV  64      4      25 C, 2 days   3809778   138.378     366213098414876393472   2.902418e+20  +26.175  +0.000
-100 meV  64      4      40 C, 2 days   3811113   166.516     768145794946495414272   6.118337e+20  +25.548  -0.497
-100 meV  64      4      whole history  11587623  136.578     1270856210692283564032  1.009551e+21  +25.883  -0.231
-200 meV  4096    1      5 C, 2 days    59499     95.321      5671525                 5.798226e+06  -2.185   +0.282
-200 meV  4096    1      25 C, 2 days   59528     166.279     9898275                 1.014799e+07  -2.461   +0.000
-200 meV  4096    1      40 C, 2 days   59549     240.986     14350497                1.473386e+07  -2.602   -0.145
-200 meV  4096    1      whole history  181056    167.516     30329709                3.110002e+07  -2.477   -0.017
-200 meV  4096    2      5 C, 2 days    59499     95.321      540630775               5.647688e+08  -4.274   +0.616
-200 meV  4096    2      25 C, 2 days   59528     166.279     1645890359              1.729976e+09  -4.860   +0.000
-200 meV  4096    2      40 C, 2 days   59549     240.986     3458274897              3.646813e+09  -5.170   -0.325
-200 meV  4096    2      whole history  181056    167.516     5716837181              6.017392e+09  -4.995   -0.141
-200 meV  4096    4      5 C, 2 days    59499     95.321      4912863517735           5.358235e+12  -8.312   +1.293
-200 meV  4096    4      25 C, 2 days   59528     166.279     45508570296803          5.027596e+13  -9.482   +0.000
-200 meV  4096    4      40 C, 2 days   59549     240.986     200837567345457         2.234125e+14  -10.105  -0.687
-200 meV  4096    4      whole history  181056    167.516     253849336676669         2.819217e+14  -9.957   -0.525
+100 meV  64      1      5 C, 2 days    3811670   104.808     399493259               3.760304e+08  +6.240   +0.242
+100 meV  64      1      25 C, 2 days   3810089   138.378     527230696               4.974681e+08  +5.983   +0.000
+100 meV  64      1      40 C, 2 days   3808903   166.516     634244959               5.994233e+08  +5.809   -0.164
+100 meV  64      1      whole history  11589421  136.562     1582674387              1.493401e+09  +5.978   -0.005
+100 meV  64      2      5 C, 2 days    3811670   104.808     2679731026624           2.375148e+12  +12.824  +0.444
+100 meV  64      2      25 C, 2 days   3810089   138.378     4669297638016           4.156955e+12  +12.325  +0.000
+100 meV  64      2      40 C, 2 days   3808903   166.516     6759242392384           6.035484e+12  +11.992  -0.297
+100 meV  64      2      whole history  11589421  136.562     14301456604864          1.273961e+13  +12.260  -0.058
+100 meV  64      4      5 C, 2 days    3811670   104.808     120579353155189080064   9.476024e+19  +27.247  +0.849
+100 meV  64      4      25 C, 2 days   3810089   138.378     366242994782673043456   2.902655e+20  +26.175  +0.000
+100 meV  64      4      40 C, 2 days   3808903   166.516     767700361768886075392   6.118838e+20  +25.465  -0.563
+100 meV  64      4      whole history  11589421  136.562     1270555796998719275008  1.009634e+21  +25.843  -0.263
+200 meV  4096    1      5 C, 2 days    59557     95.250      5672796                 5.798701e+06  -2.171   +0.162
+200 meV  4096    1      25 C, 2 days   59533     166.502     9912354                 1.014882e+07  -2.330   +0.000
+200 meV  4096    1      40 C, 2 days   59514     241.547     14375434                1.473507e+07  -2.441   -0.113
+200 meV  4096    1      whole history  181084    167.715     30370571                3.110257e+07  -2.353   -0.024
+200 meV  4096    2      5 C, 2 days    59557     95.250      540344576               5.648150e+08  -4.332   +0.286
+200 meV  4096    2      25 C, 2 days   59533     166.502     1650440056              1.730117e+09  -4.605   +0.000
+200 meV  4096    2      40 C, 2 days   59514     241.547     3472359114              3.647112e+09  -4.792   -0.195
+200 meV  4096    2      whole history  181084    167.715     5735414915              6.017885e+09  -4.694   -0.093
+200 meV  4096    4      5 C, 2 days    59557     95.250      4902818846576           5.358674e+12  -8.507   +0.537
+200 meV  4096    4      25 C, 2 days   59533     166.502     45756985700548          5.028007e+13  -8.996   +0.000
+200 meV  4096    4      40 C, 2 days   59514     241.547     202599095274954         2.234307e+14  -9.324   -0.360
+200 meV  4096    4      whole history  181084    167.715     255868648811327         2.819448e+14  -9.249   -0.278
 =======  ======  =====  =============  ========  ==========  ======================  ============  =======  ============
+
+The second table sets the whole history beside its worst plateau, before
+and after the trim. The trim plateau (25 C) reads zero after the trim by
+construction.
+
+=======  ======  =====  ===============  =====================  ==========================  ==========================
+Setting  Window  Power  Whole history %  Worst plateau %        Whole history after trim %  Worst plateau after trim %
+=======  ======  =====  ===============  =====================  ==========================  ==========================
+100 meV  64      1      +5.978           +6.240 (5 C, 2 days)   -0.005                      +0.242 (5 C, 2 days)
+100 meV  64      2      +12.260          +12.824 (5 C, 2 days)  -0.058                      +0.444 (5 C, 2 days)
+100 meV  64      4      +25.843          +27.247 (5 C, 2 days)  -0.263                      +0.849 (5 C, 2 days)
+200 meV  4096    1      -2.353           -2.441 (40 C, 2 days)  -0.024                      +0.162 (5 C, 2 days)
+200 meV  4096    2      -4.694           -4.792 (40 C, 2 days)  -0.093                      +0.286 (5 C, 2 days)
+200 meV  4096    4      -9.249           -9.324 (40 C, 2 days)  -0.278                      +0.537 (5 C, 2 days)
+=======  ======  =====  ===============  =====================  ==========================  ==========================
 
 Before trim, the error follows the gain g and the difference between dEa'
 and the nominal setting, and it grows with the power (about +6% a power at
-100 meV, and -2.5% a power at 200 meV). After the trim at 25 C, the whole
-history reads within 0.6% of the ideal value at every power. The rest comes
-from the slope (dEa' of 198.8 meV against 200 meV, four times that at power
-4) and from the whole counts.
+100 meV, and -2.4% a power at 200 meV). After the trim at 25 C, the whole
+history reads within 0.3% of the ideal value at every power, and the worst
+plateau within 0.85% (5 C, 100 meV, power 4). At 200 meV and power 4 the
+5 C plateau reads +0.54% after the trim, against +1.29% before the leakage
+floor was dropped from the 200 meV fit. The rest comes from the slope
+(dEa' of 199.56 meV against 200 meV, four times that at power 4), from K,
+which falls 0.15% from 0 to 70 C while f_25 sets the ideal's time base, and
+from the whole counts.
 
 The history was run at tt only. It was not run at the other corners or with
 mismatch.
@@ -421,12 +558,13 @@ mismatch.
 The fault tests/faults/mux_200_on_tap3.patch wires both switches of the
 200 meV mux input to TAP3, the 150 meV tap, as if copied from the pair above
 them. It moves dEa' at the 200 meV setting and is aimed at the short row dea.
-It was tested once outside CI, on a copy of the repository in
+It was tested outside CI, on a copy of the repository in
 build/work/model/copy with the patch applied by ``patch -p1``. The arrhenius
 bench ran at tt without mismatch samples (``--samples 0``), and the model
 bench ran at tt.
 
-The table gives the figures before and after the patch.
+The table gives the figures before and after the patch. The model figures
+before the patch are those of section 3.2.
 
 .. list-table::
    :header-rows: 1
@@ -439,18 +577,26 @@ The table gives the figures before and after the patch.
      - 199.56 meV, met
      - 149.96 meV, missed
    * - model.dea_fit_200_mev
-     - 198.77 meV
+     - 199.56 meV
      - 149.83 meV
    * - model.gain_200
-     - 0.92954
+     - 0.96019
      - 1.0252
+   * - model.leak_scale_200
+     - 0
+     - 1
    * - model.dea4_mev (stretch, 720 to 880 meV)
-     - 802.60 meV
-     - 600.08 meV
+     - 799.54 meV
+     - 598.78 meV
+   * - model.count4_error_pct (own row, at most 2%)
+     - 0.521
+     - 0.406
    * - model.ratio_error_pct (100 meV, unaffected)
-     - 0.0071
-     - 0.0037
+     - 0.272
+     - 0.272
 
 The 200 meV setting then reads what the 150 meV setting reads, so
-dea_fit_200_mev equals dea_fit_150_mev. The model bench on the copy took
-1 min 13 s and the arrhenius run 3 s.
+dea_fit_200_mev equals dea_fit_150_mev and the fit keeps the whole floor, as
+it does at 150 meV. The model still follows the transistors at that setting,
+so the count rows pass. The fault is caught by the row dea, and the stretch
+row power4_dea misses its range as well. The model bench on the copy took 2 min 13 s and the arrhenius run 3 s.

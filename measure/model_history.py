@@ -3,27 +3,29 @@
 # ============================================================================
 import os
 import sys
+from collections import namedtuple
 
 import numpy as np
 
 from measure import model
-from measure.waveform import MeasureError, read_transient, read_values
+from measure.waveform import MeasureError, read_transient
 
 DAY  = 86400.0
 HOUR = 3600.0
 
-# Storage plateaus (C, days) in turn, joined by one-hour ramps
-PLATEAUS     = ((5, 2), (25, 2), (40, 2))
+# Storage plateaus (C, days) in turn, joined by one-hour ramps, the counting
+# modes (setting in meV, window length in FWIN cycles) and the powers
+Storage = namedtuple("Storage", "plateaus modes powers")
+RECORD  = Storage(plateaus=((5, 2), (25, 2), (40, 2)), modes=((100, 64), (200, 4096)),
+                  powers=(1, 2, 4))
+
 RAMP         = HOUR
 HISTORY_STEP = 60.0
-
-# Counting modes: setting in meV and window length in FWIN cycles
-MODES    = ((100, 64), (200, 4096))
-POWERS   = (1, 2, 4)
-TRIM_C   = 25
-ACC_BITS = 96
-ACC_FULL = (1 << ACC_BITS) - 1
-CHUNK    = 1 << 20
+TRIM_C       = 25
+ACC_BITS     = 96
+ACC_FULL     = (1 << ACC_BITS) - 1
+CHUNK        = 1 << 20
+WHOLE        = "whole history"
 
 # Typical corner, schematic cells
 CORNER = "tt"
@@ -35,29 +37,33 @@ CELLS  = ("dea_string", "tl_core", "ring")
 # ----------------------------------------------------------------------------
 # History
 # ----------------------------------------------------------------------------
-def temperature_points():
+def temperature_points(plateaus=RECORD.plateaus):
     """Corners of the piecewise-linear storage temperature, in s and C."""
-    points = [(0.0, float(PLATEAUS[0][0]))]
-    for index, (celsius, days) in enumerate(PLATEAUS):
+    points = [(0.0, float(plateaus[0][0]))]
+    for index, (celsius, days) in enumerate(plateaus):
         if index:
             points.append((points[-1][0] + RAMP, float(celsius)))
         points.append((points[-1][0] + days * DAY, float(celsius)))
     return points
 
 
-def spans():
+def plateau_name(celsius, days):
+    return f"{celsius} C, {days:g} day" + ("" if days == 1 else "s")
+
+
+def spans(plateaus=RECORD.plateaus):
     """Each plateau, and the whole history, as (name, start, stop) in s."""
-    points = temperature_points()
+    points = temperature_points(plateaus)
     result = []
-    for index, (celsius, days) in enumerate(PLATEAUS):
+    for index, (celsius, days) in enumerate(plateaus):
         start, stop = points[2 * index][0], points[2 * index + 1][0]
-        result.append((f"{celsius} C, {days} days", start, stop))
-    result.append(("whole history", 0.0, points[-1][0]))
+        result.append((plateau_name(celsius, days), start, stop))
+    result.append((WHOLE, 0.0, points[-1][0]))
     return result
 
 
-def temperature_at(time):
-    times, levels = zip(*temperature_points())
+def temperature_at(time, plateaus=RECORD.plateaus):
+    times, levels = zip(*temperature_points(plateaus))
     return np.interp(time, times, levels)
 
 
@@ -95,17 +101,17 @@ def accumulate(multiplicities, power, window_cycles):
     return min(total, ACC_FULL), total >= ACC_FULL
 
 
-def ideal_integral(start, stop, dea, power, window_rate):
+def ideal_integral(start, stop, dea, power, window_rate, plateaus=RECORD.plateaus):
     """Arrhenius integral in 4096-cycle windows of an ideal core over a span.
 
     window_rate is the FWIN frequency that sets the time base, in Hz.
     """
-    corners = [time for time, _ in temperature_points() if start < time < stop]
+    corners = [time for time, _ in temperature_points(plateaus) if start < time < stop]
     edges = np.array([start] + corners + [stop])
     total = 0.0
     for left, right in zip(edges[:-1], edges[1:]):
         time = np.linspace(left, right, 2001)
-        current = model.I_REF * np.exp(-dea * model.inverse_kt(temperature_at(time)))
+        current = model.I_REF * np.exp(-dea * model.inverse_kt(temperature_at(time, plateaus)))
         rate = window_rate / model.LONG_WINDOW_CYCLES * (
             model.LONG_WINDOW_CYCLES * current / model.I_WIN) ** power
         total += float(np.sum(np.diff(time) * (rate[1:] + rate[:-1]) / 2))
@@ -144,21 +150,22 @@ def kit_files(folder):
     return header, netlist, init
 
 
-def history_deck(cards, ring):
-    points = " ".join(f"{time:.9g} {celsius:g}" for time, celsius in temperature_points())
-    stop = temperature_points()[-1][0]
+def history_deck(cards, ring, storage=RECORD):
+    points = " ".join(f"{time:.9g} {celsius:g}"
+                      for time, celsius in temperature_points(storage.plateaus))
+    stop = temperature_points(storage.plateaus)[-1][0]
     models = []
     instances = []
     outputs = ["celsius"]
     lets = ["let celsius = v(temp)"]
-    for setting, _ in MODES:
+    for setting, _ in storage.modes:
         models.append(model.model_line(f"tally_{setting}", {**cards[setting], **ring}))
         instances.append(f"N{setting} temp signal_{setting} window_{setting} tally_{setting}")
         lets += [f"let signal{setting} = v(signal_{setting})",
                  f"let window{setting} = v(window_{setting})"]
         outputs += [f"signal{setting}", f"window{setting}"]
-    return f"""\
-* model history: storage at {', '.join(f'{c} C' for c, _ in PLATEAUS)} in turn
+    text = f"""\
+* model history: storage at {', '.join(f'{c} C' for c, _ in storage.plateaus)} in turn
 {chr(10).join(models)}
 
 * Storage temperature in C, as a voltage
@@ -176,14 +183,17 @@ wrdata model_history.txt {' '.join(outputs)}
 
 .end
 """
+    # The model reads its temperature from TEMP, and the deck has no header
+    return model.Deck(text, (model.SIMULATOR_DEFAULT_C,))
 
 
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
-def multiplicities_by_span(time, signal_phase, window_phase, window_cycles):
+def multiplicities_by_span(time, signal_phase, window_phase, window_cycles,
+                           plateaus=RECORD.plateaus):
     """{span name: {count: windows}}, each window placed by its end time."""
-    table = {name: {} for name, _, _ in spans()}
+    table = {name: {} for name, _, _ in spans(plateaus)}
     first = 0
     while True:
         ends, counts = window_counts(time, signal_phase, window_phase, window_cycles,
@@ -193,7 +203,7 @@ def multiplicities_by_span(time, signal_phase, window_phase, window_cycles):
         if np.any(counts < 0):
             raise MeasureError("a window count is negative")
         first += len(counts)
-        for name, start, stop in spans():
+        for name, start, stop in spans(plateaus):
             inside = counts[(ends > start) & (ends <= stop)]
             values, windows = np.unique(inside, return_counts=True)
             for count, number in zip(values.tolist(), windows.tolist()):
@@ -201,18 +211,21 @@ def multiplicities_by_span(time, signal_phase, window_phase, window_cycles):
     return table
 
 
-def records(data, cards, ring):
+def records(data, cards, ring, storage=RECORD):
+    if TRIM_C not in dict(storage.plateaus):
+        raise MeasureError(f"the history holds no {TRIM_C} C plateau to trim at")
     window_rate = oscillator_constant_at(TRIM_C, ring["k_cold"], ring["k_hot"]) * model.I_WIN
+    trim_span = plateau_name(TRIM_C, dict(storage.plateaus)[TRIM_C])
     rows = []
-    for setting, window_cycles in MODES:
+    for setting, window_cycles in storage.modes:
         table = multiplicities_by_span(data["time"], data[f"signal{setting}"],
-                                       data[f"window{setting}"], window_cycles)
+                                       data[f"window{setting}"], window_cycles, storage.plateaus)
         dea = setting / 1000
-        for power in POWERS:
+        for power in storage.powers:
             ratios = {}
-            for name, start, stop in spans():
+            for name, start, stop in spans(storage.plateaus):
                 acc, saturated = accumulate(table[name], power, window_cycles)
-                ideal = ideal_integral(start, stop, dea, power, window_rate)
+                ideal = ideal_integral(start, stop, dea, power, window_rate, storage.plateaus)
                 windows = sum(table[name].values())
                 if not windows:
                     raise MeasureError(f"no window closes within {name}")
@@ -222,20 +235,35 @@ def records(data, cards, ring):
                              "span": name, "windows": windows, "mean_count": mean,
                              "acc": acc, "saturated": saturated, "ideal": ideal,
                              "error_pct": 100 * (acc / ideal - 1)})
-            trim = ratios[f"{TRIM_C} C, {dict(PLATEAUS)[TRIM_C]} days"]
-            for row in rows[-len(spans()):]:
+            trim = ratios[trim_span]
+            for row in rows[-len(ratios):]:
                 row["trimmed_pct"] = 100 * (ratios[row["span"]] / trim - 1)
     return rows
 
 
-def table_text(rows):
-    header = ("Setting", "Window", "Power", "Span", "Windows", "Mean count", "ACC",
-              "Ideal", "Error %", "After trim %")
-    lines = [[f"{row['setting']} meV", f"{row['window']}", f"{row['power']}", row["span"],
-              f"{row['windows']}", f"{row['mean_count']:.3f}",
-              f"{row['acc']}" + (" (saturated)" if row["saturated"] else ""),
-              f"{row['ideal']:.6e}", f"{row['error_pct']:+.3f}", f"{row['trimmed_pct']:+.3f}"]
-             for row in rows]
+def worst_plateaus(rows):
+    """Whole history beside its worst plateau, before and after trim, for each mode and power."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["setting"], row["window"], row["power"]), []).append(row)
+    summary = []
+    for (setting, window, power), group in groups.items():
+        whole = [row for row in group if row["span"] == WHOLE]
+        plateaus = [row for row in group if row["span"] != WHOLE]
+        if len(whole) != 1 or not plateaus:
+            raise MeasureError(f"{setting} meV, power {power} lacks its whole history "
+                               f"or its plateaus")
+        entry = {"setting": setting, "window": window, "power": power}
+        for key in ("error_pct", "trimmed_pct"):
+            worst = max(plateaus, key=lambda row: abs(row[key]))
+            entry[key] = whole[0][key]
+            entry[f"worst_{key}"] = worst[key]
+            entry[f"worst_{key}_span"] = worst["span"]
+        summary.append(entry)
+    return summary
+
+
+def rst_table(header, lines):
     widths = [max(len(text) for text in column) for column in zip(header, *lines)]
     rule = "  ".join("=" * width for width in widths)
     text = [rule, "  ".join(name.ljust(width) for name, width in zip(header, widths)).rstrip(),
@@ -246,13 +274,67 @@ def table_text(rows):
     return "\n".join(text)
 
 
+def table_text(rows):
+    header = ("Setting", "Window", "Power", "Span", "Windows", "Mean count", "ACC",
+              "Ideal", "Error %", "After trim %")
+    lines = [[f"{row['setting']} meV", f"{row['window']}", f"{row['power']}", row["span"],
+              f"{row['windows']}", f"{row['mean_count']:.3f}",
+              f"{row['acc']}" + (" (saturated)" if row["saturated"] else ""),
+              f"{row['ideal']:.6e}", f"{row['error_pct']:+.3f}", f"{row['trimmed_pct']:+.3f}"]
+             for row in rows]
+    return rst_table(header, lines)
+
+
+def summary_text(summary):
+    header = ("Setting", "Window", "Power", "Whole history %", "Worst plateau %",
+              "Whole history after trim %", "Worst plateau after trim %")
+    lines = [[f"{entry['setting']} meV", f"{entry['window']}", f"{entry['power']}",
+              f"{entry['error_pct']:+.3f}",
+              f"{entry['worst_error_pct']:+.3f} ({entry['worst_error_pct_span']})",
+              f"{entry['trimmed_pct']:+.3f}",
+              f"{entry['worst_trimmed_pct']:+.3f} ({entry['worst_trimmed_pct_span']})"]
+             for entry in summary]
+    return rst_table(header, lines)
+
+
 def parameter_text(settings, ileak, eleak, constants):
     lines = [f"{nominal} meV setting: dEa' = {1000 * fitted['dea']:.3f} meV, "
-             f"g = {fitted['gain']:.5f}" for nominal, fitted in settings.items()]
-    lines += [f"I_leak(70 C) = {ileak * 1e12:.4g} pA, E_leak = {eleak:.4g} eV",
+             f"g = {fitted['gain']:.5f}, floor kept {fitted['leak_scale']:.3f}, "
+             f"largest ln residual {fitted['residual']:.4f}"
+             for nominal, fitted in settings.items()]
+    lines += [f"measured floor: I_leak(70 C) = {ileak * 1e12:.4g} pA, E_leak = {eleak:.4g} eV",
               f"K(0 C) = {constants[model.COLD_C] * 1e-9:.5g} Hz/nA, "
               f"K(70 C) = {constants[model.HOT_C] * 1e-9:.5g} Hz/nA"]
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def fitted_cards(settings, constants, storage):
+    """Model cards of each mode's setting, and the rings on exactly 5 nA.
+
+    The ideal integral counts windows of a 5 nA reference, so the history
+    leaves out the bench's source resistance across IWIN.
+    """
+    ring = {"iref": model.I_REF, "iwin": model.I_WIN, "k_cold": constants[model.COLD_C],
+            "k_hot": constants[model.HOT_C]}
+    cards = {setting: {key: settings[setting][key] for key in ("dea", "gain", "ileak", "eleak")}
+             for setting, _ in storage.modes}
+    return cards, ring
+
+
+def history(folder, cards, ring, storage=RECORD):
+    """Run the model through the storage history; records of every mode and power."""
+    model.run_decks(folder, {"model_history.sp": history_deck(cards, ring, storage)})
+    columns = ["celsius"] + [f"{kind}{setting}" for setting, _ in storage.modes
+                             for kind in ("signal", "window")]
+    time, data = read_transient(os.path.join(folder, "model_history.txt"), columns)
+    data["time"] = time
+    expected = temperature_at(time, storage.plateaus)
+    if np.max(np.abs(data["celsius"] - expected)) > 1e-6:
+        raise MeasureError("history temperature does not follow its plateaus")
+    return records(data, cards, ring, storage)
 
 
 def main(folder):
@@ -262,30 +344,17 @@ def main(folder):
     os.environ["SPICE_USERINIT_DIR"] = init
 
     # Block runs at the typical corner
-    decks = {f"model_ring_{celsius}c.sp": model.ring_deck(header, netlist, VDD, celsius)
-             for celsius in model.RING_CURRENTS}
-    decks["model_blocks.sp"] = model.block_deck(header, netlist, VDD)
-    model.run_decks(folder, decks)
-    values = read_values(os.path.join(folder, "model_blocks.txt"), model.block_keys())
+    values = model.block_runs(folder, header, netlist, VDD)
     ileak, eleak, settings = model.core_parameters(values)
-    constants, _ = model.ring_constants(folder, VDD)
+    constants, _ = model.ring_runs(folder, header, netlist, VDD)
 
     # History on the model
-    ring = {"iref": model.I_REF, "iwin": model.I_WIN, "k_cold": constants[model.COLD_C],
-            "k_hot": constants[model.HOT_C], "ileak": ileak, "eleak": eleak}
-    cards = {setting: {"dea": settings[setting]["dea"], "gain": settings[setting]["gain"]}
-             for setting, _ in MODES}
-    model.run_decks(folder, {"model_history.sp": history_deck(cards, ring)})
-    columns = ["celsius"] + [f"{kind}{setting}" for setting, _ in MODES
-                             for kind in ("signal", "window")]
-    time, data = read_transient(os.path.join(folder, "model_history.txt"), columns)
-    data["time"] = time
-    expected = temperature_at(time)
-    if np.max(np.abs(data["celsius"] - expected)) > 1e-6:
-        raise MeasureError("history temperature does not follow its plateaus")
-
-    text = (parameter_text(settings, ileak, eleak, constants) + "\n\n"
-            + table_text(records(data, cards, ring)) + "\n")
+    cards, ring = fitted_cards(settings, constants, RECORD)
+    rows = history(folder, cards, ring, RECORD)
+    text = (f"Verilog-A model alone at {CORNER}, parameters from block runs of the schematic "
+            f"cells; no transistor or RTL run takes part in the history.\n\n"
+            + parameter_text(settings, ileak, eleak, constants) + "\n\n"
+            + table_text(rows) + "\n\n" + summary_text(worst_plateaus(rows)) + "\n")
     with open(os.path.join(folder, "history.txt"), "w") as handle:
         handle.write(text)
     print(text, end="")

@@ -3,12 +3,17 @@
 # ============================================================================
 import numpy as np
 
-from measure.waveform import (MeasureError, crossings, moving_mean, read_transient,
-                              read_values, report, run_file, window_mean)
+from measure.waveform import (MeasureError, check_pulses, crossings, moving_mean,
+                              read_transient, read_values, report, run_file, window_mean)
 
 WINDOW_CYCLES = 64
 SETTLE_BAND = 0.05
 PERIODS_AVERAGED = 4
+
+# An output pulse under this share of the window ring's period is an extra
+# edge. At 200 meV the signal ring is slower than the window ring, and each
+# output holds its level for about half of its own period.
+SHORTEST_PULSE = 0.25
 
 # Settling counts from the start of the supply ramp, not its end
 RAMP_START = 0.0
@@ -64,6 +69,9 @@ def main():
     # resolution of a count, so that those kicks are not taken for settling.
     cycle = period(time, data["fwin"], vdd, ramp_end, "fwin")
     window = WINDOW_CYCLES * cycle
+    after = time >= ramp_end
+    check_pulses(time[after], {ring: (data[ring][after], SHORTEST_PULSE * cycle)
+                                for ring in ("fsig", "fwin")}, vdd / 2)
     average_time, average = moving_mean(time, data["iout"], cycle)
     return {
         "settle_windows": settle_time(average_time, average) / window,

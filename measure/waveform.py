@@ -135,6 +135,33 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def shortest_pulse(time, signal, level):
+    """Shortest time between two successive crossings of a level, either way."""
+    rising = crossings(time, signal, level, rising=True)
+    falling = crossings(time, signal, level, rising=False)
+    edges = np.sort(np.concatenate((rising, falling)))
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges, so no whole pulse")
+    return float(np.min(np.diff(edges)))
+
+
+def check_pulses(time, signals, level):
+    """Fail on a pulse shorter than its signal's limit: an extra edge.
+
+    signals maps a name to (samples, shortest pulse in s). An edge that the
+    simulator flips for a few steps, or a runt from a slow sense node, shows
+    as such a pulse.
+    """
+    for name, (signal, shortest) in signals.items():
+        try:
+            width = shortest_pulse(time, signal, level)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        if width < shortest:
+            raise MeasureError(f"{name} has a pulse of {width:.3g} s, under {shortest:.3g} s, "
+                               f"so an extra edge")
+
+
 def read_transient(path, required=()):
     """Time (the scale column) and the vectors of a wrdata file."""
     data = read_wrdata(path, required)

@@ -64,6 +64,25 @@ def test_core_fit_sees_the_floor():
     assert abs(dea - DEA) > 0.003
 
 
+@pytest.mark.parametrize("part", [0.0, 0.5, 1.0])
+def test_floor_is_kept_as_far_as_the_currents_show_it(part):
+    temperatures = (0, 25, 50, 70)
+    currents = [signal(t, DEA, GAIN) + part * floor(t, ILEAK, ELEAK) for t in temperatures]
+    scale, dea, gain, residual = model.fit_core_and_floor(temperatures, currents, ILEAK, ELEAK)
+    assert scale == pytest.approx(part, abs=1e-9)
+    assert dea == pytest.approx(DEA, rel=1e-6)
+    assert gain == pytest.approx(GAIN, rel=1e-6)
+    assert residual < 1e-6
+
+
+def test_floor_that_bends_the_line_is_dropped():
+    # Currents that bend the other way from an added floor keep none of it
+    temperatures = (0, 25, 50, 70)
+    currents = [signal(t, DEA, GAIN) - floor(t, ILEAK, ELEAK) for t in temperatures]
+    scale, _, _, _ = model.fit_core_and_floor(temperatures, currents, ILEAK, ELEAK)
+    assert scale == 0.0
+
+
 def test_core_fit_is_not_swapped_in_temperature():
     temperatures = (70, 50, 25, 0)
     currents = [signal(t, DEA, GAIN) for t in temperatures]
@@ -101,6 +120,20 @@ def test_oscillator_constant_and_worst_spread(order):
     assert spread == pytest.approx((2.9e11 / np.mean(constants) - 1) * 100)
 
 
+def test_window_current_adds_the_source_resistance():
+    assert model.window_current(0, 0.65, 0.79) == pytest.approx(5e-9 + 0.65 / 10e9)
+    assert model.window_current(70, 0.65, 0.79) == pytest.approx(5e-9 + 0.79 / 10e9)
+    assert model.window_current(35, 0.65, 0.79) == pytest.approx(5e-9 + 0.72 / 10e9)
+
+
+def test_window_count_from_periods():
+    # A signal ring 1.5 times faster than the window ring counts 96 in 64 cycles
+    assert model.window_count(64, 700e-6 / 1.5, 700e-6) == pytest.approx(96)
+    assert model.window_count(4096, 700e-6, 700e-6 / 2) == pytest.approx(2048)
+    with pytest.raises(MeasureError):
+        model.window_count(64, 0.0, 700e-6)
+
+
 def test_count_ratio_from_periods():
     # Counts 80 at 0 C and 200 at 70 C in 64-cycle windows
     cold = (700e-6 / 80 * 64, 700e-6)
@@ -112,6 +145,23 @@ def test_count_ratio_from_periods():
 def test_ratio_error_in_both_orders():
     assert model.ratio_error_pct(2.5, 2.4) == pytest.approx(100 / 24)
     assert model.ratio_error_pct(2.4, 2.5) == pytest.approx(4.0)
+
+
+def test_count_error_keeps_its_sign():
+    assert model.count_error_pct(102, 100) == pytest.approx(2.0)
+    assert model.count_error_pct(100, 102) == pytest.approx(-100 * 2 / 102)
+    with pytest.raises(MeasureError):
+        model.count_error_pct(100, -1)
+
+
+@pytest.mark.parametrize("errors", [(0.3, -1.2), (-1.2, 0.3)])
+def test_worst_error_in_both_orders(errors):
+    assert model.worst_pct(errors) == pytest.approx(1.2)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        model.worst_pct([])
 
 
 # ----------------------------------------------------------------------------
@@ -186,6 +236,19 @@ def test_drifting_period_fails():
         model.settled_period(time, level, 0.9, "test")
 
 
+def test_pin_mean_over_whole_periods():
+    # The pin reads 0.7 V for 0.1 of each period and 0.6 V otherwise, so its
+    # mean over whole periods is 0.61 V, whatever the start-up does
+    period = 700e-6
+    rises = [100e-6 + n * period for n in range(7)]
+    time, level = pulses(rises, [period / 2] * 7, rises[-1] + period, edge=1e-9)
+    fine = np.linspace(time[0], time[-1], 200001)
+    pin = np.where(((fine - 100e-6) % period) < 0.1 * period, 0.7, 0.6)
+    pin[fine < 100e-6 + period] = 1.8
+    mean = model.settled_mean(fine, np.interp(fine, time, level), 0.9, pin)
+    assert mean == pytest.approx(0.61, abs=1e-3)
+
+
 def test_extra_edge_fails():
     period = 700e-6
     rises = sorted([100e-6 + n * period for n in range(6)] + [100e-6 + 2.6 * period])
@@ -200,17 +263,64 @@ def test_extra_edge_fails():
 # ----------------------------------------------------------------------------
 def test_block_deck_prints_every_key_once():
     deck = model.block_deck("header.spice", "cells.spice", 1.8)
-    printed = re.findall(r"^print (\S+) >> model_blocks.txt$", deck, re.MULTILINE)
+    printed = re.findall(r"^print (\S+) >> model_blocks.txt$", deck.text, re.MULTILINE)
     assert sorted(printed) == sorted(model.block_keys())
 
 
-def test_system_deck_kicks_both_rings_and_strips_includes():
-    deck = model.system_deck("header.spice", "cells.spice", 1.8, 70)
-    assert ".include dea_string.spice" not in deck
-    assert ".subckt tally_analog" in deck
-    assert "v(xana.xrsig.n1)=1.8" in deck
-    assert "v(xana.xrwin.n1)=1.8" in deck
-    assert "option temp = 70" in deck
+def test_signal_deck_kicks_both_rings_and_strips_includes():
+    deck = model.signal_deck("header.spice", "cells.spice", 1.8, 200, (25, 50), (2e-10, 4e-10))
+    assert ".include dea_string.spice" not in deck.text
+    assert ".subckt tally_analog" in deck.text
+    assert "v(xana.xrsig.n1)=1.8" in deck.text
+    assert "v(xana.xrwin.n1)=1.8" in deck.text
+    assert "VSEL0  sel0_s 0      1.8" in deck.text
+    assert "VSEL1  sel1_s 0      1.8" in deck.text
+    assert "RIWIN  vdd    iwin   1k" in deck.text
+    # The run at 200 pA lasts 5.5 periods of 2.1 pF x 1.8 V / 200 pA
+    assert "tran 6.3e-05 0.10395 0 6.3e-05" in deck.text
+
+
+def test_window_deck_has_the_bench_source_resistance():
+    deck = model.window_deck("header.spice", "cells.spice", 1.8)
+    assert "RIWIN  ibias   0     1e+10" in deck.text
+    assert deck.temperatures == model.WINDOW_TEMPERATURES_C
+
+
+def control_temperatures(text):
+    """Temperature of each analysis as the control lines set it; None after a reset."""
+    celsius = None
+    found = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line == "reset":
+            celsius = None
+        elif line.startswith("option temp = "):
+            celsius = float(line.split("=")[1])
+        elif line == "op" or line.startswith("tran "):
+            found.append(celsius)
+    return found
+
+
+def every_deck():
+    yield model.block_deck("header.spice", "cells.spice", 1.8)
+    for celsius in model.RING_CURRENTS:
+        yield model.ring_deck("header.spice", "cells.spice", 1.8, celsius)
+    yield model.window_deck("header.spice", "cells.spice", 1.8)
+    for setting, temperatures in model.SIGNAL_RUNS:
+        yield model.signal_deck("header.spice", "cells.spice", 1.8, setting, temperatures,
+                                [1e-9] * len(temperatures))
+
+
+@pytest.mark.parametrize("deck", list(every_deck()), ids=lambda deck: deck.text.split(":")[0])
+def test_every_reset_is_followed_by_its_temperature(deck):
+    found = control_temperatures(deck.text)
+    assert None not in found
+    assert found == list(deck.temperatures)
+
+
+def test_ring_deck_at_70_c_runs_at_70_c():
+    deck = model.ring_deck("header.spice", "cells.spice", 1.62, 70)
+    assert control_temperatures(deck.text) == [70, 70, 70]
 
 
 # ----------------------------------------------------------------------------
@@ -230,38 +340,27 @@ def compiled_model(tmp_path):
 
 def test_model_counts_follow_its_equations(tmp_path, compiled_model, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", compiled_model)
-    ring = {"iref": I_REF, "iwin": 5e-9, "k_cold": 2.80e11, "k_hot": 2.86e11,
-            "ileak": ILEAK, "eleak": ELEAK}
-    ratio = {"dea": 0.1, "gain": 1.03}
-    power4 = {"dea": DEA, "gain": GAIN}
+    # The window ring's pin at 0.65 V and 0.79 V behind 1 GOhm adds 13% to 14%
+    ring = {"iref": I_REF, "iwin": 5e-9, "gwin": 1e-9, "vwin_cold": 0.65, "vwin_hot": 0.79,
+            "k_cold": 2.80e11, "k_hot": 2.86e11}
+    ratio = {"dea": 0.1, "gain": 1.03, "ileak": 0.0, "eleak": ELEAK}
+    power4 = {"dea": DEA, "gain": GAIN, "ileak": ILEAK, "eleak": ELEAK}
     phases = model.model_run(str(tmp_path), ratio, power4, ring)
 
-    def count(celsius, dea, gain, cycles):
-        return cycles * (signal(celsius, dea, gain) + floor(celsius, ILEAK, ELEAK)) / 5e-9
+    def count(celsius, dea, gain, ileak, cycles):
+        window = 5e-9 + 1e-9 * (0.65 + 0.14 * celsius / 70)
+        return cycles * (signal(celsius, dea, gain) + floor(celsius, ileak, ELEAK)) / window
 
-    assert phases["phase_cold"] == pytest.approx(count(0, 0.1, 1.03, 64), rel=1e-4)
-    assert phases["phase_hot"] == pytest.approx(count(70, 0.1, 1.03, 64), rel=1e-4)
+    assert phases["phase_cold"] == pytest.approx(count(0, 0.1, 1.03, 0, 64), rel=1e-4)
+    assert phases["phase_hot"] == pytest.approx(count(70, 0.1, 1.03, 0, 64), rel=1e-4)
     for celsius in (0, 25, 50, 70):
-        assert phases[f"phase_4_{celsius}"] == pytest.approx(count(celsius, DEA, GAIN, 4096),
-                                                             rel=1e-4)
+        assert phases[f"phase_4_{celsius}"] == pytest.approx(
+            count(celsius, DEA, GAIN, ILEAK, 4096), rel=1e-4)
 
 
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
-def test_failing_deck_fails(tmp_path):
-    (tmp_path / "bad.sp").write_text("bad deck\nX1 a b nosuchcell\n.end\n")
-    with pytest.raises(MeasureError):
-        model.run_ngspice(str(tmp_path), "bad.sp")
-
-
-def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    (tmp_path / "any.sp").write_text("any deck\n.end\n")
-    with pytest.raises(MeasureError):
-        model.run_ngspice(str(tmp_path), "any.sp")
-
-
 def test_missing_block_values_fail(tmp_path):
     lines = [f"{key} = 1e-9" for key in model.block_keys() if key != "iout_s3_t50"]
     (tmp_path / "model_blocks.txt").write_text("\n".join(lines) + "\n")
@@ -275,9 +374,18 @@ def test_garbled_ring_file_fails(tmp_path):
         model.ring_constants(str(tmp_path), 1.8)
 
 
-def test_missing_system_file_fails(tmp_path):
+def test_missing_period_files_fail(tmp_path):
     with pytest.raises(MeasureError):
-        model.system_periods(str(tmp_path), 1.8, 0)
+        model.signal_periods(str(tmp_path), 1.8)
+    with pytest.raises(MeasureError):
+        model.window_periods(str(tmp_path), 1.8)
+
+
+def test_window_file_without_its_pin_fails(tmp_path):
+    for celsius in model.WINDOW_TEMPERATURES_C:
+        (tmp_path / model.window_file(celsius)).write_text("time out\n0 0\n1e-6 1.8\n")
+    with pytest.raises(MeasureError, match="missing pin"):
+        model.window_periods(str(tmp_path), 1.8)
 
 
 @pytest.mark.parametrize("environment", [

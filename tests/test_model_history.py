@@ -72,7 +72,7 @@ def test_accumulator_saturates():
 # ----------------------------------------------------------------------------
 def test_ideal_integral_on_a_plateau():
     name, start, stop = model_history.spans()[1]
-    celsius = model_history.PLATEAUS[1][0]
+    celsius = model_history.RECORD.plateaus[1][0]
     current = model.I_REF * math.exp(-0.2 / (BOLTZMANN_EV * (celsius + 273.15)))
     count = 4096 * current / model.I_WIN
     expected = (stop - start) * 1400.0 / 4096 * count ** 4
@@ -98,12 +98,63 @@ def test_history_holds_every_plateau_in_turn():
 
 
 def test_history_deck_follows_the_plateaus():
-    ring = {"iref": model.I_REF, "iwin": model.I_WIN, "k_cold": 2.8e11, "k_hot": 2.8e11,
-            "ileak": 4e-12, "eleak": 0.95}
-    cards = {100: {"dea": 0.1, "gain": 1.0}, 200: {"dea": 0.2, "gain": 0.93}}
+    ring = {"iref": model.I_REF, "iwin": model.I_WIN, "k_cold": 2.8e11, "k_hot": 2.8e11}
+    cards = {100: {"dea": 0.1, "gain": 1.0, "ileak": 4e-12, "eleak": 0.95},
+             200: {"dea": 0.2, "gain": 0.93, "ileak": 0.0, "eleak": 0.95}}
     deck = model_history.history_deck(cards, ring)
-    assert "pwl(0 5 172800 5 176400 25 349200 25 352800 40 525600 40)" in deck
-    assert "N200 temp signal_200 window_200 tally_200" in deck
+    assert "pwl(0 5 172800 5 176400 25 349200 25 352800 40 525600 40)" in deck.text
+    assert "N200 temp signal_200 window_200 tally_200" in deck.text
+    assert deck.temperatures == (model.SIMULATOR_DEFAULT_C,)
+
+
+def test_short_history_keeps_one_day_plateaus():
+    storage = model_history.Storage(((5, 1), (25, 1), (40, 1)), ((200, 4096),), (1, 4))
+    names = [name for name, _, _ in model_history.spans(storage.plateaus)]
+    assert names == ["5 C, 1 day", "25 C, 1 day", "40 C, 1 day", "whole history"]
+    deck = model_history.history_deck({200: {"dea": 0.2, "gain": 0.93, "ileak": 0.0,
+                                             "eleak": 0.95}},
+                                      {"k_cold": 2.8e11, "k_hot": 2.8e11}, storage)
+    assert "pwl(0 5 86400 5 90000 25 176400 25 180000 40 266400 40)" in deck.text
+    assert "tally_100" not in deck.text
+
+
+def test_history_without_its_trim_plateau_fails():
+    storage = model_history.Storage(((5, 1), (40, 1)), ((200, 4096),), (1,))
+    time, signal, window = linear_phases(1000, 1000, 10.0)
+    data = {"time": time, "signal200": signal, "window200": window}
+    with pytest.raises(MeasureError, match="25 C"):
+        model_history.records(data, {}, {"k_cold": 2.8e11, "k_hot": 2.8e11}, storage)
+
+
+# ----------------------------------------------------------------------------
+# Worst plateau
+# ----------------------------------------------------------------------------
+def summary_rows(errors, trimmed):
+    spans = ["5 C, 2 days", "25 C, 2 days", "40 C, 2 days", "whole history"]
+    return [{"setting": 200, "window": 4096, "power": 4, "span": span, "error_pct": error,
+             "trimmed_pct": trim} for span, error, trim in zip(spans, errors, trimmed)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_plateau_beside_the_whole_history(order):
+    # The 5 C and 40 C plateaus err in opposite directions, so the whole history
+    # reads less than either
+    errors = [-8.3, -9.5, -10.1][::order] + [-9.96]
+    trimmed = [+1.29, 0.0, -0.69][::order] + [-0.53]
+    summary = model_history.worst_plateaus(summary_rows(errors, trimmed))
+    assert len(summary) == 1
+    entry = summary[0]
+    assert entry["trimmed_pct"] == -0.53
+    assert entry["worst_trimmed_pct"] == 1.29
+    assert entry["worst_trimmed_pct_span"] == ("5 C, 2 days" if order == 1 else "40 C, 2 days")
+    assert entry["worst_error_pct"] == -10.1
+    assert entry["error_pct"] == -9.96
+
+
+def test_worst_plateau_needs_the_whole_history():
+    rows = summary_rows([1.0, 2.0, 3.0, 4.0], [0.1, 0.0, 0.2, 0.3])[:3]
+    with pytest.raises(MeasureError):
+        model_history.worst_plateaus(rows)
 
 
 def test_empty_span_fails():

@@ -105,11 +105,11 @@ def test_long_dip_is_not_averaged_away(tmp_path):
 
 
 def test_window_from_last_periods(tmp_path):
-    # FWIN runs at half speed for its first 0.5 ms
+    # FWIN runs at half speed for its first 12 cycles (0.48 ms)
     time, signals = waveforms()
     slow = square(time, 2 * FWIN_PERIOD, RAMP_END)
-    fast = square(time, FWIN_PERIOD, 0.5e-3 + RAMP_END)
-    signals["fwin"] = np.where(time < 0.5e-3 + RAMP_END, slow, fast)
+    fast = square(time, FWIN_PERIOD, 0.48e-3 + RAMP_END)
+    signals["fwin"] = np.where(time < 0.48e-3 + RAMP_END, slow, fast)
     write(tmp_path, time, signals)
     code, figures = run(tmp_path)
     assert code == 0
@@ -186,4 +186,15 @@ def test_missing_file(tmp_path):
     (tmp_path / "startup.txt").write_text(f"t_ramp_end = {RAMP_END}\nvdd = {VDD}\n")
     code, figures = run(tmp_path)
     assert code != 0
+    assert figures == {}
+
+
+def test_latch_flip_on_a_ring_output_fails(tmp_path):
+    # A 50 ns pulse in a low half of FWIN, as from an edge flipped for a step
+    time = np.sort(np.concatenate((np.linspace(0, T_STOP, 64001), [1.01201e-3, 1.01204e-3])))
+    _, signals = waveforms(time)
+    signals["fwin"][(time > 1.012e-3) & (time < 1.01205e-3)] = VDD
+    write(tmp_path, time, signals)
+    code, figures = run(tmp_path)
+    assert code == 1
     assert figures == {}

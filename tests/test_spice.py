@@ -1,0 +1,72 @@
+# ============================================================================
+# test_spice.py  ngspice runs and their log checks
+# ============================================================================
+import pytest
+
+from measure import spice
+from measure.waveform import MeasureError
+
+
+# ----------------------------------------------------------------------------
+# Analysis temperatures in the logs
+# ----------------------------------------------------------------------------
+GOOD_LOG = """Circuit: * model rings: one ring with its next stage at 70 c
+
+Reset re-loads circuit * model rings: one ring with its next stage at 70 c
+Doing analysis at TEMP = 70.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+Reset re-loads circuit * model rings: one ring with its next stage at 70 c
+Doing analysis at TEMP = 70.000000 and TNOM = 27.000000
+"""
+
+
+def test_good_log_passes():
+    assert spice.analysis_temperatures(GOOD_LOG) == [70.0, 70.0]
+    spice.check_temperatures("ring.sp", GOOD_LOG, (70, 70))
+
+
+@pytest.mark.parametrize("text, expected", [
+    (GOOD_LOG.replace("TEMP = 70.000000", "TEMP = 0.000000", 1), (70, 70)),
+    (GOOD_LOG, (70, 70, 70)),
+    (GOOD_LOG, (70,)),
+    (GOOD_LOG, (0, 70)),
+    ("no analysis\n", (70,)),
+])
+def test_wrong_missing_or_extra_temperature_fails(text, expected):
+    with pytest.raises(MeasureError, match="meant"):
+        spice.check_temperatures("ring.sp", text, expected)
+
+
+def test_garbled_temperature_fails():
+    with pytest.raises(MeasureError):
+        spice.analysis_temperatures("Doing analysis at TEMP = seventy and TNOM = 27\n")
+
+
+def test_deck_run_at_the_wrong_temperature_fails(tmp_path):
+    (tmp_path / "warm.sp").write_text("warm deck\nV1 a 0 1\nR1 a 0 1k\n"
+                                      ".control\noption temp = 40\nop\n.endc\n.end\n")
+    spice.run_ngspice(str(tmp_path), "warm.sp", (40,))
+    with pytest.raises(MeasureError, match="ran its analyses at 40 C, meant 70 C"):
+        spice.run_ngspice(str(tmp_path), "warm.sp", (70,))
+
+
+def test_failed_operating_point_fails():
+    assert spice.FAILURE.search("Warning: source stepping failed")
+    assert not spice.FAILURE.search("Warning: Dynamic gmin stepping failed")
+
+
+# ----------------------------------------------------------------------------
+# Runs that fail
+# ----------------------------------------------------------------------------
+def test_failing_deck_fails(tmp_path):
+    (tmp_path / "bad.sp").write_text("bad deck\nX1 a b nosuchcell\n.end\n")
+    with pytest.raises(MeasureError):
+        spice.run_ngspice(str(tmp_path), "bad.sp", ())
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    (tmp_path / "any.sp").write_text("any deck\n.end\n")
+    with pytest.raises(MeasureError):
+        spice.run_ngspice(str(tmp_path), "any.sp", ())
