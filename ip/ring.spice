@@ -1,5 +1,5 @@
 * ============================================================================
-* ring.spice  current-starved ring oscillator with latched output
+* ring.spice  current-starved ring oscillator with hysteretic stages
 * ============================================================================
 
 .subckt ring IBIAS OUT VDD VSS
@@ -23,24 +23,15 @@ XST2 D1 N2 S2 D2 IBIAS NB NC VSS VDD VSS ring_stage
 XST3 D2 N3 S3 D3 IBIAS NB NC VSS VDD VSS ring_stage
 
 * ----------------------------------------------------------------------------
-* Output latch
+* Output buffer
 * ----------------------------------------------------------------------------
-* SETN is low while D1 and D2 are both high, RSTN while both are low. The two
-* windows are a stage delay long and two stage delays apart, so a slow node
-* that chatters on supply ripple near its trip level cannot retrigger OUT.
-XSET D1   D2   VSS VSS VDD VDD SETN sky130_fd_sc_hd__nand2_1
-XRST D1   D2   VSS VSS VDD VDD RSTN sky130_fd_sc_hd__or2_1
-XLQ  SETN QB   VSS VSS VDD VDD Q    sky130_fd_sc_hd__nand2_1
-XLQB RSTN Q    VSS VSS VDD VDD QB   sky130_fd_sc_hd__nand2_1
-XBUF Q         VSS VSS VDD VDD OUT  sky130_fd_sc_hd__buf_2
+* The stage hysteresis lets D1 cross once each way a cycle, so D1 is buffered
+* directly. A set-reset latch fed from slow drive outputs could stand half set
+* with its output at the buffer's threshold.
+XBUF D1   VSS  VSS VDD VDD OUT  sky130_fd_sc_hd__buf_2
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-CWS   SETN  VSS 1f
-CWR   RSTN  VSS 1f
-CWQ   Q     VSS 2f
-CWQB  QB    VSS 1f
+* Wire load (estimate)
+CWB   D1    VSS 2f
 
 .ends ring
 
@@ -88,6 +79,13 @@ XSSP S     N     VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.2436
 * Drive inverter
 XSDN D     S     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDP D     S     VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Positive feedback: once the sense inverter starts to trip, D kicks N about
+* 50 mV onwards through C_F, so S and D snap in nanoseconds instead of
+* lingering at mid-rail for microseconds at the lowest currents, and ripple
+* or a mismatched threshold cannot make D cross twice. 3 um x 3 um (20 fF)
+* is twice the smallest size that gave clean edges at every corner.
+XCF  N     D     sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
 * Wire loads (estimates)
 CWN   N     VSS 5f
