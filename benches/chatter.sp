@@ -31,15 +31,15 @@ CWOUT OUT 0 5f
 
 .save v(OUT) v(xdut.d1) v(xdut.n2)
 
-* Tight charge tolerances let the step control see the latch regenerate
+* Tight charge tolerances let the step control see each fast edge
 .option method=gear trtol=1 abstol=1e-18 chgtol=1e-18
 
 * ----------------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------------
 * The run lasts 1.9 nominal periods (N C_P VDD / I with N C_P = 2.1 pF) and
-* resolves each ripple cycle in 20 steps. D1 is the plain inverter chain
-* after the first node, N2 the node that counts the ring cycles.
+* resolves each ripple cycle in 20 steps. D1 is the first stage's drive
+* output, which OUT buffers, and N2 the node that counts the ring cycles.
 .control
 set wr_singlescale
 set wr_vecnames

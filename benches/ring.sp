@@ -26,9 +26,9 @@ CWOUT OUT 0 5f
 .save v(OUT) v(VDD) v(xdut.n1) v(xdut.s1) v(xdut.s2)
 
 * The default abstol and chgtol sit above the charge of a standard cell node,
-* so the step control never sees the latch regenerate and the solver can leave
-* it in the wrong state for a step. Tight charge tolerances and gear keep the
-* output latch honest at the slow edges of the low currents.
+* so the step control never sees a fast edge beside a slow node and the
+* solver can leave it in the wrong state for a step. Tight charge tolerances
+* and gear keep the edges clean at the low currents.
 .option method=gear trtol=1 abstol=1e-18 chgtol=1e-18
 
 * ----------------------------------------------------------------------------

@@ -231,16 +231,16 @@ block runs at the same corner. The limits are those of the specification.
      - arrhenius, extracted
    * - Ring f/I, mean
      - 30 pA to 100 nA, 0 and 70 C
-     - 0.2788
-     - 0.2825
-     - 0.2913
+     - 0.2714
+     - 0.2760
+     - 0.2859
      - kHz/nA
      - ring, schematic
    * - Ring f/I, deviation from its mean
      - 30 pA (200 pA at 70 C) to 100 nA
-     - 1.02
-     - 1.19
-     - 1.19
+     - 0.93
+     - 1.00
+     - 1.00
      - %
      - at most 8, ring, schematic
    * - Extra ring output edges with 1 mV supply ripple
@@ -250,18 +250,25 @@ block runs at the same corner. The limits are those of the specification.
      - 0
      - edges
      - at most 0, chatter, schematic
+   * - Extra or missing ring output edges under mismatch
+     - 30 and 100 pA, 0 C, 30 samples, tt
+     -
+     - 0
+     -
+     - edges
+     - at most 0 (own row), ring_edges, schematic
    * - FWIN frequency
      - IWIN = 5 nA, 200 meV
-     - 1408
-     - 1438
-     - 1488
+     - 1379
+     - 1411
+     - 1466
      - Hz
      - startup, schematic
    * - Window count, WLEN = 0
      - 100 meV, 0 C
-     - 92
+     - 93
      - 96
-     - 100
+     - 98
      - counts
      - at least 40, system, extracted
    * - Window count, WLEN = 0
@@ -273,9 +280,9 @@ block runs at the same corner. The limits are those of the specification.
      - system, extracted
    * - Window count ratio, 70 C over 0 C
      - 100 meV, WLEN = 0
-     - 2.32
      - 2.36
-     - 2.40
+     - 2.36
+     - 2.38
      -
      - 2.0 to 2.8, system, extracted
    * - ACC against the first COUNT
@@ -285,24 +292,38 @@ block runs at the same corner. The limits are those of the specification.
      - 0
      - counts
      - at most 0, system, extracted
-   * - Model against transistors, count ratio
+   * - Model against transistors, period ratio
      - 100 meV, 0 and 70 C
-     - 0.007
-     - 0.007
-     - 0.042
+     - 0.25
+     - 0.25
+     - 0.27
      - %
      - at most 5, model, model and extracted
+   * - Model against transistors, 64-cycle counts
+     - 100 meV, 0 and 70 C
+     - 0.45
+     - 0.46
+     - 0.48
+     - %
+     - at most 2 (own row), model, model and extracted
+   * - Model against transistors, 4096-cycle counts
+     - 200 meV, 25 and 50 C
+     - 0.53
+     - 0.54
+     - 0.58
+     - %
+     - at most 2 (own row), model, model and extracted
    * - Apparent dEa of ACC at power 4
      - 200 meV, WLEN = 3
-     - 799.0
-     - 802.6
-     - 802.6
+     - 796.2
+     - 799.5
+     - 802.5
      - meV
      - 720 to 880 (stretch), model, model
    * - Supply power, analog blocks and buffers
      - 50 meV, 1.8 V, 27 C, tt
      -
-     - 6.62
+     - 5.59
      -
      - uW
      - at most 15, power, extracted
@@ -331,7 +352,7 @@ block runs at the same corner. The limits are those of the specification.
      - 200 meV, 100 us ramp
      - 0.05
      - 0.18
-     - 0.49
+     - 0.51
      - windows
      - at most 1, startup, extracted
 
@@ -588,20 +609,28 @@ model/tally.va is a Verilog-A model of the analog part, compiled by OpenVAF
 
 with I_leak(T) = I_leak(70 C) exp(-E_leak (1/kT - 1/kT_70)), and writes each
 ring as a continuous phase in cycles with dphi/dt = K(T) I, K running linearly
-from its 0 C value to its 70 C value. The window count is the signal phase
-reached while the window phase advances by 64 x 4^WLEN cycles, and the logic
-takes its whole part. The die temperature enters as the voltage of the TEMP
-port, so that a history can change it with time. dEa', g, K and I_leak are
-fitted in the model bench from block runs of the string, the core and one
-ring at the same corner (tally Verilog-A model and long records, section 2).
+from its 0 C value to its 70 C value. The window ring runs on I_WIN plus the
+current that the bench's 10 GOhm source resistance draws at the ring's bias
+pin (65 to 117 pA). The window count is the signal phase reached while the
+window phase advances by 64 x 4^WLEN cycles, and the logic takes its whole
+part. The die temperature enters as the voltage of the TEMP port, so that a
+history can change it with time. dEa', g, K and I_leak are fitted in the
+model bench from block runs of the string, the core and one ring at the same
+corner, and the bench checks that every run was simulated at the temperature
+it meant (tally Verilog-A model and long records, section 2). The leakage
+floor is kept at a setting only as far as it lowers the residual of the fit:
+all of it at 50 to 150 meV and none at 200 meV.
 
-The model is compared with the transistors on the window-count ratio of
-row 5 in the model bench, at every corner. The transistor figure comes from
-short runs of the whole analog part at 0 and 70 C, in which the periods of
-FSIG and FWIN are measured over 5.5 window-ring periods, because the oscillator
-constant cancels in the ratio and a whole-circuit transient to the first
-strobe takes about 13 minutes a corner. The table gives the fitted parameters
-and the results (model bench in `signoff run signoff/tally.toml`).
+The model is compared with short transistor runs of the same bench at every
+corner. The signal ring runs on the string and core of tally_analog (100 meV
+at 0 and 70 C, 200 meV at 25 and 50 C), and the window ring runs alone on
+the bench's window reference. The locked agreement row compares the period
+ratio of these runs with the model's count ratio at 0 and 70 C, the two
+temperatures of the fit, so it says little on its own. Two rows of the
+project's own judge figures that the fit did not use: the absolute 64-cycle
+counts at 0 and 70 C, 100 meV, and the 4096-cycle counts at 25 and 50 C,
+200 meV, each at most 2% from the transistor runs. The table gives the fitted
+parameters and the results (model bench in `signoff run signoff/tally.toml`).
 
 .. list-table::
    :header-rows: 1
@@ -612,51 +641,74 @@ and the results (model bench in `signoff run signoff/tally.toml`).
      - ss_cold
      - ff_hot
    * - dEa' at the 100 meV and 200 meV settings (meV)
-     - 99.28, 198.77
-     - 99.82, 198.98
-     - 98.77, 198.55
+     - 99.28, 199.56
+     - 99.82, 199.79
+     - 98.77, 199.33
    * - g at the 100 meV and 200 meV settings
-     - 1.031, 0.930
-     - 1.020, 0.917
-     - 1.042, 0.943
+     - 1.031, 0.960
+     - 1.020, 0.948
+     - 1.042, 0.973
+   * - Largest ln residual of the 200 meV fit, model against block runs
+     - 0.0037, 0.37%
+     - 0.0036, 0.36%
+     - 0.0038, 0.38%
    * - K at 0 C and 70 C (Hz/nA)
-     - 282.0, 282.5
-     - 278.7, 279.1
-     - 290.1, 290.7
+     - 275.7, 275.8
+     - 271.1, 271.2
+     - 285.7, 285.6
+   * - I_WIN of the model at 0 C and 70 C (nA)
+     - 5.084, 5.098
+     - 5.065, 5.079
+     - 5.103, 5.117
    * - I_leak at 70 C (pA), E_leak (eV)
      - 4.40, 0.967
      - 4.38, 0.969
      - 4.41, 0.965
-   * - Count ratio, transistors
-     - 2.3646
-     - 2.3765
-     - 2.3533
-   * - Count ratio, model
-     - 2.3647
-     - 2.3757
-     - 2.3543
+   * - Period ratio, transistors and model
+     - 2.3640, 2.3581
+     - 2.3755, 2.3691
+     - 2.3537, 2.3478
    * - Ratio error (at most 5%)
-     - 0.007%
-     - 0.032%
-     - 0.042%
+     - 0.25%
+     - 0.27%
+     - 0.25%
+   * - 64-cycle counts at 0 and 70 C, transistors
+     - 95.75, 226.35
+     - 92.98, 220.87
+     - 98.51, 231.86
+   * - 64-cycle counts, model error (at most 2%)
+     - -0.21%, -0.46%
+     - -0.21%, -0.48%
+     - -0.20%, -0.45%
+   * - 4096-cycle counts at 25 and 50 C, 200 meV, transistors
+     - 162.70, 297.64
+     - 159.68, 292.26
+     - 165.80, 303.05
+   * - 4096-cycle counts, model error (at most 2%)
+     - +0.54%, +0.14%
+     - +0.58%, +0.19%
+     - +0.53%, +0.14%
    * - Counts at 200 meV, WLEN = 3, 0, 25, 50, 70 C
-     - 81, 166, 302, 462
-     - 80, 162, 296, 452
-     - 83, 170, 309, 472
+     - 80, 163, 298, 452
+     - 78, 160, 292, 444
+     - 82, 166, 303, 460
    * - Apparent dEa of count^4 (720 to 880 meV)
-     - 802.6 meV
-     - 799.0 meV
-     - 801.3 meV
+     - 799.5 meV
+     - 802.5 meV
+     - 796.2 meV
 
 The power-of-4 figure applies the logic's arithmetic (count^4, no shift at
 4096 cycles) to the model's whole counts at 200 meV and fits ln(count^4)
 against 1/kT. A storage history of two days each at 5, 25 and 40 C, run on
-the model at tt by `make model-history`, reads 6% (power 1) to 26% (power 4)
-above the ideal Arrhenius integral at 100 meV and 2.5% to 10% below it at
-200 meV before trim, because of g and of the difference between dEa' and the
-setting. After a one-temperature trim at 25 C, the whole history reads within
-0.6% of the ideal value at every power (tally Verilog-A model and long
-records, section 4).
+the model alone at tt by `make model-history`, reads 6% (power 1) to 26%
+(power 4) above the ideal Arrhenius integral at 100 meV and 2.3% to 9.2%
+below it at 200 meV before trim, because of g and of the difference between
+dEa' and the setting. After a one-temperature trim at 25 C the whole history
+reads within 0.3% of the ideal value at every power, and its worst plateau
+within 0.80% (5 C, 100 meV, power 4; +0.49% at 200 meV and power 4). The
+5 C and 40 C plateaus err in opposite directions, so the whole history reads
+less than its worst plateau (tally Verilog-A model and long records,
+section 4). The record exercises neither the transistors nor the RTL.
 
 10. Layout
 ==========
@@ -712,7 +764,8 @@ paper's sections are cited by number.
      - 100 nA, with which the output falls to leakage levels at 200 meV, and
        a larger I_REF proposed (section 4.1)
      - 500 nA, so I_OUT at 200 meV and 0 C is near 100 pA, and the leakage
-       floor (4.4 pA at 70 C) is fitted into the model
+       floor (4.4 pA at 70 C) is measured and kept in the model where it
+       improves the fit
    * - Translinear loop
      - four transistors M1 to M4 in a closed loop fed by mirrors (section 3.1)
      - the same shared-gate, shared-source loop, with a feedback device MF
@@ -725,8 +778,10 @@ paper's sections are cited by number.
        and starving both edges proposed (sections 3.2 and 4.2)
      - 3 stages starved on both edges, each followed by an unstarved sense
        inverter so that every node swings rail to rail, cascoded nfet
-       mirrors, and a set-reset latch on the output so that a slow node near
-       its threshold cannot chatter (f/I within 1.2% over 30 pA to 100 nA)
+       mirrors, and a 20 fF capacitor from each drive output back to its
+       node, whose kick gives every stage hysteresis, so that a slow node
+       near its threshold cannot chatter or give a runt under mismatch
+       (f/I within 1.0% over 30 pA to 100 nA)
    * - Time base
      - a counter of a ring on a temperature-independent reference current
        (section 3.4)

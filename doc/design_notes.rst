@@ -300,3 +300,103 @@ CI run (748 to 798 s), with more benches beside it.
      - 1 s
      - 1 s
      - 1 s
+
+6. Robustness of the built circuit and its benches
+==================================================
+
+6.1 Runt on the ring output under mismatch
+------------------------------------------
+
+The model bench at tt with 30 mismatch samples stopped in 5 samples,
+because OUT of its ring run at 100 pA and 0 C rose part-way, fell back and
+rose fully a few nanoseconds later. At 100 pA and 0 C a node ramps through
+the sense threshold at about 0.15 V/ms, so the drive output D1 took 12 to
+15 us to cross from 10% to 90% of the supply and the latch's SETN about
+0.7 us. The output latch then stood half set with Q near the buffer's
+threshold. When Q crossed it, Q's edge raised SETN by 20 mV through the
+latch gate's gate-drain capacitance, Q fell back, and OUT gave a runt to
+1.6 V about 8 ns before its full edge. D1 and D2 did not glitch and the
+supply moved less than 0.2 mV. The ring_edges bench on that ring failed 8 of
+30 mismatch samples at tt, and the runt stayed with gear of order 1 and 2,
+the trapezoidal rule, a step of 1/3000 of a period and reltol=1e-5, so it is
+a fault of the circuit, not of the simulator.
+
+Each stage now has a 20 fF MIM capacitor (3 um x 3 um) from its drive
+output back to its node. Once the sense stage starts to trip, D kicks N
+about 50 mV onwards and switches in about 3 ns. With this hysteresis D1
+crosses once each way a cycle, so it is buffered directly and the latch is
+gone. Kept beside fast inputs, the latch was flipped by the simulator after
+long steps in 4 of 30 samples, and without the capacitor the plain chain
+still gave a runt in 1 of 30 samples. Half the capacitor (2 um x 2 um)
+already gave clean edges in every sample at tt, ss_cold and ff_hot. The kick
+is a fixed charge, so f/I keeps its linearity and falls by 2.3%, which
+cancels in the window count.
+
+The ring_edges row reads 0 extra edges in all 30 samples at 0 C at tt
+(`signoff sim signoff/tally.toml ring_edges --corner tt`, 30 and 100 pA),
+and scratch runs of the same bench with 30 samples at ss_cold and ff_hot
+read 0 as well. The chatter row reads 0 at every corner and over 30 samples
+at tt. Row 4 reads 1.00% at tt, 0.93% at ss_cold and 0.98% at ff_hot,
+against 1.19%, 1.02% and 1.15% before, and the sense delay at 100 nA at
+ss_cold fell from 0.20% to 0.08% of a stage delay. Supply power fell from
+6.62 to 5.58 uW at tt, because each sense stage crosses its conducting band
+faster. The earlier notes on the latch (sections 2.3, 2.4 and 5.2) describe
+the ring before this change.
+
+6.2 Extra edges from the simulator's step control
+-------------------------------------------------
+
+The whole-ring benches relied on tight tolerances (abstol=1e-14,
+chgtol=1e-17) to keep the old output latch from flipping for a step, and
+nothing in the system bench would have seen a flip that still slipped
+through. The system and startup benches now fail on any output pulse
+shorter than a quarter of a period. With the old ring and chgtol=1e-16 that
+check stopped the system bench at ss_cold and ff_hot (FSIG pulses of 0.42 us
+and 2.6 ns at 0 C), although the counts looked plausible. With the new
+stages chgtol=1e-16 passes at all three corners, while the default
+tolerances still flip a stage edge at ff_hot (a 1.9 ns FSIG pulse). The
+whole-ring benches therefore keep abstol=1e-14 and backward Euler and set
+chgtol=1e-16, with the pulse check on every run.
+
+6.3 CPU time of the whole-circuit benches
+-----------------------------------------
+
+A profile of the system deck showed about 20 Newton iterations for every
+time point that a ring edge needs, whatever the maximum step (2 to 20 us),
+and about 0.3 ms an iteration, most of it in the string and the core, which
+are static once settled. The maximum step and the co-simulation outputs do
+not bind. The system bench is now a command bench that runs its 0 C and
+70 C transients as two ngspice processes side by side, with device bypass,
+which skips the static blocks, and chgtol=1e-16 (section 6.2). At tt it took
+4 min 45 s wall and 6.7 CPU minutes (`signoff sim signoff/tally.toml system
+--corner tt`), against 13 min 37 s and 13.1 CPU minutes before, with the
+same counts (96 and 227). The startup bench took 3 min 20 s at ss_cold
+against 453 s in the previous whole CI run, with 0.506 window against 0.49,
+and the power bench 1 min 45 s at tt against 246 s. The system bench writes its simulated time every 5 ms,
+which `make demo-circuit` prints while it runs.
+
+6.4 Model bench
+---------------
+
+Every deck of the model bench set its temperature before `reset`, which
+restores the header's temperature, so at ss_cold the 70 C ring runs ran at
+0 C. Every deck now sets its temperature after each reset, and the bench
+compares the analysis temperatures in each log with those it meant to run.
+With the window ring's bias network added to the block deck, the 0 C
+operating point failed gmin and source stepping at three settings, and
+ngspice fell back to a transient operating point that gave I_OUT of
+-360 nA with no error. The pin voltage now comes from the window ring's own
+runs, and "source stepping failed" fails the bench. The bench's 10 GOhm
+across IWIN draws 65 to 117 pA from the window ring's pin, so that ring runs
+1.3 to 2.35% faster than on 5 nA. The model now adds that current, and its
+counts moved from 1.1 to 1.9% high to within 0.6% of the transistors. Its
+count ratio moved from 0.03% to about 0.25% off the transistors, because the
+earlier agreement came from the missing window current cancelling the
+difference in f/I between the two rings' currents. Subtracting the whole
+measured leakage floor raised the 200 meV fit residual from 0.0036 to
+0.0060 at ss_cold, so the fit now keeps the share of the floor that lowers
+its residual (all of it at 50 to 150 meV, none at 200 meV). The bench ran
+three ngspice processes at once whatever signoff's job count. It now runs
+one deck at a time, and its whole-analog runs were replaced by single-ring
+runs of the same netlists (1 min 39 s at tt).
+

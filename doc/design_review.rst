@@ -187,3 +187,150 @@ the built netlists and RTL. The table lists its findings in the same form.
      - The power-of-4 row is taken with 4096-cycle windows.
      - model bench printing the four counts (80 to 472) and dea4_mev at
        every corner
+
+4. Review of the built logic and model
+======================================
+
+After the whole specification was signed off, the logic and the model were
+checked once more from outside the project: the logic by an independent
+self-checking testbench in Icarus and Verilator, and the model bench deck by
+deck with a rerun at ss_cold. The table lists its findings. V1 to V4 concern
+the logic and are not built yet. They stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With WLEN 4096 and FSIG 32 or more times FWIN, COUNT wraps past 2^17
+       and ACC adds the wrapped value with ACC_OVF low.
+     - wrong history without a flag outside the nominal range
+     - COUNT saturates at 2^17 - 1 and sets a sticky flag.
+     - not built yet
+   * - V2
+     - A signal ring that never starts gives no COUNT_VALID at all.
+     - a failed ring is silent
+     - Windows start from the release of RST_N in the FWIN domain, and a
+       window in which the signal domain has not started counts 0.
+     - not built yet
+   * - V3
+     - NPOW changed one or two FWIN edges after the release is still taken,
+       and a WLEN change within two FWIN cycles of a window edge applies one
+       window later.
+     - documentation
+     - The datasheet states the NPOW hold and the WLEN latency.
+     - not built yet
+   * - V4
+     - WLEN's two bits are synchronised separately, so a skewed change can
+       give one window of a length never selected.
+     - one wrong window
+     - A new WLEN is taken only after two equal synchronised samples.
+     - not built yet
+   * - V5
+     - The model bench's ring deck set the temperature before each reset,
+       which drops it, so at ss_cold the 70 C ring runs ran at 0 C.
+     - a parameter's stated origin is false
+     - Every deck sets its temperature after each reset, and the bench
+       compares the analysis temperatures in each log with those it meant.
+     - tests/test_model.py (deck text), tests/test_spice.py (log check, and a
+       real ngspice run at the wrong temperature); model bench at every corner
+   * - V6
+     - The model omitted the current of the bench's 10 GOhm across IWIN, and
+       its agreement was judged on the two temperatures of its own fit.
+     - the documents overstated the agreement
+     - The model takes the window ring's real bias current. Two rows of the
+       project's own judge counts that the fit did not use.
+     - rows model_counts (0 and 70 C, 100 meV) and model_counts4 (25 and
+       50 C, 200 meV, 4096 cycles), at most 2% at every corner
+   * - V7
+     - Subtracting the measured leakage floor made the 200 meV fit worse.
+     - the model is less accurate than the circuit
+     - The fit keeps the share of the floor that lowers its residual.
+     - model bench figures leak_scale_N, fit_residual_200 and
+       model_dev_200_pct
+   * - V8
+     - The storage record's whole-history figure hid plateaus that erred in
+       opposite directions.
+     - documentation
+     - The record gives its worst plateau beside the whole history and says
+       that it is the model alone at tt.
+     - tally Verilog-A model and long records, section 5
+   * - V9
+     - On a slower machine of the same kind the system bench's 70 C transient
+       did not finish within signoff's 30-minute limit.
+     - blocks every landing on a slower machine
+     - The system bench runs its two temperatures as two ngspice processes,
+       with device bypass and a charge tolerance of 1e-16 that the ring's new
+       stages allow. The model bench runs one deck at a time.
+     - bench times and CPU time of the last whole CI run (tally design notes,
+       section 6)
+   * - V10
+     - Under mismatch the ring's output gave a runt before each rising edge
+       at 100 pA and 0 C in 5 of 30 samples.
+     - wrong counts at 200 meV when cold
+     - Each ring stage has capacitive hysteresis from its drive output back
+       to its timing node, and the output is buffered from the first stage.
+     - row ring_edges (30 and 100 pA at 0 C, 30 mismatch samples); the system
+       and startup benches fail on any output pulse far shorter than a period
+
+5. Review of the plan for trim, retention and the low-power sense stage
+=======================================================================
+
+The plan for the later modes was reviewed once against the circuits as
+built. None of these parts is built yet, so each finding stands with the run
+that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Mismatch adds the same meV to every setting, so a scale trim never
+       sees it.
+     - the trim row could never be met
+     - An offset trim of VG1, set from the absolute 200 meV count at one
+       temperature.
+     - not built yet (trim bench)
+   * - R15
+     - The isolation latch is transparent while SLEEP_B is high, so wired to
+       ISO it follows the controller's falling pins.
+     - settings lost and crowbar current
+     - SLEEP_B is driven by an always-on inverter of ISO.
+     - not built yet (retention bench)
+   * - R16
+     - Retention rows with pins parked at 0 V catch neither a missing
+       isolation nor crowbar.
+     - the planted fault and a polarity error pass
+     - The first strobe is compared with an uninterrupted run, and the pins
+       sit at mid-rail and high for parts of the off time.
+     - not built yet (retention bench)
+   * - R17
+     - Retention and trim benches as long as the system bench push CI past
+       30 minutes.
+     - CI time
+     - The retention bench holds only the isolation cells and the logic; the
+       trim bench costs at most about 1 CPU minute a run.
+     - not built yet (bench times of the CI run)
+   * - R18
+     - The power floor is about 2.5 uW, and a limited sense stage's threshold
+       moves with slew.
+     - the 2% f/I goal holds only by cancellation
+     - The plan budgets both.
+     - not built yet (ring and power benches)
+   * - R19
+     - With ISO high at the first power-up, the flops come up in random states
+       and NPOW may never load.
+     - wrong values until a reset
+     - ISO must be low at the first power-up, or RST_N is pulsed once after
+       the first fall of ISO.
+     - not built yet (reset test)

@@ -225,19 +225,19 @@ the runs of section 3.2.
      - 5.1032, 5.1175
    * - k_cold_hz_per_na
      - Hz/nA
-     - 282.38
-     - 278.66
-     - 291.21
+     - 275.72
+     - 271.11
+     - 285.66
    * - k_hot_hz_per_na
      - Hz/nA
-     - 281.97
-     - 278.43
-     - 290.68
+     - 275.80
+     - 271.22
+     - 285.64
    * - k_spread_pct
      - %
-     - 0.462
-     - 0.500
-     - 0.408
+     - 0.473
+     - 0.454
+     - 0.460
 
 3. Model against the transistors
 ================================
@@ -253,7 +253,7 @@ ring runs on the string and the core in tally_analog, at 100 meV at 0 and
 is held at VDD through 1 kOhm, so the window ring carries no current and
 stays in its power-up state. The run length comes from I_OUT of the block
 runs. Each run starts from the computed operating point with both rings held
-in their power-up state (N1 high, N2, N3 and the latch output low), so I_OUT
+in their power-up state (N1 high, N2 and N3 low), so I_OUT
 is settled from the start. The window periods come from the runs of
 section 2.4.
 
@@ -287,12 +287,10 @@ use.
   4096-cycle window counts at 25 and 50 C, 200 meV, model against
   transistors. The model's K and V_IWIN are interpolated there.
 
-The figures come from one run at each corner, one corner at a time, with a
-configuration that holds the model bench and the compiled model::
-
-   signoff sim CONFIG model --corner CORNER --out build/runs/model_CORNER
-
-The table gives the figures and the counts behind them.
+The figures of this section and of section 2.5 come from the model bench in
+one `bash .ci/run` on a clean clone (`signoff run signoff/tally.toml`), with
+the ring's hysteretic stages. The table gives the figures and the counts
+behind them.
 
 .. list-table::
    :header-rows: 1
@@ -303,61 +301,62 @@ The table gives the figures and the counts behind them.
      - ss_cold
      - ff_hot
    * - ratio_transistor
-     - 2.3646
-     - 2.3764
-     - 2.3534
+     - 2.3640
+     - 2.3755
+     - 2.3537
    * - ratio_model
      - 2.3581
      - 2.3691
      - 2.3478
    * - ratio_error_pct (at most 5)
-     - 0.272
-     - 0.309
-     - 0.238
+     - 0.250
+     - 0.271
+     - 0.251
    * - count_cold_transistor, count_cold_model
-     - 95.757, 95.548
-     - 92.986, 92.787
-     - 98.514, 98.312
+     - 95.748, 95.548
+     - 92.977, 92.787
+     - 98.510, 98.312
    * - count_hot_transistor, count_hot_model
-     - 226.42, 225.31
-     - 220.97, 219.82
-     - 231.84, 230.81
+     - 226.35, 225.31
+     - 220.87, 219.82
+     - 231.86, 230.81
    * - count_cold_error_pct, count_hot_error_pct
-     - -0.219, -0.490
-     - -0.214, -0.522
-     - -0.205, -0.442
+     - -0.209, -0.459
+     - -0.205, -0.475
+     - -0.201, -0.452
    * - count_error_pct (at most 2)
-     - 0.490
-     - 0.522
-     - 0.442
+     - 0.459
+     - 0.475
+     - 0.452
    * - count4_25c_transistor, count4_25c_model
-     - 162.74, 163.58
-     - 159.65, 160.60
-     - 165.95, 166.69
+     - 162.70, 163.58
+     - 159.68, 160.60
+     - 165.80, 166.69
    * - count4_50c_transistor, count4_50c_model
-     - 297.69, 298.04
-     - 292.28, 292.81
-     - 303.31, 303.49
+     - 297.64, 298.04
+     - 292.26, 292.81
+     - 303.05, 303.49
    * - count4_25c_error_pct, count4_50c_error_pct
-     - +0.521, +0.116
-     - +0.593, +0.180
-     - +0.447, +0.059
+     - +0.545, +0.137
+     - +0.577, +0.185
+     - +0.534, +0.144
    * - count4_error_pct (at most 2)
-     - 0.521
-     - 0.593
-     - 0.447
-   * - CPU time of the bench (wall time)
-     - 126 s (2 min 7 s)
-     - 118 s (1 min 59 s)
-     - 145 s (2 min 25 s)
+     - 0.545
+     - 0.577
+     - 0.534
+   * - Wall time of the bench in the CI run
+     - 160 s
+     - 141 s
+     - 147 s
 
 The model's counts at 100 meV are 0.2 to 0.5% below the transistor counts,
 and its 200 meV counts 0.1 to 0.6% above them. The rest of the difference
-is the oscillator constant, which the model holds equal in both rings. In
-the transistor runs at ss_cold, f/I of the window ring falls from 279.2 to
-278.5 Hz/nA between 0 and 70 C, while that of the signal ring at 100 meV
-rises from 279.5 to 279.6 Hz/nA and that at 200 meV reads 277.2 Hz/nA.
-Before the window current was modelled, the model's count ratio agreed with
+is the oscillator constant, which the model holds equal in both rings,
+while f/I of a ring moves by up to 0.5% between its bias currents
+(k_spread_pct). With the ring's earlier output latch, f/I of the window ring
+at ss_cold fell from 279.2 to 278.5 Hz/nA between 0 and 70 C, while that of
+the signal ring at 100 meV rose from 279.5 to 279.6 Hz/nA. Before the window
+current was modelled, the model's count ratio agreed with
 the transistors to 0.03%, because the rise of I_WIN with V_IWIN (+0.28%
 from 0 to 70 C) cancelled this difference, and its absolute counts were
 1.1 to 1.9% high.
@@ -485,42 +484,42 @@ The block runs at tt gave the parameters below, with the schematic core.
    * - measured floor I_leak(70 C) and E_leak
      - 4.396 pA, 0.9674 eV
    * - K(0 C) and K(70 C)
-     - 282.38 Hz/nA, 281.97 Hz/nA
+     - 275.72 Hz/nA, 275.80 Hz/nA
 
 4.3 Results
 -----------
 
 The tables are the ones that the target wrote in
-build/model/history/history.txt. The target ran in 54 s on one thread. No
+build/model/history/history.txt. The target ran in 50 s on one thread. No
 accumulator saturated. The first table gives every span.
 
 =======  ======  =====  =============  ========  ==========  ======================  ============  =======  ============
 Setting  Window  Power  Span           Windows   Mean count  ACC                     Ideal         Error %  After trim %
 =======  ======  =====  =============  ========  ==========  ======================  ============  =======  ============
-100 meV  64      1      5 C, 2 days    3811670   104.808     399493259               3.760304e+08  +6.240   +0.242
-100 meV  64      1      25 C, 2 days   3810089   138.378     527230696               4.974681e+08  +5.983   +0.000
-100 meV  64      1      40 C, 2 days   3808903   166.516     634244959               5.994233e+08  +5.809   -0.164
-100 meV  64      1      whole history  11589421  136.562     1582674387              1.493401e+09  +5.978   -0.005
-100 meV  64      2      5 C, 2 days    3811670   104.808     2679731026624           2.375148e+12  +12.824  +0.444
-100 meV  64      2      25 C, 2 days   3810089   138.378     4669297638016           4.156955e+12  +12.325  +0.000
-100 meV  64      2      40 C, 2 days   3808903   166.516     6759242392384           6.035484e+12  +11.992  -0.297
-100 meV  64      2      whole history  11589421  136.562     14301456604864          1.273961e+13  +12.260  -0.058
-100 meV  64      4      5 C, 2 days    3811670   104.808     120579353155189080064   9.476024e+19  +27.247  +0.849
-100 meV  64      4      25 C, 2 days   3810089   138.378     366242994782673043456   2.902655e+20  +26.175  +0.000
-100 meV  64      4      40 C, 2 days   3808903   166.516     767700361768886075392   6.118838e+20  +25.465  -0.563
-100 meV  64      4      whole history  11589421  136.562     1270555796998719275008  1.009634e+21  +25.843  -0.263
-200 meV  4096    1      5 C, 2 days    59557     95.250      5672796                 5.798701e+06  -2.171   +0.162
-200 meV  4096    1      25 C, 2 days   59533     166.502     9912354                 1.014882e+07  -2.330   +0.000
-200 meV  4096    1      40 C, 2 days   59514     241.547     14375434                1.473507e+07  -2.441   -0.113
-200 meV  4096    1      whole history  181084    167.715     30370571                3.110257e+07  -2.353   -0.024
-200 meV  4096    2      5 C, 2 days    59557     95.250      540344576               5.648150e+08  -4.332   +0.286
-200 meV  4096    2      25 C, 2 days   59533     166.502     1650440056              1.730117e+09  -4.605   +0.000
-200 meV  4096    2      40 C, 2 days   59514     241.547     3472359114              3.647112e+09  -4.792   -0.195
-200 meV  4096    2      whole history  181084    167.715     5735414915              6.017885e+09  -4.694   -0.093
-200 meV  4096    4      5 C, 2 days    59557     95.250      4902818846576           5.358674e+12  -8.507   +0.537
-200 meV  4096    4      25 C, 2 days   59533     166.502     45756985700548          5.028007e+13  -8.996   +0.000
-200 meV  4096    4      40 C, 2 days   59514     241.547     202599095274954         2.234307e+14  -9.324   -0.360
-200 meV  4096    4      whole history  181084    167.715     255868648811327         2.819448e+14  -9.249   -0.278
+100 meV  64      1      5 C, 2 days    3722338   104.808     390130558               3.673981e+08  +6.187   +0.193
+100 meV  64      1      25 C, 2 days   3722624   138.378     515127505               4.860481e+08  +5.983   +0.000
+100 meV  64      1      40 C, 2 days   3722837   166.516     619913555               5.856628e+08  +5.848   -0.127
+100 meV  64      1      whole history  11322908  136.571     1546378763              1.459118e+09  +5.980   -0.002
+100 meV  64      2      5 C, 2 days    3722338   104.808     2616927744896           2.320623e+12  +12.768  +0.395
+100 meV  64      2      25 C, 2 days   3722624   138.378     4562108500288           4.061527e+12  +12.325  +0.000
+100 meV  64      2      40 C, 2 days   3722837   166.516     6606510496064           5.896931e+12  +12.033  -0.260
+100 meV  64      2      whole history  11322908  136.571     13974302924352          1.244716e+13  +12.269  -0.050
+100 meV  64      4      5 C, 2 days    3722338   104.808     117753413676052250624   9.258489e+19  +27.184  +0.800
+100 meV  64      4      25 C, 2 days   3722624   138.378     357835461703848165376   2.836021e+20  +26.175  +0.000
+100 meV  64      4      40 C, 2 days   3722837   166.516     750353397456368304128   5.978372e+20  +25.511  -0.526
+100 meV  64      4      whole history  11322908  136.571     1241608631427629580288  9.864561e+20  +25.866  -0.245
+200 meV  4096    1      5 C, 2 days    58161     95.250      5539826                 5.665584e+06  -2.220   +0.113
+200 meV  4096    1      25 C, 2 days   58166     166.502     9684747                 9.915836e+06  -2.331   +0.000
+200 meV  4096    1      40 C, 2 days   58169     241.547     14050554                1.439680e+07  -2.405   -0.076
+200 meV  4096    1      whole history  176920    167.736     29675904                3.038857e+07  -2.345   -0.015
+200 meV  4096    2      5 C, 2 days    58161     95.250      527678826               5.518490e+08  -4.380   +0.237
+200 meV  4096    2      25 C, 2 days   58166     166.502     1612542899              1.690400e+09  -4.606   +0.000
+200 meV  4096    2      40 C, 2 days   58169     241.547     3393885164              3.563387e+09  -4.757   -0.158
+200 meV  4096    2      whole history  176920    167.736     5604763590              5.879736e+09  -4.677   -0.074
+200 meV  4096    4      5 C, 2 days    58161     95.250      4787894363226           5.235658e+12  -8.552   +0.488
+200 meV  4096    4      25 C, 2 days   58166     166.502     44706330021911          4.912583e+13  -8.996   +0.000
+200 meV  4096    4      40 C, 2 days   58169     241.547     198020459272184         2.183016e+14  -9.290   -0.323
+200 meV  4096    4      whole history  176920    167.736     250066801087698         2.754723e+14  -9.223   -0.249
 =======  ======  =====  =============  ========  ==========  ======================  ============  =======  ============
 
 The second table sets the whole history beside its worst plateau, before
@@ -530,24 +529,24 @@ construction.
 =======  ======  =====  ===============  =====================  ==========================  ==========================
 Setting  Window  Power  Whole history %  Worst plateau %        Whole history after trim %  Worst plateau after trim %
 =======  ======  =====  ===============  =====================  ==========================  ==========================
-100 meV  64      1      +5.978           +6.240 (5 C, 2 days)   -0.005                      +0.242 (5 C, 2 days)
-100 meV  64      2      +12.260          +12.824 (5 C, 2 days)  -0.058                      +0.444 (5 C, 2 days)
-100 meV  64      4      +25.843          +27.247 (5 C, 2 days)  -0.263                      +0.849 (5 C, 2 days)
-200 meV  4096    1      -2.353           -2.441 (40 C, 2 days)  -0.024                      +0.162 (5 C, 2 days)
-200 meV  4096    2      -4.694           -4.792 (40 C, 2 days)  -0.093                      +0.286 (5 C, 2 days)
-200 meV  4096    4      -9.249           -9.324 (40 C, 2 days)  -0.278                      +0.537 (5 C, 2 days)
+100 meV  64      1      +5.980           +6.187 (5 C, 2 days)   -0.002                      +0.193 (5 C, 2 days)
+100 meV  64      2      +12.269          +12.768 (5 C, 2 days)  -0.050                      +0.395 (5 C, 2 days)
+100 meV  64      4      +25.866          +27.184 (5 C, 2 days)  -0.245                      +0.800 (5 C, 2 days)
+200 meV  4096    1      -2.345           -2.405 (40 C, 2 days)  -0.015                      +0.113 (5 C, 2 days)
+200 meV  4096    2      -4.677           -4.757 (40 C, 2 days)  -0.074                      +0.237 (5 C, 2 days)
+200 meV  4096    4      -9.223           -9.290 (40 C, 2 days)  -0.249                      +0.488 (5 C, 2 days)
 =======  ======  =====  ===============  =====================  ==========================  ==========================
 
 Before trim, the error follows the gain g and the difference between dEa'
 and the nominal setting, and it grows with the power (about +6% a power at
 100 meV, and -2.4% a power at 200 meV). After the trim at 25 C, the whole
 history reads within 0.3% of the ideal value at every power, and the worst
-plateau within 0.85% (5 C, 100 meV, power 4). At 200 meV and power 4 the
-5 C plateau reads +0.54% after the trim, against +1.29% before the leakage
+plateau within 0.80% (5 C, 100 meV, power 4). At 200 meV and power 4 the
+5 C plateau reads +0.49% after the trim, against +1.29% before the leakage
 floor was dropped from the 200 meV fit. The rest comes from the slope
-(dEa' of 199.56 meV against 200 meV, four times that at power 4), from K,
-which falls 0.15% from 0 to 70 C while f_25 sets the ideal's time base, and
-from the whole counts.
+(dEa' of 199.56 meV against 200 meV, four times that at power 4) and from
+the whole counts. K is within 0.03% from 0 to 70 C with the ring's
+hysteretic stages (it fell 0.15% with the earlier output latch).
 
 The history was run at tt only. It was not run at the other corners or with
 mismatch.

@@ -47,20 +47,23 @@ at the same corner, and "RTL" and "routed" the logic.
 | 2 | apparent dEa, 200 meV, before trim | 170 to 230 meV | 199.3 meV (199.3 to 199.8) | ff_hot | extracted |
 | 3 | mismatch sigma/mean of dEa, 30 samples | at most 3% | 0.65% | tt | extracted |
 | 3 | the same on the schematic core | at most 3% | 0.58% | tt | schematic |
-| 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 1.19% | tt | schematic |
-| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.40 (2.32 to 2.40) | ss_cold | extracted |
-| 5 | window count at 0 C, 100 meV | at least 40 | 92 | ss_cold | extracted |
+| 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 1.00% (0.93 to 1.00) | tt | schematic |
+| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.38 (2.36 to 2.38) | ss_cold | extracted |
+| 5 | window count at 0 C, 100 meV | at least 40 | 93 | ss_cold | extracted |
 | 5 | the same two rows at tt alone | as above | 2.36 and 96 | tt | extracted |
-| 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 6.62 uW | tt | extracted |
+| 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 5.59 uW | tt | extracted |
 | stability | I_OUT overshoot after a 5% step of I_REF | at most 10% | 3.8% (1.6 to 3.8) | ss_cold | extracted |
-| start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.49 window | ss_cold | extracted |
-| model | model against transistors, count ratio of row 5 | at most 5% | 0.042% (0.007 to 0.042) | ff_hot | model, extracted |
-| model, stretch | apparent dEa of the power-of-4 mode, 200 meV, 4096-cycle windows | 720 to 880 meV | 799.0 meV (799.0 to 802.6) | ss_cold | model |
+| start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.51 window | ss_cold | extracted |
+| model | model against transistor ring periods, count ratio of row 5 at the fit's temperatures | at most 5% | 0.27% (0.25 to 0.27) | ss_cold | model, extracted |
+| model counts | model against transistor ring periods, 64-cycle counts at 0 and 70 C, 100 meV | at most 2% | 0.48% (0.45 to 0.48) | ss_cold | model, extracted |
+| model counts, 4096 | the same, 4096-cycle counts at 25 and 50 C, 200 meV | at most 2% | 0.58% (0.53 to 0.58) | ss_cold | model, extracted |
+| model, stretch | apparent dEa of the power-of-4 mode, 200 meV, 4096-cycle windows | 720 to 880 meV | 796.2 meV (796.2 to 802.5) | ff_hot | model |
 | logic | failed checks of the logic bench around the model's rates | 0 | 0 of 1316 | | RTL |
 | logic | unknown outputs after reset in Icarus | 0 | 0 | | RTL |
 | flow | routing and DRC violations, sky130hd | 0 | 0 | | routed |
 | flow | worst slack, slow and fast corners, 5% derate | at least 0 | 0.152 and 0.138 ns | | routed |
 | chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner | schematic |
+| ring edges | extra or missing ring output edges at 30 and 100 pA, 0 C, 30 mismatch samples | 0 | 0 in every sample | tt | schematic |
 | string | current drawn from VREF, worst setting | at most 1 uA | 0.855 uA | ff_hot | schematic |
 | accumulator | ACC against the first valid COUNT, power 1, 0 and 70 C | 0 | 0 | every corner | extracted |
 
@@ -71,12 +74,13 @@ outside CI) gave 0.635%. The routed logic's power at the bench's clock rates
 is estimated at 0.125 uW (flow bench, tt Liberty). The planted faults are
 caught: MF's gate on X moves dEa to 220.9 to 241.5 meV, the 200 meV mux
 input wired to the 150 meV tap moves it to about 150 meV (and the model's
-dEa' from 198.8 to 149.8 meV), an accumulator that wraps fails the logic
+dEa' from 199.6 to 149.8 meV), an accumulator that wraps fails the logic
 bench, and MB's source strapped to VSS in the layout fails LVS. The block
 benches at the crossings of the ranges (ss, 0 C, 1.62 V with low passives,
 and ff, 70 C, 1.62 V with high passives) meet every row, as recorded in
 doc/crossings.rst from `make crossings`. Both configurations end in SIGNOFF
-PASS, and signoff/pending is empty.
+PASS. signoff/pending lists only parts not built yet: the offset trim, the
+retention domain and three repairs of the logic.
 
 ## Drawn core
 
@@ -94,7 +98,8 @@ LVS, with zero errors in the kit's KLayout deck and in Magic's full rules.
 
 ```
 make                # co-simulation library, the core's GDS and the compiled model
-make demo           # whole circuit at tt: window counts at 0 and 70 C (about 13 to 16 minutes)
+make demo           # block runs at tt, fitted model and a 3-day storage history on the model (about 1 minute)
+make demo-circuit   # whole circuit at tt: window counts at 0 and 70 C, with progress (about 5 minutes)
 make test           # unit tests, then signoff run on each configuration in signoff/
 make crossings      # block benches at the crossings of the ranges, outside CI
 make model-history  # storage history on the model, outside CI (doc/model_records.rst)
