@@ -77,7 +77,9 @@ one thread::
 
    signoff sim -j 3 --out build/crossings/CORNER.BENCH crossings/tally.toml BENCH --corner CORNER
 
-The pass ended with exit status 0. The translinear core is simulated on its
+The pass ended with exit status 0. It was run again after the ring's stages
+gained hysteresis and lost their output latch (tally design notes,
+section 6.1), and the figures are those of that pass. The translinear core is simulated on its
 extracted layout (tl_core, capacitance only), and the setting string and the
 rings on their schematics with estimated wire loads.
 
@@ -114,8 +116,8 @@ limit and the figure at each crossing. Every row is met at both crossings.
    * - ring_linearity
      - f/I deviation from its mean
      - at most 8%
-     - 1.43%
-     - 1.16%
+     - 1.23%
+     - 0.97%
    * - stability
      - I_OUT overshoot after a 5% step of I_REF
      - at most 10%
@@ -124,8 +126,8 @@ limit and the figure at each crossing. Every row is met at both crossings.
    * - startup
      - settling of I_OUT from the supply ramp, 200 meV
      - at most 1 window
-     - 0.552 window
-     - 0.058 window
+     - 0.578 window
+     - 0.057 window
    * - chatter
      - extra ring output edges, 79 pA, 1 mV ripple
      - 0
@@ -230,16 +232,16 @@ reach the window count, because both rings share it.
      - ff_hot_lowv
    * - fi_dev_pct
      - %
-     - 1.4315
-     - 1.1636
+     - 1.2345
+     - 0.97351
    * - sense_delay_pct
      - %
-     - 0.2461
-     - 0.048343
+     - 0.10337
+     - 0.0075167
    * - fi_khz_per_na
      - kHz/nA
-     - 0.35718
-     - 0.27837
+     - 0.34875
+     - 0.27169
 
 4.3 Step response
 -----------------
@@ -287,20 +289,19 @@ notes, section 4.1).
      - ff_hot_lowv
    * - settle_windows
      - windows
-     - 0.55182
-     - 0.057556
+     - 0.57817
+     - 0.056689
    * - fwin_hz
      - Hz
-     - 1813.7
-     - 1412.5
+     - 1773.5
+     - 1384.9
 
 4.5 Chatter
 -----------
 
 The chatter bench counts wrong rising edges per ring cycle at 79 pA under
-1 mV of 100 kHz supply ripple, on the latched output and on a plain inverter
-chain after the first node. Only the latched output drives the logic. The
-plain chain is kept as a measure of the ripple's effect.
+1 mV of 100 kHz supply ripple, on the output and on the first stage's drive
+output D1, which the output buffers.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +318,7 @@ plain chain is kept as a measure of the ripple's effect.
    * - plain_extra_edges
      - edges
      - 0
-     - 2
+     - 0
 
 4.6 Setting string
 ------------------
