@@ -807,24 +807,31 @@ paper's sections are cited by number.
 
 `bash .ci/run` builds everything from source and runs `make test`: the unit
 tests of the measurement scripts, then `signoff run` on each configuration in
-signoff/. On a clean clone it took 18 min 43 s on 8 cores, and both
-configurations ended in SIGNOFF PASS. A second run on a clean clone of the
-same sources took 18 min 49 s, and in that clone after it
-`signoff run signoff/tl_core.toml --release` and
-`signoff run signoff/tally.toml --release` (the release bars, with nothing
-open) both ended in SIGNOFF PASS. signoff/tally.toml holds every row of the specification at the three
-corners with the translinear core on its drawn layout, the project's own rows
-(ring chatter, string current, ACC against the first COUNT) and three planted
-faults: MF's gate tied to X (caught by the dEa row), the 200 meV mux input
-wired to the 150 meV tap (caught by the dEa row, and moving the model's dEa'
-from 198.8 to 149.8 meV), and an accumulator that wraps instead of saturating
-(caught by the logic bench). signoff/tl_core.toml holds the drawn core alone,
-with DRC, LVS, its linearity row and a layout fault (MB's source on VSS,
-caught by LVS). The benches of the blocks were also run once at the crossings
-of the ranges (ss at 0 C and 1.62 V with low passives, ff at 70 C and 1.62 V
-with high passives) and met every row there (tally results at the crossings).
+signoff/. On a clean clone of the final sources `make test` took 15 min 19 s
+on 8 cores and 77 CPU minutes, and both configurations ended in SIGNOFF PASS
+(the time of each bench is in tally design notes, section 6.5). In that clone
+after it, `signoff run signoff/tl_core.toml --release` and
+`signoff run signoff/tally.toml --release` (the release bars, with no
+sign-off item open) both ended in SIGNOFF PASS. signoff/tally.toml holds
+every row of the specification at the three corners with the translinear
+core on its drawn layout, the project's own rows (ring chatter, ring edges
+over 30 mismatch samples, string current, ACC against the first COUNT, and
+the model's counts at 0, 25, 50 and 70 C) and three planted faults: MF's
+gate tied to X (caught by the dEa row), the 200 meV mux input wired to the
+150 meV tap (caught by the dEa row, and moving the model's dEa' from 199.6
+to 149.8 meV), and an accumulator that wraps instead of saturating (caught
+by the logic bench). signoff/tl_core.toml holds the drawn core alone, with
+DRC, LVS, its linearity row and a layout fault (MB's source on VSS, caught
+by LVS). The benches of the blocks were also run once at the crossings of
+the ranges (ss at 0 C and 1.62 V with low passives, ff at 70 C and 1.62 V
+with high passives) and met every row there (tally results at the
+crossings). The whole-circuit benches fail on any ring output pulse far
+shorter than a period, so that an edge that the simulator flips cannot pass
+as a count.
 
 The following were not run: mismatch on the system and model benches, the
-storage history at corners other than tt, and a transistor-level run of the
+storage history at corners other than tt, a transistor-level run of the
 power-of-2 and power-of-4 modes, whose arithmetic is checked by the logic
-bench and whose apparent dEa is taken on the model.
+bench and whose apparent dEa is taken on the model, and the whole CI run on
+a slower machine. The offset trim and the retention domain, the later modes
+of the specification, are not built yet and stand in signoff/pending.

@@ -239,7 +239,8 @@ against 0.94 ns on a small flip-flop and gate path).
 5.5 Bench times of the whole CI run
 -----------------------------------
 
-One `bash .ci/run` on a clean clone with CI=true and an empty HOME took
+The figures of this section are those of the circuit before the changes of
+section 6, whose section 6.5 gives the current ones. One `bash .ci/run` on a clean clone with CI=true and an empty HOME took
 18 min 43 s (1123 s) on 8 cores, against the aim of 30 minutes. It ran the
 unit tests (252, 63 s), `signoff run signoff/tally.toml` (spec check
 1010 s, the three planted faults 31 s) and `signoff run signoff/tl_core.toml`
@@ -400,3 +401,73 @@ three ngspice processes at once whatever signoff's job count. It now runs
 one deck at a time, and its whole-analog runs were replaced by single-ring
 runs of the same netlists (1 min 39 s at tt).
 
+6.5 Bench times of the whole CI run
+-----------------------------------
+
+One `bash .ci/run` on a clean clone of the final sources, with CI=true, an
+empty HOME and nothing else running, took 15 min 19 s (919 s) for `make
+test` on 8 cores, against the aim of 30 minutes. The unit tests (333) took
+96 s, the spec check of `signoff run signoff/tally.toml` 763 s, its three
+planted faults 39 s, and `signoff run signoff/tl_core.toml` under 15 s. The
+whole of `make test` used 4530 s of user and 65 s of system CPU time (77 CPU
+minutes), which .ci/run prints, with each bench run's wall time from the run
+folders. The table gives those wall times. The system bench runs two
+ngspice processes at once and the flow uses several cores, and the others
+one each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - flow (no corners)
+     - 490 s
+     -
+     -
+   * - system (two processes)
+     - 394 s
+     - 386 s
+     - 398 s
+   * - startup
+     - 229 s
+     - 245 s
+     - 218 s
+   * - model
+     - 160 s
+     - 132 s
+     - 174 s
+   * - power (tt only)
+     - 131 s
+     -
+     -
+   * - chatter
+     - 100 s
+     - 85 s
+     - 136 s
+   * - ring
+     - 103 s
+     - 87 s
+     - 104 s
+   * - ring_edges (30 mismatch samples at tt, all runs)
+     - 412 s
+     -
+     -
+   * - logic (no corners)
+     - 39 s
+     -
+     -
+   * - arrhenius, step, string
+     - 1 to 3 s
+     - 1 to 3 s
+     - 1 to 3 s
+
+The longest single ngspice run is the system bench's 70 C transient, about
+6.6 minutes here beside the rest of the sign-off. On the slower machine of
+the same kind, which took 2.4 times as long for the system bench's 0 C
+transient before these changes (13 minutes against 5.5), it would take about
+16 minutes, within signoff's 30-minute limit but above the aim of about
+12 minutes, and the whole of `make test` between about 23 minutes (its CPU
+time on 8 cores) and 37 minutes (its wall time here scaled). Neither figure
+was measured on that machine, and the aim stands in signoff/pending.
