@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from measure.spice import Deck, environment, run_decks
+from measure.spice import Deck, environment, run_decks, strip_includes
 from measure.waveform import (MeasureError, crossings, read_transient, read_values, report,
                               window_mean)
 
@@ -232,14 +232,7 @@ def power_dea_mev(temperatures_c, counts, power, window_cycles):
 # ----------------------------------------------------------------------------
 def analog_top():
     """tally_analog without its includes, since the cells come from the netlist."""
-    try:
-        with open(ANALOG_TOP) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {ANALOG_TOP}: {error.strerror}") from None
-    if not any(line.lower().startswith(".subckt tally_analog") for line in lines):
-        raise MeasureError(f"{ANALOG_TOP} holds no tally_analog")
-    return "".join(line for line in lines if not line.lower().startswith(".include"))
+    return strip_includes(ANALOG_TOP, ".subckt tally_analog")
 
 
 def selection(setting):

@@ -42,6 +42,18 @@ def environment():
     return directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd
 
 
+def strip_includes(path, marker):
+    """A SPICE file without its .include lines; it must hold the marker."""
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not any(line.lower().startswith(marker) for line in lines):
+        raise MeasureError(f"{path} holds no {marker}")
+    return "".join(line for line in lines if not line.lower().startswith(".include"))
+
+
 # ----------------------------------------------------------------------------
 # Logs
 # ----------------------------------------------------------------------------

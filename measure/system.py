@@ -7,13 +7,12 @@ import time
 
 import numpy as np
 
-from measure import spice
+from measure import model, spice
 from measure.waveform import (MeasureError, check_pulses, crossings, read_transient,
                               read_values, report)
 
 ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH        = os.path.join(ROOT, "benches", "system.sp")
-ANALOG_TOP   = os.path.join(ROOT, "ip", "tally_analog.spice")
 TEMPERATURES = {"cold": 0, "hot": 70}
 
 # Each transient stops at the first COUNT_VALID strobe after reset. At
@@ -35,18 +34,6 @@ SHORTEST_PULSE = 0.25
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def strip_includes(path, marker):
-    """A SPICE file without its .include lines; it must hold the marker."""
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if not any(line.lower().startswith(marker) for line in lines):
-        raise MeasureError(f"{path} holds no {marker}")
-    return "".join(line for line in lines if not line.lower().startswith(".include"))
-
-
 def reports():
     """Pause points of the transient, in s."""
     count = int(round(STOP_TIME / REPORT_STEP))
@@ -54,7 +41,7 @@ def reports():
 
 
 def deck(header, netlist, name, celsius):
-    bench = strip_includes(BENCH, "xana").replace("$ROOT", ROOT)
+    bench = spice.strip_includes(BENCH, "xana").replace("$ROOT", ROOT)
     title, _, body = bench.partition("\n")
     body = "".join(line for line in body.splitlines(True) if line.strip().lower() != ".end")
     pauses = "\n".join(f"stop when time = {point:.6g}" for point in reports())
@@ -72,7 +59,7 @@ def deck(header, netlist, name, celsius):
 .include {header}
 .include {netlist}
 
-{strip_includes(ANALOG_TOP, ".subckt tally_analog")}
+{model.analog_top()}
 {body}
 .control
 set wr_singlescale
