@@ -28,10 +28,14 @@ VSEL1 sel1_s 0      PWL(0 0 100u {vdd})
 RSEL0 sel0_s sel0   1k
 RSEL1 sel1_s sel1   1k
 
+* Trim code 16, the untrimmed string
+RTRIML 0      trim_lo 1k
+RTRIM4 vdd    trim4   1k
+
 * ----------------------------------------------------------------------------
 * Device under test and its loads
 * ----------------------------------------------------------------------------
-XANA  vref sel0 sel1 iref iwin fsig fwin vdd 0 tally_analog
+XANA  vref sel0 sel1 trim_lo trim_lo trim_lo trim_lo trim4 iref iwin fsig fwin vdd 0 tally_analog
 * Next stage: one flip-flop clock pin and its wire on each output (estimate)
 CFS   fsig   0      5f
 CFW   fwin   0      5f

@@ -25,10 +25,14 @@ VSEL1 sel1_s 0      {vdd*sel1}
 RSEL0 sel0_s sel0   1k
 RSEL1 sel1_s sel1   1k
 
+* Trim code 16, the untrimmed string
+RTRIML 0      trim_lo 1k
+RTRIM4 vdd    trim4   1k
+
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-XSTR  vref sel0 sel1 vg1 vg2 vdd 0 dea_string
+XSTR  vref sel0 sel1 trim_lo trim_lo trim_lo trim_lo trim4 vg1 vg2 vdd 0 dea_string
 XCORE vg1 vg2 iref iout vdd 0 tl_core
 * The signal ring's bias network is the core's load. The whole ring is left
 * out because its odd loop has only a metastable operating point.

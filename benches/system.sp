@@ -31,6 +31,10 @@ VSEL0 sel0_s 0      PWL(0 0 {t_ramp} {vdd})
 RSEL0 sel0_s sel0   1k
 RSEL1 0      sel1   1k
 
+* Trim code 16, the untrimmed string
+RTRIML 0      trim_lo 1k
+RTRIM4 vdd    trim4   1k
+
 * Reset released after the supply ramp, off any clock edge
 VRST  rst_s  0      PWL(0 0 {t_reset} 0 {t_reset + 10n} {vdd})
 RRST  rst_s  rst_n  1k
@@ -41,7 +45,7 @@ RNPOW 0      npow   1k
 * ----------------------------------------------------------------------------
 * Analog part on transistors
 * ----------------------------------------------------------------------------
-XANA  vref sel0 sel1 iref iwin fsig fwin vdd 0 tally_analog
+XANA  vref sel0 sel1 trim_lo trim_lo trim_lo trim_lo trim4 iref iwin fsig fwin vdd 0 tally_analog
 * Clock pin and wire of the logic on each output (estimate)
 CFS   fsig   0      5f
 CFW   fwin   0      5f

@@ -6,12 +6,12 @@
 .include tl_core.spice
 .include ring.spice
 
-.subckt tally_analog VREF SEL0 SEL1 IREF IWIN FSIG FWIN VDD VSS
+.subckt tally_analog VREF SEL0 SEL1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF IWIN FSIG FWIN VDD VSS
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-XSTR  VREF SEL0 SEL1 VG1 VG2 VDD VSS dea_string
+XSTR  VREF SEL0 SEL1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VG1 VG2 VDD VSS dea_string
 XCORE VG1 VG2 IREF IOUT VDD VSS tl_core
 * Signal ring on I_OUT, window ring on IWIN
 XRSIG IOUT FSIG VDD VSS ring

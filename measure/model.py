@@ -7,6 +7,7 @@ import os
 import numpy as np
 
 from measure.spice import Deck, environment, run_decks, strip_includes
+from measure.string_trim import UNTRIMMED, trim_nets, trim_sources
 from measure.waveform import (MeasureError, crossings, read_transient, read_values, report,
                               window_mean)
 
@@ -239,7 +240,7 @@ def selection(setting):
     return setting & 1, setting >> 1
 
 
-def block_deck(header, netlist, vdd):
+def block_deck(header, netlist, vdd, code=UNTRIMMED):
     control = []
     temperatures = []
     for setting in range(len(SETTINGS_MEV)):
@@ -274,11 +275,11 @@ VSEL0  sel0_s 0      {{{vdd}*sel0}}
 VSEL1  sel1_s 0      {{{vdd}*sel1}}
 RSEL0  sel0_s sel0   1k
 RSEL1  sel1_s sel1   1k
-
+{trim_sources(vdd, code)}
 * ----------------------------------------------------------------------------
 * String and core, loaded by the signal ring's bias network
 * ----------------------------------------------------------------------------
-XSTR   vref sel0 sel1 vg1 vg2 vdd 0 dea_string
+XSTR   vref sel0 sel1 {trim_nets()} vg1 vg2 vdd 0 dea_string
 XCORE  vg1 vg2 iref iout vdd 0 tl_core
 VAM    iout iring 0
 XRING  iring nb nc vdd 0 ring_bias
@@ -387,7 +388,7 @@ def signal_file(setting_mev, celsius):
     return f"model_signal_{setting_mev}_{celsius}c.txt"
 
 
-def signal_deck(header, netlist, vdd, setting_mev, temperatures_c, currents):
+def signal_deck(header, netlist, vdd, setting_mev, temperatures_c, currents, code=UNTRIMMED):
     """Signal ring on the string and core of tally_analog; currents set the run lengths."""
     sel0, sel1 = selection(SETTINGS_MEV.index(setting_mev))
     kicks = []
@@ -428,11 +429,11 @@ VSEL0  sel0_s 0      {vdd * sel0:g}
 VSEL1  sel1_s 0      {vdd * sel1:g}
 RSEL0  sel0_s sel0   1k
 RSEL1  sel1_s sel1   1k
-
+{trim_sources(vdd, code)}
 * ----------------------------------------------------------------------------
 * Analog part and its loads
 * ----------------------------------------------------------------------------
-XANA   vref sel0 sel1 iref iwin fsig fwin vdd 0 tally_analog
+XANA   vref sel0 sel1 {trim_nets()} iref iwin fsig fwin vdd 0 tally_analog
 CFS    fsig   0      5f
 CFW    fwin   0      5f
 

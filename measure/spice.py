@@ -12,6 +12,10 @@ from measure.waveform import MeasureError
 # When every homotopy fails, ngspice falls back to a transient operating point,
 # which gave the core an I_OUT of -360 nA in one block run
 FAILURE  = re.compile(r"error|abort|too small|singular|source stepping failed", re.IGNORECASE)
+
+# Under mismatch the transient fallback can also land on a wrong state (I_OUT
+# of 455 nA where 0.87 nA is right), so a run that takes it fails
+FALLBACK = re.compile(r"^\s*Transient op started", re.MULTILINE)
 ANALYSIS = re.compile(r"^\s*Doing analysis at TEMP = (\S+)", re.MULTILINE)
 
 TEMPERATURE_TOLERANCE = 1e-6
@@ -99,6 +103,9 @@ def run_ngspice(directory, deck, temperatures):
     if result.returncode != 0 or failures or not text:
         detail = failures[0] if failures else f"exit {result.returncode}"
         raise MeasureError(f"{deck}: {detail}")
+    if FALLBACK.search(text):
+        raise MeasureError(f"{deck}: an operating point fell back to a transient run "
+                           f"(Transient op started), which can settle in a wrong state")
     check_temperatures(deck, text, temperatures)
 
 

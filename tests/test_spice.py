@@ -70,3 +70,39 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     (tmp_path / "any.sp").write_text("any deck\n.end\n")
     with pytest.raises(MeasureError):
         spice.run_ngspice(str(tmp_path), "any.sp", ())
+
+
+# ----------------------------------------------------------------------------
+# Transient operating point
+# ----------------------------------------------------------------------------
+FALLBACK_LOG = """Circuit: * trim core
+Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
+Warning: Dynamic gmin stepping failed
+Warning: True gmin stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def fake_ngspice(folder, log_text):
+    """An ngspice on PATH that writes the given log and exits 0."""
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ncat > \"$3\" <<'LOG'\n" + log_text + "LOG\n")
+    script.chmod(0o755)
+
+
+def test_transient_operating_point_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, FALLBACK_LOG.replace("Note: ", ""))
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    (tmp_path / "core.sp").write_text("core deck\n.end\n")
+    with pytest.raises(MeasureError, match="fell back to a transient"):
+        spice.run_ngspice(str(tmp_path), "core.sp", (0,))
+
+
+def test_same_log_without_the_fallback_passes(tmp_path, monkeypatch):
+    text = "".join(line + "\n" for line in FALLBACK_LOG.replace("Note: ", "").splitlines()
+                   if "Transient op" not in line)
+    fake_ngspice(tmp_path, text)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    (tmp_path / "core.sp").write_text("core deck\n.end\n")
+    spice.run_ngspice(str(tmp_path), "core.sp", (0,))

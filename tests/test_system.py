@@ -31,7 +31,8 @@ def test_deck_sets_its_temperature_and_stops_at_the_strobe():
     assert "stop when v(valid) > 0.5" in lines
     assert sum(line.startswith("stop when time = ") for line in lines) == 15
     assert sum(line == "resume" for line in lines) == 15
-    assert ".subckt tally_analog VREF SEL0 SEL1 IREF IWIN FSIG FWIN VDD VSS" in lines
+    assert (".subckt tally_analog VREF SEL0 SEL1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF IWIN FSIG FWIN "
+            "VDD VSS") in lines
 
 
 def test_pause_points_lie_inside_the_run():

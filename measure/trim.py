@@ -1,0 +1,370 @@
+# ============================================================================
+# trim.py  one-temperature offset trim of the string, read through the count
+# ============================================================================
+import math
+import os
+
+import numpy as np
+
+from measure.spice import Deck, environment, run_decks
+from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, check_code, trim_nets, trim_sources
+from measure.waveform import MeasureError, crossings, read_transient, read_values, report
+
+BOLTZMANN_EV = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+I_REF        = 500e-9
+I_WIN        = 5e-9
+WINDOW_RESISTANCE = 10e9
+
+# The trim reads 16 windows of 4096 cycles at 200 meV, about 1,300 counts at
+# 0 C, and judges the count's slope between 0 and 70 C
+TRIM_SETTING_MEV = 200
+OTHER_SETTINGS   = (50, 100, 150)
+SETTINGS_MEV     = (50, 100, 150, 200)
+WINDOW_CYCLES    = 4096
+TRIM_WINDOWS     = 16
+COLD_C           = 0
+HOT_C            = 70
+T0_ERROR_C       = 0.5
+
+# Design constants, fixed once from the untrimmed counts of the typical,
+# nominal run (its g0_run and slope_ratio_run)
+G0          = 0.92384
+SLOPE_RATIO = 1.0004
+
+# Each ring run starts from its power-up state (N1 high), so OUT first falls
+# a third of a period in and first rises at 0.8 of one. A run of 1.9 periods
+# holds one whole period between falling edges and one between rising
+# edges. The first runs, at T0, have 40% to spare on the estimated
+# capacitance; the later runs take the capacitance that those gave, with 10%
+# to spare. The step limit matters little, since the edges set the steps.
+RING_CAPACITANCE  = 2.0e-12
+FIRST_RUN_PERIODS = 2.5
+RUN_PERIODS       = 1.95
+STEPS_A_PERIOD    = 200
+PERIOD_SPREAD     = 0.002
+
+# Operating points of two passes of one sample must agree to this share
+REPEAT_TOLERANCE = 1e-6
+
+
+# ----------------------------------------------------------------------------
+# Arithmetic
+# ----------------------------------------------------------------------------
+def inverse_kt(celsius):
+    return 1 / (BOLTZMANN_EV * (celsius + ZERO_CELSIUS))
+
+
+def positive(value, label):
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{label} is not positive: {value!r}")
+    return value
+
+
+def window_count(cycles, signal_period, window_period):
+    """Signal cycles in a window of the given window-ring cycles."""
+    positive(signal_period, "signal period")
+    positive(window_period, "window period")
+    return cycles * window_period / signal_period
+
+
+def expected_count(celsius, energy_ev, g0=G0, windows=TRIM_WINDOWS):
+    """Count of the subthreshold law, N = W g0 (I_REF / I_WIN) exp(-E / kT0)."""
+    return windows * WINDOW_CYCLES * g0 * I_REF / I_WIN * math.exp(-energy_ev * inverse_kt(celsius))
+
+
+def one_temperature_dea(count, celsius, g0=G0, windows=TRIM_WINDOWS):
+    """dEa in eV that the count at one temperature gives: kT0 ln(W g0 I_REF / I_WIN / count)."""
+    positive(count, "trim count")
+    prefactor = windows * WINDOW_CYCLES * g0 * I_REF / I_WIN
+    return math.log(prefactor / count) / inverse_kt(celsius)
+
+
+def trim_code(count, celsius, g0=G0, slope_ratio=SLOPE_RATIO):
+    """Code and offset in meV from the count at T0, against the 200 meV target."""
+    slope = slope_ratio * one_temperature_dea(count, celsius, g0)
+    offset_mev = 1000 * slope - TRIM_SETTING_MEV
+    code = UNTRIMMED - int(round(offset_mev / STEP_MEV))
+    return min(max(code, 0), CODES - 1), offset_mev
+
+
+def count_dea_mev(cold_count, hot_count):
+    """Apparent activation energy of the count between 0 and 70 C, in meV."""
+    positive(cold_count, "count at 0 C")
+    positive(hot_count, "count at 70 C")
+    return 1000 * math.log(hot_count / cold_count) / (inverse_kt(COLD_C) - inverse_kt(HOT_C))
+
+
+def error_pct(dea_mev, setting_mev):
+    return 100 * (dea_mev / setting_mev - 1)
+
+
+def design_constants(cold_count, hot_count, t0_count, t0_celsius, windows=TRIM_WINDOWS):
+    """g0 and the slope ratio that these untrimmed counts give."""
+    slope_ev = count_dea_mev(cold_count, hot_count) / 1000
+    prefactor = cold_count * math.exp(slope_ev * inverse_kt(COLD_C))
+    g0 = prefactor / (windows * WINDOW_CYCLES * I_REF / I_WIN)
+    return g0, slope_ev / one_temperature_dea(t0_count, t0_celsius, g0, windows)
+
+
+def settled_period(time, signal, level, label):
+    """Mean of the whole periods between falling and between rising edges.
+
+    Fewer than two periods, or a spread over PERIOD_SPREAD (an extra or
+    missing edge, or a ring that has not settled), fails.
+    """
+    periods = np.concatenate([np.diff(crossings(time, signal, level, rising))
+                              for rising in (False, True)])
+    if len(periods) < 2:
+        raise MeasureError(f"{label} makes {len(periods)} whole periods, 2 needed")
+    mean = float(np.mean(periods))
+    if np.max(np.abs(periods / mean - 1)) > PERIOD_SPREAD:
+        raise MeasureError(f"{label} has an extra or missing edge or has not settled "
+                           f"(periods {np.min(periods):.6g} to {np.max(periods):.6g} s)")
+    return mean
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def selection(setting_mev):
+    index = SETTINGS_MEV.index(setting_mev)
+    return index & 1, index >> 1
+
+
+def core_key(setting_mev, celsius, code):
+    return f"iout_{setting_mev}_{celsius:g}c_{code}".replace(".", "p").replace("-", "m")
+
+
+def core_deck(header, netlist, vdd, points, name):
+    """Operating points of the string and core, loaded by the signal ring's input."""
+    control = []
+    for setting_mev, celsius, code in points:
+        sel0, sel1 = selection(setting_mev)
+        control += [f"alterparam sel0 = {sel0}", f"alterparam sel1 = {sel1}"]
+        control += [f"alterparam trim{bit} = {code >> bit & 1}" for bit in range(5)]
+        key = core_key(setting_mev, celsius, code)
+        control += ["reset", f"option temp = {celsius:g}", "op", f"let {key} = -i(vam)",
+                    f"print {key} >> {name}.txt", "destroy all"]
+    trims = "\n".join(f".param trim{bit} = {UNTRIMMED >> bit & 1}" for bit in range(5))
+    sources = "\n".join(f"VTRIM{bit} trim{bit}_s 0      {{{vdd}*trim{bit}}}\n"
+                        f"RTRIM{bit} trim{bit}_s trim{bit}  1k" for bit in range(5))
+    text = f"""\
+* trim core: I_OUT of the string and core at each setting, code and temperature
+.include {header}
+.include {netlist}
+
+.param sel0 = 1
+.param sel1 = 1
+{trims}
+
+* ----------------------------------------------------------------------------
+* Supplies and bench references
+* ----------------------------------------------------------------------------
+VDD    vdd    0      {vdd}
+VREFS  vref_s 0      0.9
+RREFS  vref_s vref   1k
+IREF   vdd    iref   {I_REF:g}
+RIREF  vdd    iref   10G
+VSEL0  sel0_s 0      {{{vdd}*sel0}}
+VSEL1  sel1_s 0      {{{vdd}*sel1}}
+RSEL0  sel0_s sel0   1k
+RSEL1  sel1_s sel1   1k
+{sources}
+
+* ----------------------------------------------------------------------------
+* String and core, loaded by the signal ring's bias network
+* ----------------------------------------------------------------------------
+XSTR   vref sel0 sel1 {trim_nets()} vg1 vg2 vdd 0 dea_string
+XCORE  vg1 vg2 iref iout vdd 0 tl_core
+VAM    iout iring 0
+XLOAD  iring nb nc vdd 0 ring_bias
+
+.control
+shell rm -f {name}.txt
+{chr(10).join(control)}
+.endc
+
+.end
+"""
+    return Deck(text, tuple(celsius for _, celsius, _ in points))
+
+
+def ring_file(name, index):
+    return f"{name}_{index}.txt"
+
+
+def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
+    """One ring, on a bench current (signal) or on the window reference (window).
+
+    runs are (current, temperature, run length in s); the window ring's
+    current is its reference's. An operating point at the corner's
+    temperature first gives the ring's bias voltage, by which two passes of
+    one sample must match.
+    """
+    if ring == "signal":
+        bias = "ISIG   ibias  0      {ibias}"
+    elif ring == "window":
+        bias = (f"IWIN   ibias  0      {I_WIN:g}\n"
+                f"RIWIN  ibias  0      {WINDOW_RESISTANCE:g}")
+    else:
+        raise MeasureError(f"no ring named {ring!r}")
+    control = ["op", f"print v(xdut.nb) > {name}_bias.txt", "destroy all"]
+    for index, (current, celsius, length) in enumerate(runs):
+        positive(length, f"{ring} ring run length")
+        step = length / FIRST_RUN_PERIODS / STEPS_A_PERIOD
+        if ring == "signal":
+            control += [f"alterparam ibias = {positive(current, 'signal ring bias'):.9g}"]
+        control += ["reset", f"option temp = {celsius:g}",
+                    f"tran {step:.6g} {length:.6g} 0 {step:.6g}",
+                    f"wrdata {ring_file(name, index)} v(out)", "destroy all"]
+    text = f"""\
+* trim {ring} ring: ring periods at the currents of the trim
+.include {header}
+.include {netlist}
+
+.param ibias = 100p
+
+* The stage edges need gear and tight charge tolerances beside the slow nodes
+.option method=gear trtol=1 abstol=1e-18 chgtol=1e-18
+
+VDD    vdd    0      {vdd}
+{bias}
+XDUT   ibias  out    vdd 0 ring
+CWO    out    0      5f
+
+* The ring starts from its power-up state (N1 high)
+.ic v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)=0
+
+.save v(out) v(xdut.nb)
+
+.control
+set wr_singlescale
+set wr_vecnames
+shell rm -f {name}_bias.txt
+{chr(10).join(control)}
+.endc
+
+.end
+"""
+    return Deck(text, (corner_c,) + tuple(celsius for _, celsius, _ in runs))
+
+
+# ----------------------------------------------------------------------------
+# Passes
+# ----------------------------------------------------------------------------
+def core_pass(directory, header, netlist, vdd, points, name):
+    """I_OUT in A at each (setting, temperature, code)."""
+    run_decks(directory, {f"{name}.sp": core_deck(header, netlist, vdd, points, name)})
+    keys = [core_key(*point) for point in points]
+    values = read_values(os.path.join(directory, f"{name}.txt"), keys)
+    return {point: positive(values[core_key(*point)], f"I_OUT at {point}") for point in points}
+
+
+def ring_pass(directory, header, netlist, vdd, corner_c, ring, runs, name):
+    """Bias voltage of the ring and the period of each run, in order."""
+    run_decks(directory, {f"{name}.sp": ring_deck(header, netlist, vdd, corner_c, ring, runs,
+                                                  name)})
+    bias = read_values(os.path.join(directory, f"{name}_bias.txt"), ["v(xdut.nb)"])
+    periods = []
+    for index, (current, celsius, _) in enumerate(runs):
+        time, data = read_transient(os.path.join(directory, ring_file(name, index)), ["v(out)"])
+        label = f"{ring} ring at {celsius:g} C" + (f", {current:.4g} A" if current else "")
+        periods.append(settled_period(time, data["v(out)"], vdd / 2, label))
+    return bias, periods
+
+
+def check_repeat(first, second, label):
+    """Two passes of one sample must see the same circuit."""
+    for key in first:
+        if key not in second or abs(second[key] - first[key]) > REPEAT_TOLERANCE * abs(first[key]):
+            raise MeasureError(f"{label} differs between two passes of the same sample "
+                               f"({key}: {first[key]!r} against {second.get(key)!r})")
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def corner_temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except KeyError:
+        raise MeasureError("SIGNOFF_TEMP not set") from None
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+
+
+def run_length(capacitance, vdd, current, periods):
+    return periods * capacitance * vdd / current
+
+
+def main():
+    directory, header, netlist, vdd = environment()
+    t0 = corner_temperature()
+    total = TRIM_WINDOWS * WINDOW_CYCLES
+    window_current = I_WIN
+
+    # Trim count at T0, untrimmed, and the window ring at every temperature
+    start = (TRIM_SETTING_MEV, t0, UNTRIMMED)
+    first_core = core_pass(directory, header, netlist, vdd, [start], "trim_core_t0")
+    signal_bias, (signal_t0,) = ring_pass(
+        directory, header, netlist, vdd, t0, "signal",
+        [(first_core[start], t0, run_length(RING_CAPACITANCE, vdd, first_core[start],
+                                            FIRST_RUN_PERIODS))], "trim_signal_t0")
+    temperatures = sorted({t0, COLD_C, HOT_C})
+    _, window_periods = ring_pass(
+        directory, header, netlist, vdd, t0, "window",
+        [(None, celsius, run_length(RING_CAPACITANCE, vdd, window_current, FIRST_RUN_PERIODS))
+         for celsius in temperatures], "trim_window")
+    window = dict(zip(temperatures, window_periods))
+    count_t0 = math.floor(window_count(total, signal_t0, window[t0]))
+    code, offset_mev = trim_code(count_t0, t0)
+    code_off, _ = trim_code(count_t0, t0 + T0_ERROR_C)
+
+    # I_OUT at 0 and 70 C: untrimmed, trimmed, trimmed with T0 off, other settings
+    points = [start]
+    for celsius in (COLD_C, HOT_C):
+        for setting_mev, point_code in ([(TRIM_SETTING_MEV, UNTRIMMED), (TRIM_SETTING_MEV, code),
+                                         (TRIM_SETTING_MEV, code_off)]
+                                        + [(setting, code) for setting in OTHER_SETTINGS]):
+            point = (setting_mev, celsius, point_code)
+            if point not in points:
+                points.append(point)
+    currents = core_pass(directory, header, netlist, vdd, points, "trim_core")
+    check_repeat({start: first_core[start]}, currents, "I_OUT at T0")
+
+    # Signal ring periods at 0 and 70 C
+    capacitance = signal_t0 * first_core[start] / vdd
+    runs = [(currents[point], point[1], run_length(capacitance, vdd, currents[point], RUN_PERIODS))
+            for point in points[1:]]
+    bias, periods = ring_pass(directory, header, netlist, vdd, t0, "signal", runs, "trim_signal")
+    check_repeat(signal_bias, bias, "signal ring bias")
+    signal = dict(zip(points[1:], periods))
+    signal[start] = signal_t0
+
+    def counts(setting_mev, point_code):
+        return [window_count(total, signal[setting_mev, celsius, point_code], window[celsius])
+                for celsius in (COLD_C, HOT_C)]
+
+    trimmed = count_dea_mev(*counts(TRIM_SETTING_MEV, code))
+    untrimmed = count_dea_mev(*counts(TRIM_SETTING_MEV, UNTRIMMED))
+    off = count_dea_mev(*counts(TRIM_SETTING_MEV, code_off))
+    g0_run, slope_ratio_run = design_constants(*counts(TRIM_SETTING_MEV, UNTRIMMED),
+                                               window_count(total, signal_t0, window[t0]), t0)
+    figures = {"code": code, "count_t0": count_t0, "offset_mev": offset_mev,
+               "dea_mev": trimmed, "dea_error_pct": abs(error_pct(trimmed, TRIM_SETTING_MEV)),
+               "dea_untrimmed_mev": untrimmed,
+               "untrimmed_error_pct": abs(error_pct(untrimmed, TRIM_SETTING_MEV)),
+               "code_t0_off": code_off,
+               "t0_off_error_pct": abs(error_pct(off, TRIM_SETTING_MEV))}
+    for setting_mev in OTHER_SETTINGS:
+        value = count_dea_mev(*counts(setting_mev, code))
+        figures[f"dea_{setting_mev}_mev"] = value
+        figures[f"error_{setting_mev}_pct"] = error_pct(value, setting_mev)
+    figures["g0_run"] = g0_run
+    figures["slope_ratio_run"] = slope_ratio_run
+    return figures
+
+
+if __name__ == "__main__":
+    report(main)
