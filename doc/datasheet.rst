@@ -29,9 +29,10 @@ The block diagram is shown below.
 .. code-block:: text
 
    VREF ──► dea_string ──VG1,VG2──► tl_core ──I_OUT──► ring (signal) ──FSIG──┐
-   SEL[1:0] ─┘ (res_high_po, 4:1 mux)   │ (pair, pfet mirrors,               ├─► tally_logic ─► COUNT, COUNT_VALID
-   IREF ────────────────────────────────┘  translinear loop)                 │   (window, Gray count,      ACC, ACC_OVF
-   IWIN ──────────────────────────────────────────────► ring (window) ──FWIN─┘    power of n, accumulator)
+   SEL[1:0] ─┤ (res_high_po, 4:1 mux)   │ (pair, pfet mirrors,               ├─► tally_logic ─► COUNT, COUNT_VALID
+   TRIM[4:0]─┘ (32:1 trim mux)          │  translinear loop)                 │   (window, Gray count,      ACC, ACC_OVF
+   IREF ────────────────────────────────┘                                    │    power of n, accumulator)
+   IWIN ──────────────────────────────────────────────► ring (window) ──FWIN─┘
                                                           WLEN[1:0], NPOW[1:0], RST_N ─┘
 
 The IP is delivered as SPICE subcircuits (ip/), the drawn translinear core
@@ -65,7 +66,10 @@ the analog part and the logic.
      - 5 nA drawn from the window ring's bias diode
    * - SEL[1:0]
      - digital in
-     - dEa setting (section 5)
+     - dEa setting (section 5.1)
+   * - TRIM[4:0]
+     - digital in
+     - offset trim of dEa in 0.4 meV steps, 16 untrimmed (section 5.2)
    * - WLEN[1:0]
      - digital in
      - window of 64, 256, 1024 or 4096 FWIN cycles, synchronised to FWIN and
@@ -208,6 +212,27 @@ block runs at the same corner. The limits are those of the specification.
      -
      - %
      - at most 3, arrhenius, extracted
+   * - Apparent dEa of the count after trim, error
+     - 200 meV, T0 at the corner
+     - 0.05
+     - 0.05
+     - 0.11
+     - %
+     - at most 0.5 (own row), trim, extracted
+   * - The same, each of 30 samples
+     - 200 meV, T0 = 27 C, tt
+     -
+     - 0.28
+     -
+     - %
+     - at most 0.5 (own row), trim, extracted
+   * - Mismatch of the trimmed dEa, sigma/mean
+     - 200 meV, 30 samples, tt
+     -
+     - 0.112
+     -
+     - %
+     - at most 0.25 (own row), trim, extracted
    * - I_OUT
      - 200 meV, 0 C
      - 97.5
@@ -372,8 +397,11 @@ bias current at 0 and 70 C.
 .. image:: ring_fi.png
    :alt: ring f/I against bias current
 
-5. Settings
-===========
+5. Settings and trim
+====================
+
+5.1 Settings
+------------
 
 SEL[1:0] selects the gate difference of the input pair and with it dEa. The
 string's taps are fractions of VREF, so dV follows the resistor ratio, and
@@ -442,6 +470,223 @@ resolve. At 200 meV a 64-cycle window holds one count at 0 C, while a
 4096-cycle window holds about 80. NPOW[1:0] raises every window count to the
 power 1, 2 or 4 before it is added to ACC, which multiplies the apparent
 activation energy of ACC by the same factor.
+
+5.2 One-temperature trim
+------------------------
+
+Threshold mismatch of the pair, the loop, the mirrors and the rings' bias
+mirrors adds the same number of meV to the apparent dEa of every setting,
+because each enters the count as exp(dVT/(n UT)). TRIM[4:0] removes this
+offset. It moves VG1 along a fine ladder of 31 equal res_high_po units that
+lies across one span of the string, in parallel with one longer unit, so that
+every instance keeps nearly the head share of the others and the trim adds
+no temperature coefficient (a 20% move of the body resistance moves the
+200 meV gate difference by at most 0.009%). A five-level tree of nfet
+switches selects the tap. It drives only the pair's gates, so it carries no
+current, and the current drawn from VREF does not depend on the code. Code 16
+is the untrimmed part, at which the rows of section 4 are judged. The trim
+is an offset trim, so the step and the range are the same at every setting.
+
+The figures of the trim ladder are given below (bench string in
+`signoff sim signoff/tally.toml string`, the three corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Step at VG1, codes 0 to 31
+     - 0.5915
+     - 0.5916
+     - 0.5916
+     - mV
+   * - Step of dEa (0.5916 mV at the slope of the 200 meV setting)
+     -
+     - 0.40
+     -
+     - meV
+   * - VG1 - VG2 at code 0 against code 16
+     - -9.466
+     - -9.465
+     - -9.463
+     - mV
+   * - VG1 - VG2 at code 31 against code 16
+     - 8.873
+     - 8.873
+     - 8.874
+     - mV
+   * - Range of dEa, codes 0 to 31
+     - -6.4
+     -
+     - +6.0
+     - meV
+   * - Output resistance at VG1 (string and five closed switches)
+     - 362
+     - 428
+     - 1036
+     - kohm
+   * - Thermal noise at VG1, 100 Hz
+     - 86.1
+     - 87.7
+     -
+     - nV/rtHz
+
+A code c moves dEa by (c - 16) x 0.4 meV at every setting. The table below
+gives the codes at the ends and around the middle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - TRIM[4:0]
+     - Code
+     - dEa shift
+     - Use
+   * - 00000
+     - 0
+     - -6.4 meV
+     - lowest dEa
+   * - 01111
+     - 15
+     - -0.4 meV
+     -
+   * - 10000
+     - 16
+     - 0
+     - untrimmed, rows of section 4
+   * - 10001
+     - 17
+     - +0.4 meV
+     -
+   * - 11111
+     - 31
+     - +6.0 meV
+     - highest dEa
+
+The trim uses only the window count, at one die temperature T0 known to the
+controller. The procedure is:
+
+1. Set SEL = 3 (200 meV), WLEN = 3 (4096 FWIN cycles), NPOW = 0 and
+   TRIM = 16, and release RST_N.
+2. Discard the first strobe, then sum COUNT over the next 16 windows (65,536
+   FWIN cycles, about 46 s). The sum N is about 1,250 at 0 C, 2,740 at 27 C
+   and 7,300 at 70 C.
+3. Compute the one-temperature dEa, E1 = kT0 ln(W g0 (I_REF / I_WIN) / N),
+   with W = 65,536, g0 = 0.92384 and I_REF / I_WIN = 100.
+4. Compute the offset 1.0004 E1 - 200 meV and the code
+   16 - round(offset / 0.4 meV), limited to 0 to 31, and write it to TRIM.
+
+g0 and the ratio 1.0004 of the count's slope over 0 to 70 C to the
+one-temperature estimate are design constants. They were fixed once from
+the untrimmed counts of the typical, nominal part (figures g0_run and
+slope_ratio_run of the trim bench at tt), and no value depends on the part
+or the corner.
+
+The trim bench runs the procedure on transistors. It reads I_OUT of the
+string and the core at their operating point, with the signal ring's bias
+network as load, and the periods of both rings, the signal ring on that
+current and the window ring on the bench's window reference. The count is
+the number of signal periods in 65,536 window periods. With the code set, it
+takes the apparent dEa of the count from the ring periods at 0 and 70 C.
+T0 is the corner's own temperature, so the trim is exercised at 0, 27 and
+70 C. On the same ring run at 200 meV and 0 C, the signal ring on the core
+and on the bench current gave periods within 0.004% of each other (design
+notes, section 7.3). The figures are given below
+(`signoff run signoff/tally.toml`, bench trim). The limits are the
+project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure, 200 meV unless stated
+     - tt, T0 = 27 C
+     - ss_cold, T0 = 0 C
+     - ff_hot, T0 = 70 C
+     - 30 samples, tt
+     - Limit
+   * - Trim code
+     - 18
+     - 17
+     - 19
+     - 9 to 23
+     -
+   * - Count in 16 windows at T0
+     - 2742
+     - 1252
+     - 7308
+     - 2372 to 2968
+     -
+   * - Apparent dEa of the count, untrimmed
+     - 199.23 meV
+     - 199.51 meV
+     - 199.05 meV
+     - 197.50 to 202.63 meV
+     -
+   * - Its error against 200 meV
+     - 0.39%
+     - 0.25%
+     - 0.47%
+     - at most 1.31%
+     -
+   * - Apparent dEa of the count, trimmed
+     - 200.09 meV
+     - 199.77 meV
+     - 200.18 meV
+     - 199.71 to 200.56 meV
+     -
+   * - Its error against 200 meV
+     - 0.05%
+     - 0.11%
+     - 0.09%
+     - at most 0.28%
+     - at most 0.5%
+   * - Sigma/mean of the trimmed dEa
+     -
+     -
+     -
+     - 0.112%
+     - at most 0.25%
+   * - Sigma/mean before trim
+     -
+     -
+     -
+     - 0.57%
+     -
+   * - Error with T0 taken 0.5 C high
+     - 0.18%
+     - 0.25%
+     - 0.10%
+     - at most 0.32%
+     -
+   * - Error at 150 meV after trim
+     - +0.47%
+     - +0.45%
+     - +0.52%
+     - +0.16 to +0.97%
+     -
+   * - Error at 100 meV after trim
+     - +0.11%
+     - +0.26%
+     - +0.03%
+     - -0.93 to +1.07%
+     -
+   * - Error at 50 meV after trim
+     - +1.11%
+     - +2.02%
+     - +0.56%
+     - -0.85 to +2.92%
+     -
+
+A scale error of the slope factor stays after an offset trim. It shows at the
+lower settings as the signed errors above, which carry no limit. The trim
+leaves the gain of the subthreshold law unchanged, so the Verilog-A model
+replays a trimmed part by its parameter trim (the code), which moves its
+dEa by (trim - 16) x trim_step with trim_step = 0.4 meV (section 9).
 
 6. Counting and reading
 =======================

@@ -471,3 +471,71 @@ transient before these changes (13 minutes against 5.5), it would take about
 12 minutes, and the whole of `make test` between about 23 minutes (its CPU
 time on 8 cores) and 37 minutes (its wall time here scaled). Neither figure
 was measured on that machine, and the aim stands in signoff/pending.
+
+7. Offset trim
+==============
+
+7.1 Transmission gates in the trim tree
+---------------------------------------
+
+The first trim tree used a transmission gate at every branch, as the tap
+mux does (134 devices with the bit inverters). One ring run of the string,
+the core and the signal ring at 200 meV and 0 C took 9.3 s against 3.7 s
+with the string before the trim, and the model bench's signal runs grew from
+about 22 s to 30 to 40 s each. The taps sit near 0.70 V, where an nfet with
+its gate at VDD still conducts at ss, 0 C and 1.62 V, and an open nfet has
+its gate 0.7 V below its source, so the pfets were dropped. The tree now has
+62 nfets, and the same run takes 5.1 s. The output resistance at VG1 is
+428 kohm at tt and 1.04 Mohm at ss_cold (string bench), and VG1 carries no
+current.
+
+7.2 Cost of the tree in the whole-circuit benches
+-------------------------------------------------
+
+With the nfet tree, the system bench at tt took 8 min 23 s wall for its two
+processes (`signoff sim signoff/tally.toml system --corner tt`) against
+4 min 45 s before the trim, with the same counts (96 and 227, ratio 2.365).
+ngspice's statistics of the ring run of section 7.1 show the cause: the
+device load time is unchanged (1.74 s against 1.78 s, so device bypass skips
+the static tree), while the matrix factor and solve times doubled (1.08 s and
+0.38 s against 0.51 s and 0.19 s) with the tree's 36 nodes and the bit lines
+that each reach 16 gates. KLU in place of Sparse was slower (6.9 s against
+5.3 s for the same run). No smaller tree selects 32 taps, so the cost stays,
+and the bench times of section 7.6 include it.
+
+7.3 Ring periods in the trim bench
+----------------------------------
+
+A transient of the string, the core and the signal ring together, with the
+ring bench's tolerances, took 21 s for five periods at 200 meV and 0 C, and
+the trim needs 12 to 15 such runs, about four times its budget of one CPU
+minute on the slower machine. The trim bench therefore reads I_OUT at the
+operating point of the string and the core, loaded by the signal ring's bias
+network, and runs the signal ring alone on a bench current of that value.
+On the typical corner the two ways gave 36.5496 ms and 36.551 ms (0.004%)
+for the same 99.72 pA. Each ring run starts from its power-up state and lasts
+1.95 periods, which holds one whole period between falling edges and one
+between rising edges, so a spread between the two shows an extra edge or a
+ring that has not settled. With chgtol=1e-17 the two periods differed by up
+to 0.17% at 70 C, so the bench keeps chgtol=1e-18, where they agree within
+0.04%. A run of the trim bench takes 25 s at tt (30 samples took 12 CPU
+minutes).
+
+7.4 Forced ring nodes in the operating point
+--------------------------------------------
+
+A deck that held the string, the core and the ring with .ic on the ring's
+nodes read I_OUT = 1.28 mA at its operating point, against 99.7 pA without
+the .ic, because ngspice applies .ic to a standalone operating point as well.
+The trim bench's core decks carry no .ic, and only its ring decks start the
+rings from their power-up state.
+
+7.5 Noise check of the string behind the tree
+---------------------------------------------
+
+The string bench compares the noise at VG1 with the thermal noise of the
+divider's Thevenin resistance. Behind the tree the ratio read 1.50, because
+VG1 now also sees five closed switches in series. The expected density now
+comes from the output resistance that ngspice's transfer-function analysis
+gives at VG1, and the ratio reads 0.99 at tt and ff_hot and 0.94 at ss_cold,
+where the switches run near threshold.

@@ -282,8 +282,8 @@ the logic and are not built yet. They stand in signoff/pending.
 =======================================================================
 
 The plan for the later modes was reviewed once against the circuits as
-built. None of these parts is built yet, so each finding stands with the run
-that will cover it.
+built. Each finding stands with the run that covers it, or with the run that
+will cover it where its part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +300,9 @@ that will cover it.
      - the trim row could never be met
      - An offset trim of VG1, set from the absolute 200 meV count at one
        temperature.
-     - not built yet (trim bench)
+     - closed: trim bench at tt, ss_cold and ff_hot (error 0.05 to 0.11%)
+       and over 30 samples (at most 0.28%, sigma/mean 0.112% against 0.57%
+       untrimmed), rows trim_error, trim_error_samples and trim_mismatch
    * - R15
      - The isolation latch is transparent while SLEEP_B is high, so wired to
        ISO it follows the controller's falling pins.

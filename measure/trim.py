@@ -7,16 +7,16 @@ import os
 import numpy as np
 
 from measure.spice import Deck, environment, run_decks
-from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, check_code, trim_nets, trim_sources
+from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, trim_nets
 from measure.waveform import MeasureError, crossings, read_transient, read_values, report
 
-BOLTZMANN_EV = 8.617333262e-5
-ZERO_CELSIUS = 273.15
-I_REF        = 500e-9
-I_WIN        = 5e-9
+BOLTZMANN_EV      = 8.617333262e-5
+ZERO_CELSIUS      = 273.15
+I_REF             = 500e-9
+I_WIN             = 5e-9
 WINDOW_RESISTANCE = 10e9
 
-# The trim reads 16 windows of 4096 cycles at 200 meV, about 1,300 counts at
+# The trim reads 16 windows of 4096 cycles at 200 meV, about 1,250 counts at
 # 0 C, and judges the count's slope between 0 and 70 C
 TRIM_SETTING_MEV = 200
 OTHER_SETTINGS   = (50, 100, 150)
@@ -33,10 +33,10 @@ G0          = 0.92384
 SLOPE_RATIO = 1.0004
 
 # Each ring run starts from its power-up state (N1 high), so OUT first falls
-# a third of a period in and first rises at 0.8 of one. A run of 1.9 periods
+# a third of a period in and first rises at 0.8 of one. A run of 1.95 periods
 # holds one whole period between falling edges and one between rising
 # edges. The first runs, at T0, have 40% to spare on the estimated
-# capacitance; the later runs take the capacitance that those gave, with 10%
+# capacitance; the later runs take the capacitance that those gave, with 8%
 # to spare. The step limit matters little, since the edges set the steps.
 RING_CAPACITANCE  = 2.0e-12
 FIRST_RUN_PERIODS = 2.5

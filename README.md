@@ -8,16 +8,19 @@ I_OUT into pulses, and a second ring of the same design on a 5 nA reference
 sets the counting window (64 of its cycles). The logic counts the pulses of
 every window, so the controller can judge how far the drug has aged from its
 real temperature history instead of from a fixed expiry date. Two pins set
-dEa to 50, 100, 150 or 200 meV. The logic raises each window count to the
-power 1, 2 or 4 and adds it to a 96-bit saturating accumulator, so the
-200 meV setting also serves a drug with an activation energy near 800 meV.
+dEa to 50, 100, 150 or 200 meV, and five trim pins remove the part's offset
+of dEa, found from the window count at one known temperature. The logic
+raises each window count to the power 1, 2 or 4 and adds it to a 96-bit
+saturating accumulator, so the 200 meV setting also serves a drug with an
+activation energy near 800 meV.
 The datasheet is doc/datasheet.rst.
 
 ```
  VREF ──► dea_string ──VG1,VG2──► tl_core ──I_OUT──► ring (signal) ──FSIG──┐
- SEL[1:0] ─┘ (res_high_po, 4:1 mux)   │ (pair, pfet mirrors,               ├─► tally_logic ─► COUNT, COUNT_VALID
- IREF ────────────────────────────────┘  translinear loop)                 │   (window, Gray count,      ACC, ACC_OVF
- IWIN ──────────────────────────────────────────────► ring (window) ──FWIN─┘    power of n, accumulator)
+ SEL[1:0] ─┤ (res_high_po, 4:1 mux)   │ (pair, pfet mirrors,               ├─► tally_logic ─► COUNT, COUNT_VALID
+ TRIM[4:0]─┘ (32:1 trim mux)          │  translinear loop)                 │   (window, Gray count,      ACC, ACC_OVF
+ IREF ────────────────────────────────┘                                    │    power of n, accumulator)
+ IWIN ──────────────────────────────────────────────► ring (window) ──FWIN─┘
 ```
 
 The technique that sets this design apart is the op-amp-free translinear
@@ -65,6 +68,9 @@ at the same corner, and "RTL" and "routed" the logic.
 | chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner | schematic |
 | ring edges | extra or missing ring output edges at 30 and 100 pA, 0 C, 30 mismatch samples | 0 | 0 in every sample | tt | schematic |
 | string | current drawn from VREF, worst setting | at most 1 uA | 0.855 uA | ff_hot | schematic |
+| trim | apparent dEa of the count from 0 to 70 C after the trim at the corner's temperature, error against 200 meV | at most 0.5% | 0.11% (0.05 to 0.11) | ss_cold | extracted |
+| trim, samples | the same in each of 30 mismatch samples | at most 0.5% | 0.28% | tt | extracted |
+| trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.112% (0.57% untrimmed) | tt | extracted |
 | accumulator | ACC against the first valid COUNT, power 1, 0 and 70 C | 0 | 0 | every corner | extracted |
 
 The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
@@ -74,13 +80,15 @@ outside CI) gave 0.635%. The routed logic's power at the bench's clock rates
 is estimated at 0.125 uW (flow bench, tt Liberty). The planted faults are
 caught: MF's gate on X moves dEa to 220.9 to 241.5 meV, the 200 meV mux
 input wired to the 150 meV tap moves it to about 150 meV (and the model's
-dEa' from 199.6 to 149.8 meV), an accumulator that wraps fails the logic
+dEa' from 199.6 to 149.8 meV), the trim pins listed in reverse order leave a
+trimmed error of 2.6% at tt, an accumulator that wraps fails the logic
 bench, and MB's source strapped to VSS in the layout fails LVS. The block
 benches at the crossings of the ranges (ss, 0 C, 1.62 V with low passives,
 and ff, 70 C, 1.62 V with high passives) meet every row, as recorded in
 doc/crossings.rst from `make crossings`. Both configurations end in SIGNOFF
-PASS. signoff/pending lists only parts not built yet: the offset trim, the
-retention domain and three repairs of the logic.
+PASS. signoff/pending lists the parts not built yet (the retention domain
+and three repairs of the logic) and the slower machine's time aim, which is
+estimated, not met.
 
 ## Drawn core
 
