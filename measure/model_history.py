@@ -1,13 +1,16 @@
 # ============================================================================
 # model_history.py  storage history of the model against Arrhenius
 # ============================================================================
+import argparse
 import os
+import re
 import sys
 from collections import namedtuple
 
 import numpy as np
 
 from measure import model
+from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, check_code
 from measure.waveform import MeasureError, read_transient
 
 DAY  = 86400.0
@@ -21,7 +24,7 @@ RECORD  = Storage(plateaus=((5, 2), (25, 2), (40, 2)), modes=((100, 64), (200, 4
 
 RAMP         = HOUR
 HISTORY_STEP = 60.0
-TRIM_C       = 25
+NORMALISE_C  = 25
 ACC_BITS     = 96
 ACC_FULL     = (1 << ACC_BITS) - 1
 CHUNK        = 1 << 20
@@ -212,10 +215,10 @@ def multiplicities_by_span(time, signal_phase, window_phase, window_cycles,
 
 
 def records(data, cards, ring, storage=RECORD):
-    if TRIM_C not in dict(storage.plateaus):
-        raise MeasureError(f"the history holds no {TRIM_C} C plateau to trim at")
-    window_rate = oscillator_constant_at(TRIM_C, ring["k_cold"], ring["k_hot"]) * model.I_WIN
-    trim_span = plateau_name(TRIM_C, dict(storage.plateaus)[TRIM_C])
+    if NORMALISE_C not in dict(storage.plateaus):
+        raise MeasureError(f"the history holds no {NORMALISE_C} C plateau to normalise at")
+    window_rate = oscillator_constant_at(NORMALISE_C, ring["k_cold"], ring["k_hot"]) * model.I_WIN
+    normal_span = plateau_name(NORMALISE_C, dict(storage.plateaus)[NORMALISE_C])
     rows = []
     for setting, window_cycles in storage.modes:
         table = multiplicities_by_span(data["time"], data[f"signal{setting}"],
@@ -235,14 +238,14 @@ def records(data, cards, ring, storage=RECORD):
                              "span": name, "windows": windows, "mean_count": mean,
                              "acc": acc, "saturated": saturated, "ideal": ideal,
                              "error_pct": 100 * (acc / ideal - 1)})
-            trim = ratios[trim_span]
+            normal = ratios[normal_span]
             for row in rows[-len(ratios):]:
-                row["trimmed_pct"] = 100 * (ratios[row["span"]] / trim - 1)
+                row["normalised_pct"] = 100 * (ratios[row["span"]] / normal - 1)
     return rows
 
 
 def worst_plateaus(rows):
-    """Whole history beside its worst plateau, before and after trim, for each mode and power."""
+    """Whole history beside its worst plateau, raw and normalised, for each mode and power."""
     groups = {}
     for row in rows:
         groups.setdefault((row["setting"], row["window"], row["power"]), []).append(row)
@@ -254,7 +257,7 @@ def worst_plateaus(rows):
             raise MeasureError(f"{setting} meV, power {power} lacks its whole history "
                                f"or its plateaus")
         entry = {"setting": setting, "window": window, "power": power}
-        for key in ("error_pct", "trimmed_pct"):
+        for key in ("error_pct", "normalised_pct"):
             worst = max(plateaus, key=lambda row: abs(row[key]))
             entry[key] = whole[0][key]
             entry[f"worst_{key}"] = worst[key]
@@ -276,25 +279,37 @@ def rst_table(header, lines):
 
 def table_text(rows):
     header = ("Setting", "Window", "Power", "Span", "Windows", "Mean count", "ACC",
-              "Ideal", "Error %", "After trim %")
+              "Ideal", "Error %", f"Normalised at {NORMALISE_C} C %")
     lines = [[f"{row['setting']} meV", f"{row['window']}", f"{row['power']}", row["span"],
               f"{row['windows']}", f"{row['mean_count']:.3f}",
               f"{row['acc']}" + (" (saturated)" if row["saturated"] else ""),
-              f"{row['ideal']:.6e}", f"{row['error_pct']:+.3f}", f"{row['trimmed_pct']:+.3f}"]
+              f"{row['ideal']:.6e}", f"{row['error_pct']:+.3f}", f"{row['normalised_pct']:+.3f}"]
              for row in rows]
     return rst_table(header, lines)
 
 
 def summary_text(summary):
     header = ("Setting", "Window", "Power", "Whole history %", "Worst plateau %",
-              "Whole history after trim %", "Worst plateau after trim %")
+              f"Whole history normalised at {NORMALISE_C} C %",
+              f"Worst plateau normalised at {NORMALISE_C} C %")
     lines = [[f"{entry['setting']} meV", f"{entry['window']}", f"{entry['power']}",
               f"{entry['error_pct']:+.3f}",
               f"{entry['worst_error_pct']:+.3f} ({entry['worst_error_pct_span']})",
-              f"{entry['trimmed_pct']:+.3f}",
-              f"{entry['worst_trimmed_pct']:+.3f} ({entry['worst_trimmed_pct_span']})"]
+              f"{entry['normalised_pct']:+.3f}",
+              f"{entry['worst_normalised_pct']:+.3f} ({entry['worst_normalised_pct_span']})"]
              for entry in summary]
     return rst_table(header, lines)
+
+
+def code_text(code):
+    """Trim code of the string that the history replays, and its move of dEa."""
+    if code == UNTRIMMED:
+        return f"untrimmed, code {code}"
+    return f"string trim code {code} ({(code - UNTRIMMED) * STEP_MEV:+.1f} meV)"
+
+
+def history_file(code):
+    return f"history_trim{code}.txt"
 
 
 def parameter_text(settings, ileak, eleak, constants):
@@ -311,15 +326,18 @@ def parameter_text(settings, ileak, eleak, constants):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def fitted_cards(settings, constants, storage):
-    """Model cards of each mode's setting, and the rings on exactly 5 nA.
+def fitted_cards(settings, constants, storage, code=UNTRIMMED):
+    """Model cards of each mode's setting at one trim code, and the rings on exactly 5 nA.
 
     The ideal integral counts windows of a 5 nA reference, so the history
     leaves out the bench's source resistance across IWIN.
     """
+    check_code(code)
     ring = {"iref": model.I_REF, "iwin": model.I_WIN, "k_cold": constants[model.COLD_C],
             "k_hot": constants[model.HOT_C]}
-    cards = {setting: {key: settings[setting][key] for key in ("dea", "gain", "ileak", "eleak")}
+    trim = {"trim": code, "trim_step": STEP_MEV / 1000}
+    cards = {setting: {**{key: settings[setting][key]
+                          for key in ("dea", "gain", "ileak", "eleak")}, **trim}
              for setting, _ in storage.modes}
     return cards, ring
 
@@ -337,7 +355,15 @@ def history(folder, cards, ring, storage=RECORD):
     return records(data, cards, ring, storage)
 
 
-def main(folder):
+def parse_code(text):
+    """Trim code from the command line, a whole number from 0 to 31."""
+    if not re.fullmatch(r"[0-9]+", text):
+        raise MeasureError(f"trim code {text!r} is not a whole number from 0 to {CODES - 1}")
+    return check_code(int(text))
+
+
+def main(folder, code=UNTRIMMED):
+    check_code(code)
     os.makedirs(folder, exist_ok=True)
     folder = os.path.abspath(folder)
     header, netlist, init = kit_files(folder)
@@ -349,23 +375,27 @@ def main(folder):
     constants, _ = model.ring_runs(folder, header, netlist, VDD)
 
     # History on the model
-    cards, ring = fitted_cards(settings, constants, RECORD)
+    cards, ring = fitted_cards(settings, constants, RECORD, code)
     rows = history(folder, cards, ring, RECORD)
-    text = (f"Verilog-A model alone at {CORNER}, parameters from block runs of the schematic "
-            f"cells; no transistor or RTL run takes part in the history.\n\n"
+    text = (f"Verilog-A model alone at {CORNER}, {code_text(code)}.\n"
+            f"Parameters come from block runs of the untrimmed schematic cells. The trim code\n"
+            f"moves dEa' of every setting by {STEP_MEV:g} meV a code and leaves g. No transistor\n"
+            f"or RTL run takes part in the history.\n\n"
             + parameter_text(settings, ileak, eleak, constants) + "\n\n"
             + table_text(rows) + "\n\n" + summary_text(worst_plateaus(rows)) + "\n")
-    with open(os.path.join(folder, "history.txt"), "w") as handle:
+    with open(os.path.join(folder, history_file(code)), "w") as handle:
         handle.write(text)
     print(text, end="")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print("usage: python3 -m measure.model_history FOLDER", file=sys.stderr)
-        sys.exit(2)
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model_history")
+    parser.add_argument("folder")
+    parser.add_argument("--trim", default=str(UNTRIMMED), metavar="CODE",
+                        help=f"trim code of the setting string, 0 to {CODES - 1}")
+    arguments = parser.parse_args()
     try:
-        main(sys.argv[1])
+        main(arguments.folder, parse_code(arguments.trim))
     except MeasureError as error:
         print(f"model_history.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -20,5 +20,8 @@ $(MODEL_OSDI): model/tally.va
 # ----------------------------------------------------------------------------
 # Long records, outside CI
 # ----------------------------------------------------------------------------
+# Untrimmed, then at code 18, which the trim bench gives the typical part
+# (signoff sim signoff/tally.toml trim --corner tt)
 model-history: $(MODEL_OSDI)
-	$(PYTHON) -m measure.model_history $(MODEL_HISTORY)
+	$(PYTHON) -m measure.model_history $(MODEL_HISTORY) --trim 16
+	$(PYTHON) -m measure.model_history $(MODEL_HISTORY) --trim 18

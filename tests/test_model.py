@@ -358,6 +358,31 @@ def test_model_counts_follow_its_equations(tmp_path, compiled_model, monkeypatch
             count(celsius, DEA, GAIN, ILEAK, 4096), rel=1e-4)
 
 
+def test_trim_code_moves_dea_by_its_step(tmp_path, compiled_model, monkeypatch):
+    # At a fixed temperature the phase grows with I_OUT, so code 18 (dEa' up
+    # 0.8 meV) slows the signal ring by exp(-0.8 meV / kT) and code 14 speeds it
+    monkeypatch.setenv("SPICE_USERINIT_DIR", compiled_model)
+    shifts = {14: -0.8e-3, 16: 0.0, 18: 0.8e-3}
+    cards = {f"trim{code}": {"dea": DEA, "gain": GAIN, "trim": code} for code in shifts}
+    cards["default"] = {"dea": DEA, "gain": GAIN}
+    circuit = []
+    measures = []
+    for name, card in cards.items():
+        circuit += [model.model_line(f"tally_{name}", card),
+                    f"N_{name} temp signal_{name} window_{name} tally_{name}"]
+        measures += [f"meas tran phase_{name} find v(signal_{name}) at=10m",
+                     f"print phase_{name} >> trim_run.txt"]
+    text = "\n".join(["* trim run: one core at three trim codes and the default, 25 C",
+                      "VTEMP temp 0 25", *circuit, ".control", "tran 100u 10m 0 100u uic",
+                      *measures, ".endc", ".end", ""])
+    model.run_decks(str(tmp_path), {"trim_run.sp": model.Deck(text, (model.SIMULATOR_DEFAULT_C,))})
+    phases = model.read_values(str(tmp_path / "trim_run.txt"))
+    assert phases["phase_default"] == pytest.approx(phases["phase_trim16"], rel=1e-9)
+    for code, shift in shifts.items():
+        assert phases[f"phase_trim{code}"] / phases["phase_trim16"] == pytest.approx(
+            math.exp(-shift * inverse_kt(25)), rel=1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------

@@ -2,6 +2,9 @@
 # test_model_history.py  window counts and accumulator of the long records
 # ============================================================================
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -9,6 +12,7 @@ import pytest
 from measure import model, model_history
 from measure.waveform import MeasureError
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN_EV = 8.617333262e-5
 
 
@@ -118,7 +122,7 @@ def test_short_history_keeps_one_day_plateaus():
     assert "tally_100" not in deck.text
 
 
-def test_history_without_its_trim_plateau_fails():
+def test_history_without_its_normalising_plateau_fails():
     storage = model_history.Storage(((5, 1), (40, 1)), ((200, 4096),), (1,))
     time, signal, window = linear_phases(1000, 1000, 10.0)
     data = {"time": time, "signal200": signal, "window200": window}
@@ -129,10 +133,10 @@ def test_history_without_its_trim_plateau_fails():
 # ----------------------------------------------------------------------------
 # Worst plateau
 # ----------------------------------------------------------------------------
-def summary_rows(errors, trimmed):
+def summary_rows(errors, normalised):
     spans = ["5 C, 2 days", "25 C, 2 days", "40 C, 2 days", "whole history"]
     return [{"setting": 200, "window": 4096, "power": 4, "span": span, "error_pct": error,
-             "trimmed_pct": trim} for span, error, trim in zip(spans, errors, trimmed)]
+             "normalised_pct": normal} for span, error, normal in zip(spans, errors, normalised)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -140,15 +144,23 @@ def test_worst_plateau_beside_the_whole_history(order):
     # The 5 C and 40 C plateaus err in opposite directions, so the whole history
     # reads less than either
     errors = [-8.3, -9.5, -10.1][::order] + [-9.96]
-    trimmed = [+1.29, 0.0, -0.69][::order] + [-0.53]
-    summary = model_history.worst_plateaus(summary_rows(errors, trimmed))
+    normalised = [+1.29, 0.0, -0.69][::order] + [-0.53]
+    summary = model_history.worst_plateaus(summary_rows(errors, normalised))
     assert len(summary) == 1
     entry = summary[0]
-    assert entry["trimmed_pct"] == -0.53
-    assert entry["worst_trimmed_pct"] == 1.29
-    assert entry["worst_trimmed_pct_span"] == ("5 C, 2 days" if order == 1 else "40 C, 2 days")
+    assert entry["normalised_pct"] == -0.53
+    assert entry["worst_normalised_pct"] == 1.29
+    assert entry["worst_normalised_pct_span"] == ("5 C, 2 days" if order == 1 else "40 C, 2 days")
     assert entry["worst_error_pct"] == -10.1
     assert entry["error_pct"] == -9.96
+
+
+def test_summary_headings_name_the_normalising_plateau():
+    summary = model_history.worst_plateaus(summary_rows([1.0, 2.0, 3.0, 4.0],
+                                                        [0.1, 0.0, 0.2, 0.3]))
+    text = model_history.summary_text(summary)
+    assert "Whole history normalised at 25 C %" in text
+    assert "trim" not in text.lower()
 
 
 def test_worst_plateau_needs_the_whole_history():
@@ -164,3 +176,60 @@ def test_empty_span_fails():
     ring = {"k_cold": 2.8e11, "k_hot": 2.8e11}
     with pytest.raises(MeasureError):
         model_history.records(data, {}, ring)
+
+
+# ----------------------------------------------------------------------------
+# String trim code
+# ----------------------------------------------------------------------------
+FITTED = {100: {"dea": 0.0996, "gain": 1.03, "ileak": 1e-12, "eleak": 0.95, "residual": 0.001},
+          200: {"dea": 0.1992, "gain": 0.93, "ileak": 0.0, "eleak": 0.95, "residual": 0.002}}
+CONSTANTS = {model.COLD_C: 2.80e11, model.HOT_C: 2.86e11}
+
+
+@pytest.mark.parametrize("code", [16, 18])
+def test_every_card_carries_the_trim_code(code):
+    cards, ring = model_history.fitted_cards(FITTED, CONSTANTS, model_history.RECORD, code)
+    deck = model_history.history_deck(cards, ring)
+    lines = [line for line in deck.text.splitlines() if line.startswith(".model")]
+    assert len(lines) == 2
+    for line in lines:
+        assert f" trim={code} trim_step=0.0004 " in line
+
+
+def test_untrimmed_is_the_default_card():
+    cards, _ = model_history.fitted_cards(FITTED, CONSTANTS, model_history.RECORD)
+    assert {card["trim"] for card in cards.values()} == {16}
+
+
+@pytest.mark.parametrize("code, text", [
+    (16, "untrimmed, code 16"),
+    (18, "string trim code 18 (+0.8 meV)"),
+    (14, "string trim code 14 (-0.8 meV)"),
+])
+def test_record_names_its_code(code, text):
+    assert model_history.code_text(code) == text
+    assert str(code) in model_history.history_file(code)
+
+
+def test_records_of_two_codes_keep_their_own_files():
+    assert model_history.history_file(16) != model_history.history_file(18)
+
+
+@pytest.mark.parametrize("text", ["32", "-1", "17.5", "1_8", "eighteen", ""])
+def test_trim_code_out_of_range_fails(text):
+    with pytest.raises(MeasureError, match="0 to 31"):
+        model_history.parse_code(text)
+
+
+def test_cards_out_of_range_fail():
+    with pytest.raises(MeasureError):
+        model_history.fitted_cards(FITTED, CONSTANTS, model_history.RECORD, 32)
+
+
+def test_command_rejects_a_bad_code_before_any_run(tmp_path):
+    folder = tmp_path / "history"
+    result = subprocess.run([sys.executable, "-m", "measure.model_history", str(folder),
+                             "--trim", "40"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "trim code 40" in result.stderr
+    assert not folder.exists()
