@@ -947,13 +947,18 @@ The power-of-4 figure applies the logic's arithmetic (count^4, no shift at
 against 1/kT. A storage history of two days each at 5, 25 and 40 C, run on
 the model alone at tt by `make model-history`, reads 6% (power 1) to 26%
 (power 4) above the ideal Arrhenius integral at 100 meV and 2.3% to 9.2%
-below it at 200 meV before trim, because of g and of the difference between
-dEa' and the setting. After a one-temperature trim at 25 C the whole history
-reads within 0.3% of the ideal value at every power, and its worst plateau
-within 0.80% (5 C, 100 meV, power 4; +0.49% at 200 meV and power 4). The
-5 C and 40 C plateaus err in opposite directions, so the whole history reads
-less than its worst plateau (tally Verilog-A model and long records,
-section 4). The record exercises neither the transistors nor the RTL.
+below it at 200 meV for the untrimmed part, because of g and of the
+difference between dEa' and the setting. Normalised at 25 C (a one-point
+calibration of the gain), the whole history reads within 0.25% of the ideal
+value at every power, and its worst plateau within 0.79% (5 C, 100 meV,
+power 4; +0.48% at 200 meV and power 4). The 5 C and 40 C plateaus err in
+opposite directions, so the whole history reads less than its worst plateau.
+The model's parameter trim replays a trimmed part: dEa' of every setting
+moves by (trim - 16) x trim_step, with trim_step = 0.4 meV, and g is left as
+it is. At code 18, the typical part's code from the trim bench, the worst
+plateau normalised at 25 C reads -0.42% at 200 meV and power 4 and within
+0.10% at 100 meV (tally Verilog-A model and long records, section 4). The
+record exercises neither the transistors nor the RTL.
 
 10. Layout
 ==========

@@ -458,11 +458,18 @@ of the same history in 4096-cycle windows,
 
 with the setting's nominal dEa and with f_25 the model's window frequency at
 25 C. The error is ACC over the ideal value, less one. The last column gives
-the error after a one-temperature trim at 25 C, which scales each power so
-that the 25 C plateau reads its ideal value. A window is placed in the span
-where it closes, and the whole history includes the ramps. The 5 C and
-40 C plateaus err in opposite directions after the trim, so the whole history
-reads less than its worst plateau, and the record gives both.
+the error normalised at 25 C, which scales each power so that the 25 C
+plateau reads its ideal value, as a one-point calibration of the gain would.
+A window is placed in the span where it closes, and the whole history
+includes the ramps. The 5 C and 40 C plateaus err in opposite directions
+after the normalisation, so the whole history reads less than its worst
+plateau, and the record gives both.
+
+The target runs the record twice, once untrimmed (string trim code 16) and
+once at code 18, the code that the trim bench gives the typical part
+(`signoff sim signoff/tally.toml trim --corner tt`). The model's parameter
+trim moves dEa' of every setting by (trim - 16) x 0.4 meV and leaves g, as
+the string's trim does.
 
 4.2 Parameters
 --------------
@@ -476,13 +483,13 @@ The block runs at tt gave the parameters below, with the schematic core.
    * - Parameter
      - Value
    * - dEa' and g, 100 meV setting (whole floor kept)
-     - 99.281 meV, 1.03059
+     - 99.290 meV, 1.03094
    * - dEa' and g, 200 meV setting (no floor kept)
-     - 199.563 meV, 0.96022
+     - 199.571 meV, 0.96051
    * - largest ln residual of the 200 meV fit
      - 0.0037
    * - measured floor I_leak(70 C) and E_leak
-     - 4.396 pA, 0.9674 eV
+     - 4.396 pA, 0.9673 eV
    * - K(0 C) and K(70 C)
      - 275.72 Hz/nA, 275.80 Hz/nA
 
@@ -490,63 +497,90 @@ The block runs at tt gave the parameters below, with the schematic core.
 -----------
 
 The tables are the ones that the target wrote in
-build/model/history/history.txt. The target ran in 50 s on one thread. No
-accumulator saturated. The first table gives every span.
+build/model/history/history_trim16.txt and history_trim18.txt. Each run took
+about 55 s on one thread. No accumulator saturated. The first table gives
+every span of the untrimmed part.
 
-=======  ======  =====  =============  ========  ==========  ======================  ============  =======  ============
-Setting  Window  Power  Span           Windows   Mean count  ACC                     Ideal         Error %  After trim %
-=======  ======  =====  =============  ========  ==========  ======================  ============  =======  ============
-100 meV  64      1      5 C, 2 days    3722338   104.808     390130558               3.673981e+08  +6.187   +0.193
-100 meV  64      1      25 C, 2 days   3722624   138.378     515127505               4.860481e+08  +5.983   +0.000
-100 meV  64      1      40 C, 2 days   3722837   166.516     619913555               5.856628e+08  +5.848   -0.127
-100 meV  64      1      whole history  11322908  136.571     1546378763              1.459118e+09  +5.980   -0.002
-100 meV  64      2      5 C, 2 days    3722338   104.808     2616927744896           2.320623e+12  +12.768  +0.395
-100 meV  64      2      25 C, 2 days   3722624   138.378     4562108500288           4.061527e+12  +12.325  +0.000
-100 meV  64      2      40 C, 2 days   3722837   166.516     6606510496064           5.896931e+12  +12.033  -0.260
-100 meV  64      2      whole history  11322908  136.571     13974302924352          1.244716e+13  +12.269  -0.050
-100 meV  64      4      5 C, 2 days    3722338   104.808     117753413676052250624   9.258489e+19  +27.184  +0.800
-100 meV  64      4      25 C, 2 days   3722624   138.378     357835461703848165376   2.836021e+20  +26.175  +0.000
-100 meV  64      4      40 C, 2 days   3722837   166.516     750353397456368304128   5.978372e+20  +25.511  -0.526
-100 meV  64      4      whole history  11322908  136.571     1241608631427629580288  9.864561e+20  +25.866  -0.245
-200 meV  4096    1      5 C, 2 days    58161     95.250      5539826                 5.665584e+06  -2.220   +0.113
-200 meV  4096    1      25 C, 2 days   58166     166.502     9684747                 9.915836e+06  -2.331   +0.000
-200 meV  4096    1      40 C, 2 days   58169     241.547     14050554                1.439680e+07  -2.405   -0.076
-200 meV  4096    1      whole history  176920    167.736     29675904                3.038857e+07  -2.345   -0.015
-200 meV  4096    2      5 C, 2 days    58161     95.250      527678826               5.518490e+08  -4.380   +0.237
-200 meV  4096    2      25 C, 2 days   58166     166.502     1612542899              1.690400e+09  -4.606   +0.000
-200 meV  4096    2      40 C, 2 days   58169     241.547     3393885164              3.563387e+09  -4.757   -0.158
-200 meV  4096    2      whole history  176920    167.736     5604763590              5.879736e+09  -4.677   -0.074
-200 meV  4096    4      5 C, 2 days    58161     95.250      4787894363226           5.235658e+12  -8.552   +0.488
-200 meV  4096    4      25 C, 2 days   58166     166.502     44706330021911          4.912583e+13  -8.996   +0.000
-200 meV  4096    4      40 C, 2 days   58169     241.547     198020459272184         2.183016e+14  -9.290   -0.323
-200 meV  4096    4      whole history  176920    167.736     250066801087698         2.754723e+14  -9.223   -0.249
-=======  ======  =====  =============  ========  ==========  ======================  ============  =======  ============
+=======  ======  =====  =============  ========  ==========  ======================  ============  =======  ====================
+Setting  Window  Power  Span           Windows   Mean count  ACC                     Ideal         Error %  Normalised at 25 C %
+=======  ======  =====  =============  ========  ==========  ======================  ============  =======  ====================
+100 meV  64      1      5 C, 2 days    3722338   104.806     390122790               3.673981e+08  +6.185   +0.191
+100 meV  64      1      25 C, 2 days   3722624   138.378     515129781               4.860481e+08  +5.983   +0.000
+100 meV  64      1      40 C, 2 days   3722837   166.520     619926342               5.856628e+08  +5.850   -0.125
+100 meV  64      1      whole history  11322908  136.571     1546386145              1.459118e+09  +5.981   -0.002
+100 meV  64      2      5 C, 2 days    3722338   104.806     2616823840128           2.320623e+12  +12.764  +0.390
+100 meV  64      2      25 C, 2 days   3722624   138.378     4562148849216           4.061527e+12  +12.326  +0.000
+100 meV  64      2      40 C, 2 days   3722837   166.520     6606783012608           5.896931e+12  +12.038  -0.257
+100 meV  64      2      whole history  11322908  136.571     13974513978432          1.244716e+13  +12.271  -0.049
+100 meV  64      4      5 C, 2 days    3722338   104.806     117744118279033061376   9.258489e+19  +27.174  +0.790
+100 meV  64      4      25 C, 2 days   3722624   138.378     357841802257054826496   2.836021e+20  +26.177  +0.000
+100 meV  64      4      40 C, 2 days   3722837   166.520     750415286704755703808   5.978372e+20  +25.522  -0.520
+100 meV  64      4      whole history  11322908  136.571     1241668074055827456000  9.864561e+20  +25.872  -0.242
+200 meV  4096    1      5 C, 2 days    58161     95.248      5539720                 5.665584e+06  -2.222   +0.111
+200 meV  4096    1      25 C, 2 days   58166     166.502     9684773                 9.915836e+06  -2.330   +0.000
+200 meV  4096    1      40 C, 2 days   58169     241.551     14050794                1.439680e+07  -2.403   -0.075
+200 meV  4096    1      whole history  176920    167.737     29676066                3.038857e+07  -2.345   -0.015
+200 meV  4096    2      5 C, 2 days    58161     95.248      527658580               5.518490e+08  -4.384   +0.233
+200 meV  4096    2      25 C, 2 days   58166     166.502     1612551557              1.690400e+09  -4.605   +0.000
+200 meV  4096    2      40 C, 2 days   58169     241.551     3394001084              3.563387e+09  -4.754   -0.155
+200 meV  4096    2      whole history  176920    167.737     5604869042              5.879736e+09  -4.675   -0.073
+200 meV  4096    4      5 C, 2 days    58161     95.248      4787525055940           5.235658e+12  -8.559   +0.479
+200 meV  4096    4      25 C, 2 days   58166     166.502     44706810064721          4.912583e+13  -8.995   +0.000
+200 meV  4096    4      40 C, 2 days   58169     241.551     198033980760584         2.183016e+14  -9.284   -0.317
+200 meV  4096    4      whole history  176920    167.737     250080565324070         2.754723e+14  -9.218   -0.244
+=======  ======  =====  =============  ========  ==========  ======================  ============  =======  ====================
 
 The second table sets the whole history beside its worst plateau, before
-and after the trim. The trim plateau (25 C) reads zero after the trim by
-construction.
+and after the normalisation at 25 C, for the untrimmed part. The 25 C
+plateau reads zero after the normalisation by construction.
 
-=======  ======  =====  ===============  =====================  ==========================  ==========================
-Setting  Window  Power  Whole history %  Worst plateau %        Whole history after trim %  Worst plateau after trim %
-=======  ======  =====  ===============  =====================  ==========================  ==========================
-100 meV  64      1      +5.980           +6.187 (5 C, 2 days)   -0.002                      +0.193 (5 C, 2 days)
-100 meV  64      2      +12.269          +12.768 (5 C, 2 days)  -0.050                      +0.395 (5 C, 2 days)
-100 meV  64      4      +25.866          +27.184 (5 C, 2 days)  -0.245                      +0.800 (5 C, 2 days)
-200 meV  4096    1      -2.345           -2.405 (40 C, 2 days)  -0.015                      +0.113 (5 C, 2 days)
-200 meV  4096    2      -4.677           -4.757 (40 C, 2 days)  -0.074                      +0.237 (5 C, 2 days)
-200 meV  4096    4      -9.223           -9.290 (40 C, 2 days)  -0.249                      +0.488 (5 C, 2 days)
-=======  ======  =====  ===============  =====================  ==========================  ==========================
+=======  ======  =====  ===============  =====================  ==================================  ==================================
+Setting  Window  Power  Whole history %  Worst plateau %        Whole history normalised at 25 C %  Worst plateau normalised at 25 C %
+=======  ======  =====  ===============  =====================  ==================================  ==================================
+100 meV  64      1      +5.981           +6.185 (5 C, 2 days)   -0.002                              +0.191 (5 C, 2 days)
+100 meV  64      2      +12.271          +12.764 (5 C, 2 days)  -0.049                              +0.390 (5 C, 2 days)
+100 meV  64      4      +25.872          +27.174 (5 C, 2 days)  -0.242                              +0.790 (5 C, 2 days)
+200 meV  4096    1      -2.345           -2.403 (40 C, 2 days)  -0.015                              +0.111 (5 C, 2 days)
+200 meV  4096    2      -4.675           -4.754 (40 C, 2 days)  -0.073                              +0.233 (5 C, 2 days)
+200 meV  4096    4      -9.218           -9.284 (40 C, 2 days)  -0.244                              +0.479 (5 C, 2 days)
+=======  ======  =====  ===============  =====================  ==================================  ==================================
 
-Before trim, the error follows the gain g and the difference between dEa'
-and the nominal setting, and it grows with the power (about +6% a power at
-100 meV, and -2.4% a power at 200 meV). After the trim at 25 C, the whole
-history reads within 0.3% of the ideal value at every power, and the worst
-plateau within 0.80% (5 C, 100 meV, power 4). At 200 meV and power 4 the
-5 C plateau reads +0.49% after the trim, against +1.29% before the leakage
-floor was dropped from the 200 meV fit. The rest comes from the slope
-(dEa' of 199.56 meV against 200 meV, four times that at power 4) and from
-the whole counts. K is within 0.03% from 0 to 70 C with the ring's
-hysteretic stages (it fell 0.15% with the earlier output latch).
+Before the normalisation, the error follows the gain g and the difference
+between dEa' and the nominal setting, and it grows with the power (about +6%
+a power at 100 meV, and -2.3% a power at 200 meV). After the normalisation
+at 25 C, the whole history reads within 0.25% of the ideal value at every
+power, and the worst plateau within 0.79% (5 C, 100 meV, power 4). At
+200 meV and power 4 the 5 C plateau reads +0.48%. The rest comes from the
+slope (dEa' of 199.57 meV against 200 meV, four times that at power 4) and
+from the whole counts. K is within 0.03% from 0 to 70 C.
+
+The third table gives the same summary for the part replayed at trim code 18.
+
+=======  ======  =====  ===============  ======================  ==================================  ==================================
+Setting  Window  Power  Whole history %  Worst plateau %         Whole history normalised at 25 C %  Worst plateau normalised at 25 C %
+=======  ======  =====  ===============  ======================  ==================================  ==================================
+100 meV  64      1      +2.735           +2.758 (40 C, 2 days)   +0.001                              -0.033 (5 C, 2 days)
+100 meV  64      2      +5.553           +5.588 (40 C, 2 days)   +0.009                              -0.057 (5 C, 2 days)
+100 meV  64      4      +11.441          +11.485 (40 C, 2 days)  +0.039                              -0.100 (5 C, 2 days)
+200 meV  4096    1      -5.311           -5.431 (5 C, 2 days)    +0.014                              -0.113 (5 C, 2 days)
+200 meV  4096    2      -10.305          -10.558 (5 C, 2 days)   +0.067                              -0.216 (5 C, 2 days)
+200 meV  4096    4      -19.480          -19.991 (5 C, 2 days)   +0.214                              -0.421 (5 C, 2 days)
+=======  ======  =====  ===============  ======================  ==================================  ==================================
+
+Code 18 raises dEa' to 100.09 and 200.37 meV, so every count at 25 C falls by
+exp(-0.8 meV/kT) = 0.969. The trim sets the slope of the window count
+between 0 and 70 C as both rings give it on the bench's window reference
+(199.23 meV untrimmed at tt), and that slope lies 0.34 meV below the slope
+of I_OUT that the model takes from the block runs (199.57 meV). The history
+runs the model's window ring on exactly 5 nA, so the trimmed part reads
+dEa' 0.37 meV above 200 meV there, about as far above as the untrimmed part
+reads below it. After the
+normalisation the worst plateau at 200 meV moves from +0.48% to -0.42%
+(power 4), and the 100 meV plateaus come within 0.10%. The trim leaves g,
+so the error before the normalisation grows at 200 meV (-5.3% a power) and
+shrinks at 100 meV (+2.7% a power). The typical part needs little trim, and
+the trim's main use is the part's mismatch offset, which the history at tt
+does not hold.
 
 The history was run at tt only. It was not run at the other corners or with
 mismatch.

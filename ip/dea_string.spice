@@ -29,7 +29,7 @@ CW       Y      VSS    1f
 *   total    RT = 1.197 M
 *   step      4 x step_length     R = FS RT / 4                  = 24.610 k
 *   bottom   24 x bottom_length   R = (F1 - 4 FS) RT / 24        = 22.500 k
-*   fine      R_F = FS RT / 500 = 787.5 ohm, 0.4 meV of the 50 meV step
+*   fine      R_F = FS RT / 125 = 787.5 ohm, 0.4 meV of the 50 meV step
 *   span      RX || 31 x step_length = 31 R_F                   = 24.413 k
 *   top      11 x top_length      R = ((1 - F1) RT - 15 R_F) / 11 = 22.869 k
 *   first     4 x first_length    R = (FS RT - 16 R_F) / 4       = 21.460 k

@@ -104,7 +104,8 @@ def main(folder=FOLDER):
     rows = model_history.history(folder, cards, ring, DEMO)
     print(history_text(rows), flush=True)
     print("  The error follows g and the difference between dEa' and the setting. The record\n"
-          "  of make model-history adds a one-temperature trim at 25 C.", flush=True)
+          "  of make model-history also normalises each power at 25 C, and replays the part\n"
+          "  untrimmed and at string trim code 18.", flush=True)
     step("Done")
 
 

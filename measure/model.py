@@ -263,6 +263,11 @@ def block_deck(header, netlist, vdd, code=UNTRIMMED):
 .param sel0 = 0
 .param sel1 = 0
 
+* With the trim tree in the string, the schematic core at 200 meV and 0 C
+* needs more than the default 100 DC iterations, and source stepping then
+* failed
+.option itl1=1000
+
 * ----------------------------------------------------------------------------
 * Supplies and bench references
 * ----------------------------------------------------------------------------

@@ -7,7 +7,8 @@ BITS      = 5
 UNTRIMMED = 16
 CODES     = 1 << BITS
 
-# One code moves VG1 by R_F = FS RT / 500, 0.4 meV of the 200 meV setting
+# One code moves VG1 by R_F = FS RT / 125 of string resistance, 0.4 meV at
+# every setting
 STEP_MEV  = 0.4
 
 

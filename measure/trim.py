@@ -158,6 +158,10 @@ def core_deck(header, netlist, vdd, points, name):
 .param sel1 = 1
 {trims}
 
+* As in the model bench's block runs, more than the default 100 DC
+* iterations, so that no operating point ends in source stepping
+.option itl1=1000
+
 * ----------------------------------------------------------------------------
 * Supplies and bench references
 * ----------------------------------------------------------------------------
