@@ -10,7 +10,7 @@
 * and charge tolerances and backward Euler (xmu = 0) are used.
 * The bench fails on an output pulse far shorter than its period. Device
 * bypass skips the string and core while their voltages hold.
-.option trtol=1 abstol=1e-14 chgtol=1e-16 xmu=0 bypass=1
+.option trtol=1 abstol=1e-14 chgtol=1e-17 xmu=0 bypass=1
 
 * ----------------------------------------------------------------------------
 * Supplies and bench references

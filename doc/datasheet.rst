@@ -214,9 +214,9 @@ block runs at the same corner. The limits are those of the specification.
      - at most 3, arrhenius, extracted
    * - Apparent dEa of the count after trim, error
      - 200 meV, T0 at the corner
-     - 0.05
-     - 0.05
-     - 0.11
+     - 0.03
+     - 0.03
+     - 0.12
      - %
      - at most 0.5 (own row), trim, extracted
    * - The same, each of 30 samples
@@ -229,7 +229,7 @@ block runs at the same corner. The limits are those of the specification.
    * - Mismatch of the trimmed dEa, sigma/mean
      - 200 meV, 30 samples, tt
      -
-     - 0.112
+     - 0.111
      -
      - %
      - at most 0.25 (own row), trim, extracted
@@ -619,54 +619,54 @@ project's own.
      - 2742
      - 1252
      - 7308
-     - 2372 to 2968
+     - 2372 to 2970
      -
    * - Apparent dEa of the count, untrimmed
      - 199.23 meV
-     - 199.51 meV
+     - 199.49 meV
      - 199.05 meV
-     - 197.50 to 202.63 meV
+     - 197.49 to 202.63 meV
      -
    * - Its error against 200 meV
      - 0.39%
-     - 0.25%
+     - 0.26%
      - 0.47%
      - at most 1.31%
      -
    * - Apparent dEa of the count, trimmed
-     - 200.09 meV
-     - 199.77 meV
-     - 200.18 meV
+     - 200.07 meV
+     - 199.76 meV
+     - 200.16 meV
      - 199.71 to 200.56 meV
      -
    * - Its error against 200 meV
-     - 0.05%
-     - 0.11%
-     - 0.09%
+     - 0.03%
+     - 0.12%
+     - 0.08%
      - at most 0.28%
      - at most 0.5%
    * - Sigma/mean of the trimmed dEa
      -
      -
      -
-     - 0.112%
+     - 0.111%
      - at most 0.25%
    * - Sigma/mean before trim
      -
      -
      -
-     - 0.57%
+     - 0.571%
      -
    * - Error with T0 taken 0.5 C high
-     - 0.18%
-     - 0.25%
+     - 0.17%
+     - 0.26%
      - 0.10%
      - at most 0.32%
      -
    * - Error at 150 meV after trim
      - +0.47%
      - +0.45%
-     - +0.52%
+     - +0.59%
      - +0.16 to +0.97%
      -
    * - Error at 100 meV after trim

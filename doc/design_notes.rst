@@ -498,10 +498,12 @@ processes (`signoff sim signoff/tally.toml system --corner tt`) against
 ngspice's statistics of the ring run of section 7.1 show the cause: the
 device load time is unchanged (1.74 s against 1.78 s, so device bypass skips
 the static tree), while the matrix factor and solve times doubled (1.08 s and
-0.38 s against 0.51 s and 0.19 s) with the tree's 36 nodes and the bit lines
-that each reach 16 gates. KLU in place of Sparse was slower (6.9 s against
-5.3 s for the same run). No smaller tree selects 32 taps, so the cost stays,
-and the bench times of section 7.6 include it.
+0.38 s against 0.51 s and 0.19 s). Every kit MOSFET carries a body resistor
+network with three inner nodes (rbodymod = 1 in every model card), so the
+tree's 72 devices grow that run's matrix from 497 to 812 equations. KLU in
+place of Sparse was slower (6.9 s against 5.3 s for the same run), and giving
+each bit its own net changed little (4.9 s). No smaller tree selects 32
+taps, so the cost stays, and the bench times of section 7.8 include it.
 
 7.3 Ring periods in the trim bench
 ----------------------------------
@@ -539,3 +541,33 @@ VG1 now also sees five closed switches in series. The expected density now
 comes from the output resistance that ngspice's transfer-function analysis
 gives at VG1, and the ratio reads 0.99 at tt and ff_hot and 0.94 at ss_cold,
 where the switches run near threshold.
+
+7.6 DC iterations of the block runs
+-----------------------------------
+
+With the trim tree in the string, the model bench's block run on the
+schematic core (`signoff sim signoff/tally.toml model --corner tt
+--schematic`, and `make model-history`) failed at 200 meV and 0 C: gmin
+stepping and source stepping failed, and ngspice's transient fallback gave
+I_OUT = 148 nA where 99.7 pA is right. The same run on the extracted core
+passed. With the DC iteration limit raised from 100 to 1000 (itl1), the
+point converges to 99.7 pA and every other block value stays within about
+1e-7. The model bench's block deck and the trim bench's core deck now set
+itl1=1000. A run whose operating point falls back to a transient run now
+fails with that reason in every command bench, because under mismatch the
+fallback can land in a wrong state.
+
+7.7 Simulator flip in the system bench
+--------------------------------------
+
+In the first whole CI run with the trim tree, the system bench stopped at
+ff_hot: FWIN at 70 C fell from 1.98 V to 0.10 V for one time point of
+1.3 ns at 13.257 ms and rose again, and the edge check of section 6.2 caught
+it as an extra edge. The window ring does not touch the string, but the
+larger matrix changed the step sequence of the whole run. The system bench
+now sets chgtol=1e-17 in place of 1e-16. At the three corners it then gave
+the same counts as before (96 and 227 at tt, 93 and 221 at ss_cold, 98 and
+232 at ff_hot) with no short pulse, and took 6.6 to 11.1 minutes a process
+with all six running at once (`signoff sim signoff/tally.toml system
+--corner tt,ss_cold,ff_hot`). The startup and power benches passed at every
+corner with chgtol=1e-16 and keep it.

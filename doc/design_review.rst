@@ -300,8 +300,8 @@ will cover it where its part is not built yet.
      - the trim row could never be met
      - An offset trim of VG1, set from the absolute 200 meV count at one
        temperature.
-     - closed: trim bench at tt, ss_cold and ff_hot (error 0.05 to 0.11%)
-       and over 30 samples (at most 0.28%, sigma/mean 0.112% against 0.57%
+     - closed: trim bench at tt, ss_cold and ff_hot (error 0.03 to 0.12%)
+       and over 30 samples (at most 0.28%, sigma/mean 0.111% against 0.571%
        untrimmed), rows trim_error, trim_error_samples and trim_mismatch
    * - R15
      - The isolation latch is transparent while SLEEP_B is high, so wired to

@@ -68,9 +68,9 @@ at the same corner, and "RTL" and "routed" the logic.
 | chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner | schematic |
 | ring edges | extra or missing ring output edges at 30 and 100 pA, 0 C, 30 mismatch samples | 0 | 0 in every sample | tt | schematic |
 | string | current drawn from VREF, worst setting | at most 1 uA | 0.855 uA | ff_hot | schematic |
-| trim | apparent dEa of the count from 0 to 70 C after the trim at the corner's temperature, error against 200 meV | at most 0.5% | 0.11% (0.05 to 0.11) | ss_cold | extracted |
+| trim | apparent dEa of the count from 0 to 70 C after the trim at the corner's temperature, error against 200 meV | at most 0.5% | 0.12% (0.03 to 0.12) | ss_cold | extracted |
 | trim, samples | the same in each of 30 mismatch samples | at most 0.5% | 0.28% | tt | extracted |
-| trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.112% (0.57% untrimmed) | tt | extracted |
+| trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.111% (0.571% untrimmed) | tt | extracted |
 | accumulator | ACC against the first valid COUNT, power 1, 0 and 70 C | 0 | 0 | every corner | extracted |
 
 The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
