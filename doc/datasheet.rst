@@ -319,22 +319,22 @@ block runs at the same corner. The limits are those of the specification.
      - at most 0, system, extracted
    * - Model against transistors, period ratio
      - 100 meV, 0 and 70 C
+     - 0.24
      - 0.25
-     - 0.25
-     - 0.27
+     - 0.26
      - %
      - at most 5, model, model and extracted
    * - Model against transistors, 64-cycle counts
      - 100 meV, 0 and 70 C
-     - 0.45
+     - 0.44
      - 0.46
-     - 0.48
+     - 0.47
      - %
      - at most 2 (own row), model, model and extracted
    * - Model against transistors, 4096-cycle counts
      - 200 meV, 25 and 50 C
-     - 0.53
-     - 0.54
+     - 0.52
+     - 0.58
      - 0.58
      - %
      - at most 2 (own row), model, model and extracted
@@ -348,7 +348,7 @@ block runs at the same corner. The limits are those of the specification.
    * - Supply power, analog blocks and buffers
      - 50 meV, 1.8 V, 27 C, tt
      -
-     - 5.59
+     - 5.58
      -
      - uW
      - at most 15, power, extracted
@@ -370,14 +370,14 @@ block runs at the same corner. The limits are those of the specification.
      - 50 and 200 meV, 1 us edge
      - 1.6
      - 2.5
-     - 3.8
+     - 3.7
      - %
      - at most 10, step, extracted
    * - Start-up, supply ramp to I_OUT within 5%
      - 200 meV, 100 us ramp
      - 0.05
      - 0.18
-     - 0.51
+     - 0.50
      - windows
      - at most 1, startup, extracted
 
@@ -886,9 +886,9 @@ parameters and the results (model bench in `signoff run signoff/tally.toml`).
      - ss_cold
      - ff_hot
    * - dEa' at the 100 meV and 200 meV settings (meV)
-     - 99.28, 199.56
-     - 99.82, 199.79
-     - 98.77, 199.33
+     - 99.29, 199.57
+     - 99.83, 199.80
+     - 98.78, 199.33
    * - g at the 100 meV and 200 meV settings
      - 1.031, 0.960
      - 1.020, 0.948
@@ -910,29 +910,29 @@ parameters and the results (model bench in `signoff run signoff/tally.toml`).
      - 4.38, 0.969
      - 4.41, 0.965
    * - Period ratio, transistors and model
-     - 2.3640, 2.3581
-     - 2.3755, 2.3691
-     - 2.3537, 2.3478
+     - 2.3642, 2.3583
+     - 2.3749, 2.3693
+     - 2.3541, 2.3480
    * - Ratio error (at most 5%)
      - 0.25%
-     - 0.27%
-     - 0.25%
+     - 0.24%
+     - 0.26%
    * - 64-cycle counts at 0 and 70 C, transistors
-     - 95.75, 226.35
-     - 92.98, 220.87
-     - 98.51, 231.86
+     - 95.74, 226.36
+     - 93.01, 220.88
+     - 98.49, 231.85
    * - 64-cycle counts, model error (at most 2%)
      - -0.21%, -0.46%
-     - -0.21%, -0.48%
-     - -0.20%, -0.45%
+     - -0.24%, -0.47%
+     - -0.18%, -0.44%
    * - 4096-cycle counts at 25 and 50 C, 200 meV, transistors
-     - 162.70, 297.64
-     - 159.68, 292.26
-     - 165.80, 303.05
+     - 162.65, 297.58
+     - 159.69, 292.36
+     - 165.82, 302.99
    * - 4096-cycle counts, model error (at most 2%)
-     - +0.54%, +0.14%
-     - +0.58%, +0.19%
-     - +0.53%, +0.14%
+     - +0.58%, +0.16%
+     - +0.57%, +0.16%
+     - +0.52%, +0.16%
    * - Counts at 200 meV, WLEN = 3, 0, 25, 50, 70 C
      - 80, 163, 298, 452
      - 78, 160, 292, 444
@@ -1057,31 +1057,34 @@ paper's sections are cited by number.
 
 `bash .ci/run` builds everything from source and runs `make test`: the unit
 tests of the measurement scripts, then `signoff run` on each configuration in
-signoff/. On a clean clone of the final sources `make test` took 15 min 19 s
-on 8 cores and 77 CPU minutes, and both configurations ended in SIGNOFF PASS
-(the time of each bench is in tally design notes, section 6.5). In that clone
+signoff/. On a clean clone of the final sources `make test` took 17 min 34 s
+on 8 cores and 120 CPU minutes, and both configurations ended in SIGNOFF PASS
+(the time of each bench is in tally design notes, section 7.8). In that clone
 after it, `signoff run signoff/tl_core.toml --release` and
 `signoff run signoff/tally.toml --release` (the release bars, with no
 sign-off item open) both ended in SIGNOFF PASS. signoff/tally.toml holds
 every row of the specification at the three corners with the translinear
 core on its drawn layout, the project's own rows (ring chatter, ring edges
-over 30 mismatch samples, string current, ACC against the first COUNT, and
-the model's counts at 0, 25, 50 and 70 C) and three planted faults: MF's
-gate tied to X (caught by the dEa row), the 200 meV mux input wired to the
-150 meV tap (caught by the dEa row, and moving the model's dEa' from 199.6
-to 149.8 meV), and an accumulator that wraps instead of saturating (caught
-by the logic bench). signoff/tl_core.toml holds the drawn core alone, with
-DRC, LVS, its linearity row and a layout fault (MB's source on VSS, caught
-by LVS). The benches of the blocks were also run once at the crossings of
-the ranges (ss at 0 C and 1.62 V with low passives, ff at 70 C and 1.62 V
-with high passives) and met every row there (tally results at the
-crossings). The whole-circuit benches fail on any ring output pulse far
+over 30 mismatch samples, string current, ACC against the first COUNT, the
+model's counts at 0, 25, 50 and 70 C, and the trim at every corner and over
+30 mismatch samples) and four planted faults: MF's gate tied to X (caught by
+the dEa row), the 200 meV mux input wired to the 150 meV tap (caught by the
+dEa row, and moving the model's dEa' from 199.6 to 149.8 meV), the string's
+trim pins listed in reverse order (caught by the trim row, 2.6% at tt), and
+an accumulator that wraps instead of saturating (caught by the logic bench).
+signoff/tl_core.toml holds the drawn core alone, with DRC, LVS, its
+linearity row and a layout fault (MB's source on VSS, caught by LVS). The
+benches of the blocks were also run once at the crossings of the ranges (ss
+at 0 C and 1.62 V with low passives, ff at 70 C and 1.62 V with high
+passives) and met every row there (tally results at the crossings). The whole-circuit benches fail on any ring output pulse far
 shorter than a period, so that an edge that the simulator flips cannot pass
-as a count.
+as a count, and every command bench fails a run whose operating point falls
+back to a transient run.
 
 The following were not run: mismatch on the system and model benches, the
 storage history at corners other than tt, a transistor-level run of the
 power-of-2 and power-of-4 modes, whose arithmetic is checked by the logic
 bench and whose apparent dEa is taken on the model, and the whole CI run on
-a slower machine. The offset trim and the retention domain, the later modes
-of the specification, are not built yet and stand in signoff/pending.
+a slower machine. The
+retention domain, the second later mode of the specification, is not built
+yet and stands in signoff/pending.

@@ -404,7 +404,9 @@ runs of the same netlists (1 min 39 s at tt).
 6.5 Bench times of the whole CI run
 -----------------------------------
 
-One `bash .ci/run` on a clean clone of the final sources, with CI=true, an
+The figures of this section are those of the circuit before the trim of
+section 7, whose section 7.8 gives the current ones. One `bash .ci/run` on
+a clean clone of the sources of that time, with CI=true, an
 empty HOME and nothing else running, took 15 min 19 s (919 s) for `make
 test` on 8 cores, against the aim of 30 minutes. The unit tests (333) took
 96 s, the spec check of `signoff run signoff/tally.toml` 763 s, its three
@@ -571,3 +573,82 @@ the same counts as before (96 and 227 at tt, 93 and 221 at ss_cold, 98 and
 with all six running at once (`signoff sim signoff/tally.toml system
 --corner tt,ss_cold,ff_hot`). The startup and power benches passed at every
 corner with chgtol=1e-16 and keep it.
+
+7.8 Bench times of the whole CI run
+-----------------------------------
+
+One `bash .ci/run` on a clean clone of the final sources, with CI=true, an
+empty HOME and nothing else running, took 17 min 34 s (1054 s) for `make
+test` on 8 cores, against the aim of 30 minutes. The unit tests (385) took
+97 s, the spec check of `signoff run signoff/tally.toml` 903 s, its four
+planted faults 38 s, and `signoff run signoff/tl_core.toml` under 15 s.
+`make test` used 7096 s of user and 86 s of system CPU time (120 CPU
+minutes, against 77 before the trim). The table gives each bench run's wall
+time from the run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system (two processes)
+     - 715 s
+     - 848 s
+     - 745 s
+   * - flow (no corners)
+     - 487 s
+     -
+     -
+   * - startup
+     - 357 s
+     - 397 s
+     - 406 s
+   * - power (tt only)
+     - 247 s
+     -
+     -
+   * - model
+     - 221 s
+     - 180 s
+     - 230 s
+   * - chatter
+     - 99 s
+     - 89 s
+     - 129 s
+   * - ring
+     - 92 s
+     - 77 s
+     - 103 s
+   * - trim
+     - 29 s
+     - 19 s
+     - 26 s
+   * - trim (30 mismatch samples at tt, all runs)
+     - 827 s
+     -
+     -
+   * - ring_edges (30 mismatch samples at tt, all runs)
+     - 354 s
+     -
+     -
+   * - logic (no corners)
+     - 36 s
+     -
+     -
+   * - arrhenius, step, string
+     - 2 to 4 s
+     - 2 to 4 s
+     - 2 to 4 s
+
+The system, startup, power and model benches took 1.4 to 1.9 times as long
+as before the trim (sections 6.5, 7.2 and 7.7). The longest run, the system
+bench's 0 C transient at ss_cold, took 848 s, just under half of signoff's
+30-minute limit. On the slower machine, which took 2.4 times as long for the
+system bench before, it would take about 34 minutes, past that limit, and
+the whole of `make test` about 36 minutes (its CPU time on 8 cores) to 42
+minutes (its wall time here scaled). Neither figure was measured on that
+machine, and the aim stands in signoff/pending. The trim bench took 19 to
+34 s a run beside the rest of the sign-off and 24 s alone at tt, about one
+CPU minute on the slower machine.

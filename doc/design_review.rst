@@ -322,7 +322,9 @@ will cover it where its part is not built yet.
      - CI time
      - The retention bench holds only the isolation cells and the logic; the
        trim bench costs at most about 1 CPU minute a run.
-     - not built yet (bench times of the CI run)
+     - trim part closed: 24 s a run alone at tt and 827 s for its 30
+       samples in the CI run, whose make test took 1054 s on 8 cores; the
+       retention bench is not built yet (design notes, section 7.8)
    * - R18
      - The power floor is about 2.5 uW, and a limited sense stage's threshold
        moves with slew.

@@ -54,12 +54,12 @@ at the same corner, and "RTL" and "routed" the logic.
 | 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.38 (2.36 to 2.38) | ss_cold | extracted |
 | 5 | window count at 0 C, 100 meV | at least 40 | 93 | ss_cold | extracted |
 | 5 | the same two rows at tt alone | as above | 2.36 and 96 | tt | extracted |
-| 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 5.59 uW | tt | extracted |
-| stability | I_OUT overshoot after a 5% step of I_REF | at most 10% | 3.8% (1.6 to 3.8) | ss_cold | extracted |
-| start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.51 window | ss_cold | extracted |
-| model | model against transistor ring periods, count ratio of row 5 at the fit's temperatures | at most 5% | 0.27% (0.25 to 0.27) | ss_cold | model, extracted |
-| model counts | model against transistor ring periods, 64-cycle counts at 0 and 70 C, 100 meV | at most 2% | 0.48% (0.45 to 0.48) | ss_cold | model, extracted |
-| model counts, 4096 | the same, 4096-cycle counts at 25 and 50 C, 200 meV | at most 2% | 0.58% (0.53 to 0.58) | ss_cold | model, extracted |
+| 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 5.58 uW | tt | extracted |
+| stability | I_OUT overshoot after a 5% step of I_REF | at most 10% | 3.7% (1.6 to 3.7) | ss_cold | extracted |
+| start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.50 window | ss_cold | extracted |
+| model | model against transistor ring periods, count ratio of row 5 at the fit's temperatures | at most 5% | 0.26% (0.24 to 0.26) | ff_hot | model, extracted |
+| model counts | model against transistor ring periods, 64-cycle counts at 0 and 70 C, 100 meV | at most 2% | 0.47% (0.44 to 0.47) | ss_cold | model, extracted |
+| model counts, 4096 | the same, 4096-cycle counts at 25 and 50 C, 200 meV | at most 2% | 0.58% (0.52 to 0.58) | tt | model, extracted |
 | model, stretch | apparent dEa of the power-of-4 mode, 200 meV, 4096-cycle windows | 720 to 880 meV | 796.2 meV (796.2 to 802.5) | ff_hot | model |
 | logic | failed checks of the logic bench around the model's rates | 0 | 0 of 1316 | | RTL |
 | logic | unknown outputs after reset in Icarus | 0 | 0 | | RTL |
