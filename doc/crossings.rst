@@ -77,9 +77,11 @@ one thread::
 
    signoff sim -j 3 --out build/crossings/CORNER.BENCH crossings/tally.toml BENCH --corner CORNER
 
-The pass ended with exit status 0. It was run again after the ring's stages
-gained hysteresis and lost their output latch (tally design notes,
-section 6.1), and the figures are those of that pass. The translinear core is simulated on its
+The pass ended with exit status 0. It was run again after the trim ladder
+and its tree were added to the string (tally design notes, section 7), and
+the figures are those of that pass, which took 17 minutes. The mismatch
+samples draw differently from the earlier passes, because the string holds
+more devices. The translinear core is simulated on its
 extracted layout (tl_core, capacitance only), and the setting string and the
 rings on their schematics with estimated wire loads.
 
@@ -106,13 +108,13 @@ limit and the figure at each crossing. Every row is met at both crossings.
    * - dea
      - apparent dEa, 200 meV, before trim
      - 170 to 230 meV
-     - 199.73 meV
-     - 200.36 meV
+     - 199.74 meV
+     - 200.37 meV
    * - dea_mismatch
      - sigma/mean of dEa, 30 samples
      - at most 3%
-     - 0.65%
-     - 0.64%
+     - 0.57%
+     - 0.57%
    * - ring_linearity
      - f/I deviation from its mean
      - at most 8%
@@ -121,13 +123,13 @@ limit and the figure at each crossing. Every row is met at both crossings.
    * - stability
      - I_OUT overshoot after a 5% step of I_REF
      - at most 10%
-     - 3.30%
-     - 1.67%
+     - 3.31%
+     - 1.68%
    * - startup
      - settling of I_OUT from the supply ramp, 200 meV
      - at most 1 window
-     - 0.578 window
-     - 0.057 window
+     - 0.572 window
+     - 0.056 window
    * - chatter
      - extra ring output edges, 79 pA, 1 mV ripple
      - 0
@@ -159,28 +161,28 @@ and temperature.
      - ff_hot_lowv
    * - dea_50_mev
      - meV
-     - 50.596
-     - 50.53
+     - 50.606
+     - 50.539
    * - dea_100_mev
      - meV
-     - 99.809
-     - 99.971
+     - 99.819
+     - 99.98
    * - dea_150_mev
      - meV
-     - 150.27
-     - 150.66
+     - 150.28
+     - 150.67
    * - dea_200_mev (dea_mev)
      - meV
-     - 199.73
-     - 200.36
+     - 199.74
+     - 200.37
    * - lin_dev
      - ln
-     - 0.0035988
-     - 0.0035925
+     - 0.0035855
+     - 0.0035768
    * - vds_mb_min_mv
      - mV
      - 518.36
-     - 441.89
+     - 441.9
 
 The dea_mismatch row runs 30 mismatch samples at each crossing. The table
 gives the range of each figure over the samples and its sigma.
@@ -193,26 +195,26 @@ gives the range of each figure over the samples and its sigma.
      - ss_cold_lowrc
      - ff_hot_lowv
    * - dea_50_mev
-     - 48.627 to 52.442 (sigma 0.963)
-     - 48.564 to 52.373 (sigma 0.963)
+     - 49.475 to 53.804 (sigma 0.861)
+     - 49.405 to 53.737 (sigma 0.861)
    * - dea_100_mev
-     - 97.668 to 101.77 (sigma 1.02)
-     - 97.823 to 101.93 (sigma 1.02)
+     - 98.55 to 103.22 (sigma 0.93)
+     - 98.71 to 103.39 (sigma 0.931)
    * - dea_150_mev
-     - 147.25 to 152.59 (sigma 1.18)
-     - 147.63 to 152.98 (sigma 1.18)
+     - 148.64 to 153.83 (sigma 1.07)
+     - 149.02 to 154.22 (sigma 1.08)
    * - dea_200_mev (dea_mev)
-     - 196.3 to 202.24 (sigma 1.29)
-     - 196.92 to 202.87 (sigma 1.29)
+     - 197.9 to 203.24 (sigma 1.13)
+     - 198.53 to 203.87 (sigma 1.14)
    * - lin_dev
-     - 0.0029846 to 0.0046296 (sigma 0.000396)
-     - 0.0029798 to 0.0046272 (sigma 0.000397)
+     - 0.0027745 to 0.0041519 (sigma 0.000325)
+     - 0.0027673 to 0.004142 (sigma 0.000325)
    * - vds_mb_min_mv
-     - 506.87 to 531.97 (sigma 5.72)
-     - 430.4 to 455.53 (sigma 5.73)
+     - 508.32 to 527.06 (sigma 5.48)
+     - 431.84 to 450.62 (sigma 5.48)
    * - dea_mev, sigma/mean
-     - 0.006451
-     - 0.006441
+     - 0.005680
+     - 0.005669
 
 4.2 Ring oscillator
 -------------------
@@ -259,16 +261,16 @@ The step bench prints the overshoot of I_OUT after a 5% step of I_REF at the
      - ff_hot_lowv
    * - overshoot_50_pct
      - %
-     - 3.3006
-     - 1.6662
+     - 3.3064
+     - 1.6832
    * - overshoot_200_pct
      - %
-     - 0.0021788
-     - 0.0064143
+     - 0.0017302
+     - 0.007306
    * - overshoot_pct
      - %
-     - 3.3006
-     - 1.6662
+     - 3.3064
+     - 1.6832
 
 4.4 Start-up
 ------------
@@ -289,12 +291,12 @@ notes, section 4.1).
      - ff_hot_lowv
    * - settle_windows
      - windows
-     - 0.57817
-     - 0.056689
+     - 0.5722
+     - 0.055755
    * - fwin_hz
      - Hz
-     - 1773.5
-     - 1384.9
+     - 1773.9
+     - 1385.2
 
 4.5 Chatter
 -----------
@@ -323,11 +325,14 @@ output D1, which the output buffers.
 4.6 Setting string
 ------------------
 
-The string bench holds one string at each setting, each fed from 0.9 V
-behind 1 kohm. It prints the current drawn from VREF, the gate difference,
-VG1 and the step as fractions of VREF, a bound on the tap shift from the
-leakage of the open mux switches, and the noise density of VG1 over the
-thermal noise of its Thevenin resistance (4kTR).
+The string bench holds one string at each setting at trim code 16, and two
+more at 200 meV at codes 0 and 31, each fed from 0.9 V behind 1 kohm. It
+prints the current drawn from VREF, the gate difference, the trim range and
+step, VG1 and the step as fractions of VREF, a bound on the tap shift from
+the leakage of the open mux switches, the output resistance at VG1 (string
+and closed trim switches) and the noise density of VG1, also as a ratio to
+the thermal noise of that resistance (4kTR). At ss_cold_lowrc the trim
+switches run near threshold, so the ratio reads 0.93.
 
 .. list-table::
    :header-rows: 1
@@ -340,15 +345,15 @@ thermal noise of its Thevenin resistance (4kTR).
    * - iref_50_ua, iref_100_ua, iref_150_ua, iref_200_ua
      - uA
      - 0.90061
-     - 0.64053
+     - 0.64054
    * - iref_max_ua
      - uA
      - 0.90061
-     - 0.64053
+     - 0.64054
    * - dv_50_mv
      - mV
-     - 73.931
-     - 73.955
+     - 73.934
+     - 73.951
    * - dv_100_mv
      - mV
      - 147.86
@@ -359,7 +364,7 @@ thermal noise of its Thevenin resistance (4kTR).
      - 221.86
    * - dv_200_mv
      - mV
-     - 295.72
+     - 295.73
      - 295.82
    * - vg1_fraction
      -
@@ -367,20 +372,44 @@ thermal noise of its Thevenin resistance (4kTR).
      - 0.78
    * - step_fraction_1 to step_fraction_4
      -
-     - 0.082228
-     - 0.082231
+     - 0.082228 to 0.082231
+     - 0.082227 to 0.08223
    * - leak_shift_50_uv
      - uV
-     - 0.0017777
+     - 0.0017779
      - 0.01344
    * - leak_shift_200_uv
      - uV
-     - 0.0032828
-     - 0.011969
+     - 0.0032826
+     - 0.011968
    * - noise_ratio
      -
-     - 1.0018
-     - 1.0013
+     - 0.93029
+     - 0.99172
+   * - iref_code0_ua, iref_code31_ua
+     - uA
+     - 0.90061
+     - 0.64054
+   * - trim_low_mv (code 0 against 16)
+     - mV
+     - -9.463
+     - -9.4654
+   * - trim_high_mv (code 31 against 16)
+     - mV
+     - 8.8716
+     - 8.8757
+   * - trim_step_mv
+     - mV
+     - 0.59144
+     - 0.59165
+   * - r_vg1_kohm
+     - kohm
+     - 925.2
+     - 518.35
+   * - noise_vg1_nv
+     - nV/rtHz
+     - 109.9
+     - 98.291
 
 The string current at ss_cold_lowrc is the largest of any corner, because
 res_high_po is at its low corner and cold. The same bench reads 0.752 uA at

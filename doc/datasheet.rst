@@ -208,7 +208,7 @@ block runs at the same corner. The limits are those of the specification.
    * - Mismatch of dEa, sigma/mean
      - 200 meV, 30 samples, tt
      -
-     - 0.65
+     - 0.57
      -
      - %
      - at most 3, arrhenius, extracted

@@ -48,8 +48,8 @@ at the same corner, and "RTL" and "routed" the logic.
 | 1 | ln(I_OUT) deviation from the line in 1/kT, 200 meV, core alone | at most 0.05 | 0.0039 (0.0037 to 0.0039) | ff_hot | extracted |
 | 1 | the same with the string and the ring's bias as load | at most 0.05 | 0.0038 | ff_hot | extracted |
 | 2 | apparent dEa, 200 meV, before trim | 170 to 230 meV | 199.3 meV (199.3 to 199.8) | ff_hot | extracted |
-| 3 | mismatch sigma/mean of dEa, 30 samples | at most 3% | 0.65% | tt | extracted |
-| 3 | the same on the schematic core | at most 3% | 0.58% | tt | schematic |
+| 3 | mismatch sigma/mean of dEa, 30 samples | at most 3% | 0.57% | tt | extracted |
+| 3 | the same on the schematic core | at most 3% | 0.60% | tt | schematic |
 | 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 1.00% (0.93 to 1.00) | tt | schematic |
 | 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.38 (2.36 to 2.38) | ss_cold | extracted |
 | 5 | window count at 0 C, 100 meV | at least 40 | 93 | ss_cold | extracted |
@@ -76,7 +76,8 @@ at the same corner, and "RTL" and "routed" the logic.
 The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
 --corner tt --schematic`. A 200-sample mismatch run on the extracted core at
 tt (`signoff sim signoff/tally.toml arrhenius --corner tt --samples 200`,
-outside CI) gave 0.635%. The routed logic's power at the bench's clock rates
+outside CI, before the trim tree was added to the string, which changed the
+samples' random draws) gave 0.635%. The routed logic's power at the bench's clock rates
 is estimated at 0.125 uW (flow bench, tt Liberty). The planted faults are
 caught: MF's gate on X moves dEa to 220.9 to 241.5 meV, the 200 meV mux
 input wired to the 150 meV tap moves it to about 150 meV (and the model's
