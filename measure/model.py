@@ -240,7 +240,7 @@ def selection(setting):
     return setting & 1, setting >> 1
 
 
-def block_deck(header, netlist, vdd, code=UNTRIMMED):
+def block_deck(header, netlist, vdd):
     control = []
     temperatures = []
     for setting in range(len(SETTINGS_MEV)):
@@ -280,7 +280,7 @@ VSEL0  sel0_s 0      {{{vdd}*sel0}}
 VSEL1  sel1_s 0      {{{vdd}*sel1}}
 RSEL0  sel0_s sel0   1k
 RSEL1  sel1_s sel1   1k
-{trim_sources(vdd, code)}
+{trim_sources(vdd, UNTRIMMED)}
 * ----------------------------------------------------------------------------
 * String and core, loaded by the signal ring's bias network
 * ----------------------------------------------------------------------------
@@ -393,7 +393,7 @@ def signal_file(setting_mev, celsius):
     return f"model_signal_{setting_mev}_{celsius}c.txt"
 
 
-def signal_deck(header, netlist, vdd, setting_mev, temperatures_c, currents, code=UNTRIMMED):
+def signal_deck(header, netlist, vdd, setting_mev, temperatures_c, currents):
     """Signal ring on the string and core of tally_analog; currents set the run lengths."""
     sel0, sel1 = selection(SETTINGS_MEV.index(setting_mev))
     kicks = []
@@ -434,7 +434,7 @@ VSEL0  sel0_s 0      {vdd * sel0:g}
 VSEL1  sel1_s 0      {vdd * sel1:g}
 RSEL0  sel0_s sel0   1k
 RSEL1  sel1_s sel1   1k
-{trim_sources(vdd, code)}
+{trim_sources(vdd, UNTRIMMED)}
 * ----------------------------------------------------------------------------
 * Analog part and its loads
 * ----------------------------------------------------------------------------
