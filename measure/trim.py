@@ -6,25 +6,18 @@ import os
 
 import numpy as np
 
+from measure.model import (COLD_C, HOT_C, I_REF, I_WIN, SETTINGS_MEV, WINDOW_SOURCE_RESISTANCE,
+                           inverse_kt, selection, window_count)
 from measure.spice import Deck, environment, run_decks
 from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, trim_nets
 from measure.waveform import MeasureError, crossings, read_transient, read_values, report
-
-BOLTZMANN_EV      = 8.617333262e-5
-ZERO_CELSIUS      = 273.15
-I_REF             = 500e-9
-I_WIN             = 5e-9
-WINDOW_RESISTANCE = 10e9
 
 # The trim reads 16 windows of 4096 cycles at 200 meV, about 1,250 counts at
 # 0 C, and judges the count's slope between 0 and 70 C
 TRIM_SETTING_MEV = 200
 OTHER_SETTINGS   = (50, 100, 150)
-SETTINGS_MEV     = (50, 100, 150, 200)
 WINDOW_CYCLES    = 4096
 TRIM_WINDOWS     = 16
-COLD_C           = 0
-HOT_C            = 70
 T0_ERROR_C       = 0.5
 
 # Design constants, fixed once from the untrimmed counts of the typical,
@@ -51,21 +44,10 @@ REPEAT_TOLERANCE = 1e-6
 # ----------------------------------------------------------------------------
 # Arithmetic
 # ----------------------------------------------------------------------------
-def inverse_kt(celsius):
-    return 1 / (BOLTZMANN_EV * (celsius + ZERO_CELSIUS))
-
-
 def positive(value, label):
     if not math.isfinite(value) or value <= 0:
         raise MeasureError(f"{label} is not positive: {value!r}")
     return value
-
-
-def window_count(cycles, signal_period, window_period):
-    """Signal cycles in a window of the given window-ring cycles."""
-    positive(signal_period, "signal period")
-    positive(window_period, "window period")
-    return cycles * window_period / signal_period
 
 
 def expected_count(celsius, energy_ev, g0=G0, windows=TRIM_WINDOWS):
@@ -127,11 +109,6 @@ def settled_period(time, signal, level, label):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def selection(setting_mev):
-    index = SETTINGS_MEV.index(setting_mev)
-    return index & 1, index >> 1
-
-
 def core_key(setting_mev, celsius, code):
     return f"iout_{setting_mev}_{celsius:g}c_{code}".replace(".", "p").replace("-", "m")
 
@@ -140,7 +117,7 @@ def core_deck(header, netlist, vdd, points, name):
     """Operating points of the string and core, loaded by the signal ring's input."""
     control = []
     for setting_mev, celsius, code in points:
-        sel0, sel1 = selection(setting_mev)
+        sel0, sel1 = selection(SETTINGS_MEV.index(setting_mev))
         control += [f"alterparam sel0 = {sel0}", f"alterparam sel1 = {sel1}"]
         control += [f"alterparam trim{bit} = {code >> bit & 1}" for bit in range(5)]
         key = core_key(setting_mev, celsius, code)
@@ -210,7 +187,7 @@ def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
         bias = "ISIG   ibias  0      {ibias}"
     elif ring == "window":
         bias = (f"IWIN   ibias  0      {I_WIN:g}\n"
-                f"RIWIN  ibias  0      {WINDOW_RESISTANCE:g}")
+                f"RIWIN  ibias  0      {WINDOW_SOURCE_RESISTANCE:g}")
     else:
         raise MeasureError(f"no ring named {ring!r}")
     control = ["op", f"print v(xdut.nb) > {name}_bias.txt", "destroy all"]
@@ -306,7 +283,6 @@ def main():
     directory, header, netlist, vdd = environment()
     t0 = corner_temperature()
     total = TRIM_WINDOWS * WINDOW_CYCLES
-    window_current = I_WIN
 
     # Trim count at T0, untrimmed, and the window ring at every temperature
     start = (TRIM_SETTING_MEV, t0, UNTRIMMED)
@@ -318,7 +294,7 @@ def main():
     temperatures = sorted({t0, COLD_C, HOT_C})
     _, window_periods = ring_pass(
         directory, header, netlist, vdd, t0, "window",
-        [(None, celsius, run_length(RING_CAPACITANCE, vdd, window_current, FIRST_RUN_PERIODS))
+        [(None, celsius, run_length(RING_CAPACITANCE, vdd, I_WIN, FIRST_RUN_PERIODS))
          for celsius in temperatures], "trim_window")
     window = dict(zip(temperatures, window_periods))
     count_t0 = math.floor(window_count(total, signal_t0, window[t0]))
