@@ -465,8 +465,8 @@ includes the ramps. The 5 C and 40 C plateaus err in opposite directions
 after the normalisation, so the whole history reads less than its worst
 plateau, and the record gives both.
 
-The target runs the record twice, once untrimmed (string trim code 16) and
-once at code 18, the code that the trim bench gives the typical part
+The target makes the block runs once and runs the history twice, once
+untrimmed (string trim code 16) and once at code 18, the code that the trim bench gives the typical part
 (`signoff sim signoff/tally.toml trim --corner tt`). The model's parameter
 trim moves dEa' of every setting by (trim - 16) x 0.4 meV and leaves g, as
 the string's trim does.
@@ -497,8 +497,8 @@ The block runs at tt gave the parameters below, with the schematic core.
 -----------
 
 The tables are the ones that the target wrote in
-build/model/history/history_trim16.txt and history_trim18.txt. Each run took
-about 55 s on one thread. No accumulator saturated. The first table gives
+build/model/history/history_trim16.txt and history_trim18.txt. The target
+took 49 s on one thread for both. No accumulator saturated. The first table gives
 every span of the untrimmed part.
 
 =======  ======  =====  =============  ========  ==========  ======================  ============  =======  ====================

@@ -362,8 +362,10 @@ def parse_code(text):
     return check_code(int(text))
 
 
-def main(folder, code=UNTRIMMED):
-    check_code(code)
+def main(folder, codes=(UNTRIMMED,)):
+    """Block runs once, then the history of the part at each trim code."""
+    for code in codes:
+        check_code(code)
     os.makedirs(folder, exist_ok=True)
     folder = os.path.abspath(folder)
     header, netlist, init = kit_files(folder)
@@ -374,28 +376,31 @@ def main(folder, code=UNTRIMMED):
     ileak, eleak, settings = model.core_parameters(values)
     constants, _ = model.ring_runs(folder, header, netlist, VDD)
 
-    # History on the model
-    cards, ring = fitted_cards(settings, constants, RECORD, code)
-    rows = history(folder, cards, ring, RECORD)
-    text = (f"Verilog-A model alone at {CORNER}, {code_text(code)}.\n"
-            f"Parameters come from block runs of the untrimmed schematic cells. The trim code\n"
-            f"moves dEa' of every setting by {STEP_MEV:g} meV a code and leaves g. No transistor\n"
-            f"or RTL run takes part in the history.\n\n"
-            + parameter_text(settings, ileak, eleak, constants) + "\n\n"
-            + table_text(rows) + "\n\n" + summary_text(worst_plateaus(rows)) + "\n")
-    with open(os.path.join(folder, history_file(code)), "w") as handle:
-        handle.write(text)
-    print(text, end="")
+    # History on the model, once for each code
+    for code in codes:
+        cards, ring = fitted_cards(settings, constants, RECORD, code)
+        rows = history(folder, cards, ring, RECORD)
+        text = (f"Verilog-A model alone at {CORNER}, {code_text(code)}.\n"
+                f"Parameters come from block runs of the untrimmed schematic cells. The trim code\n"
+                f"moves dEa' of every setting by {STEP_MEV:g} meV a code and leaves g. No transistor\n"
+                f"or RTL run takes part in the history.\n\n"
+                + parameter_text(settings, ileak, eleak, constants) + "\n\n"
+                + table_text(rows) + "\n\n" + summary_text(worst_plateaus(rows)) + "\n")
+        with open(os.path.join(folder, history_file(code)), "w") as handle:
+            handle.write(text)
+        print(text, end="")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="python3 -m measure.model_history")
     parser.add_argument("folder")
-    parser.add_argument("--trim", default=str(UNTRIMMED), metavar="CODE",
-                        help=f"trim code of the setting string, 0 to {CODES - 1}")
+    parser.add_argument("--trim", action="append", metavar="CODE",
+                        help=f"trim code of the setting string, 0 to {CODES - 1}; may be "
+                             f"given again for more records (default {UNTRIMMED})")
     arguments = parser.parse_args()
     try:
-        main(arguments.folder, parse_code(arguments.trim))
+        main(arguments.folder,
+             [parse_code(text) for text in arguments.trim or [str(UNTRIMMED)]])
     except MeasureError as error:
         print(f"model_history.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -23,5 +23,4 @@ $(MODEL_OSDI): model/tally.va
 # Untrimmed, then at code 18, which the trim bench gives the typical part
 # (signoff sim signoff/tally.toml trim --corner tt)
 model-history: $(MODEL_OSDI)
-	$(PYTHON) -m measure.model_history $(MODEL_HISTORY) --trim 16
-	$(PYTHON) -m measure.model_history $(MODEL_HISTORY) --trim 18
+	$(PYTHON) -m measure.model_history $(MODEL_HISTORY) --trim 16 --trim 18

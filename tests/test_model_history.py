@@ -233,3 +233,13 @@ def test_command_rejects_a_bad_code_before_any_run(tmp_path):
     assert result.returncode == 1
     assert "trim code 40" in result.stderr
     assert not folder.exists()
+
+
+def test_command_rejects_a_later_bad_code_before_any_run(tmp_path):
+    folder = tmp_path / "history"
+    result = subprocess.run([sys.executable, "-m", "measure.model_history", str(folder),
+                             "--trim", "16", "--trim", "x"], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 1
+    assert "trim code 'x'" in result.stderr
+    assert not folder.exists()
