@@ -26,6 +26,10 @@ RIREF vdd    iref   10G
 BIWIN iwin   0      I = 5n * min(v(vdd) / {vdd}, 1)
 RIWIN iwin   0      10G
 
+* ISO is low, so the isolation latches are transparent and RST_N passes its
+* isolation cell. Their 13 kit cells are left out of this deck: on transistors
+* they make every step 1.6 times slower (signoff/pending), and the retention
+* bench holds them.
 * 100 meV: SEL1 = 0, SEL0 = 1
 VSEL0 sel0_s 0      PWL(0 0 {t_ramp} {vdd})
 RSEL0 sel0_s sel0   1k
