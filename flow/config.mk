@@ -1,5 +1,5 @@
 # ============================================================================
-# config.mk  ORFS design configuration of the tally logic
+# config.mk  ORFS design configuration of the tally digital top
 # ============================================================================
 
 TALLY_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
@@ -9,11 +9,13 @@ SKY130_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # ----------------------------------------------------------------------------
 # Design
 # ----------------------------------------------------------------------------
-export DESIGN_NAME        = tally_logic
+export DESIGN_NAME        = tally_digital
 export DESIGN_NICKNAME    = tally
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(TALLY_ROOT)/rtl/tally_logic.sv
-export SDC_FILE           = $(TALLY_FLOW)/tally_logic.sdc
+export VERILOG_FILES      = $(TALLY_ROOT)/rtl/tally_digital.sv \
+                            $(TALLY_ROOT)/rtl/tally_iso.sv \
+                            $(TALLY_ROOT)/rtl/tally_logic.sv
+export SDC_FILE           = $(TALLY_FLOW)/tally_digital.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # The flow reads a bare -period from the SDC as picoseconds, so 100 ns would
@@ -28,6 +30,13 @@ export ABC_AREA               = 1
 # time that it takes at 40% utilization.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
+
+# ----------------------------------------------------------------------------
+# Clock trees
+# ----------------------------------------------------------------------------
+# Build trees for the two rings only. A tree on the clock of the setting
+# latches would put clock buffers between the ISO inverter and the latches.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {FSIG FWIN}
 
 # ----------------------------------------------------------------------------
 # Timing corners

@@ -13,6 +13,9 @@ STAGE = os.path.join("sky130hd", "tally", "base")
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 POWER_TOTAL = re.compile(r"^Total((?:\s+\S+){4})\s+[\d.]+%\s*$", re.MULTILINE)
 
+PLACED = ("PLACED", "LOCKED", "FIRM")
+INVERTER = re.compile(r"^sky130_fd_sc_hd__(?:clk)?inv_\d+$")
+
 # check_setup findings that leave paths untimed
 UNTIMED = ("unclocked register/latch pin", "combinational loop",
            "not connected to a clock source")
@@ -103,6 +106,37 @@ def total_power_uw(text, path):
     return total * 1e6
 
 
+def isolation_cells(text, path):
+    """Placed kit isolation cells, plus the inverter when one placed inverter drives every enable."""
+    cells = {}
+    drivers = {}
+    ended = False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "isolation":
+            continue
+        if ended:
+            raise MeasureError(f"{path}: {line.strip()!r} after the end line")
+        if fields == ["isolation", "end"]:
+            ended = True
+        elif len(fields) == 5 and fields[1] == "cell" and fields[2] not in cells:
+            cells[fields[2]] = fields[4]
+        elif (len(fields) == 6 and fields[1] == "enable" and fields[2] in cells
+              and fields[2] not in drivers):
+            drivers[fields[2]] = tuple(fields[3:])
+        else:
+            raise MeasureError(f"{path}: unexpected line {line.strip()!r}")
+    if not ended:
+        raise MeasureError(f"{path} has no end line")
+
+    count = sum(status in PLACED for status in cells.values())
+    if len(set(drivers.values())) == 1:
+        _, master, status = next(iter(drivers.values()))
+        if INVERTER.match(master) and status in PLACED:
+            count += 1
+    return count
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -140,6 +174,7 @@ def measure():
     slow_path = run_file("timing_slow.rpt")
     fast_path = run_file("timing_fast.rpt")
     power_path = run_file("power.rpt")
+    isolation_path = run_file("isolation.rpt")
     cells, core_area = design_size()
     return {
         "route_violations": route_violations(),
@@ -148,6 +183,7 @@ def measure():
         "logic_power_uw":   total_power_uw(read_text(power_path), power_path),
         "cell_count":       cells,
         "core_area_um2":    core_area,
+        "isolation_cells":  isolation_cells(read_text(isolation_path), isolation_path),
     }
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# run.sh  tally logic through the stock OpenROAD flow on sky130hd
+# run.sh  tally digital top through the stock OpenROAD flow on sky130hd
 # ============================================================================
 set -euo pipefail
 
@@ -28,9 +28,9 @@ liberty() {
     echo "$file"
 }
 
-# One OpenROAD session: report name, script, Liberty file
+# One OpenROAD session: report name, script, Liberty file if any
 session() {
-    TALLY_LIBERTY=$3 timeout 300 openroad -no_init -threads 2 -exit \
+    TALLY_LIBERTY=${3:-} timeout 300 openroad -no_init -threads 2 -exit \
         "$root/flow/$2" > "$run/$1.rpt" 2>&1 \
         || fail "the $1 session failed" "$run/$1.rpt"
 }
@@ -48,11 +48,11 @@ timeout --kill-after=30 1500 "${orfs[@]}" > flow.log 2>&1 || status=$?
 [ "$status" -ne 0 ] && fail "stock flow failed with status $status" flow.log
 
 # ----------------------------------------------------------------------------
-# Timing at each corner alone, then power at bench rates
+# Timing at each corner alone, power at bench rates, isolation cells
 # ----------------------------------------------------------------------------
 export TALLY_ODB=$stage/6_final.odb
 export TALLY_SPEF=$stage/6_final.spef
-export TALLY_SDC=$root/flow/tally_logic.sdc
+export TALLY_SDC=$root/flow/tally_digital.sdc
 slow=$(liberty SLOW)
 fast=$(liberty FAST)
 typical=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -60,6 +60,7 @@ typical=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_
 session timing_slow timing.tcl "$slow"
 session timing_fast timing.tcl "$fast"
 session power       power.tcl  "$typical"
+session isolation   isolation.tcl
 
 # ----------------------------------------------------------------------------
 # Figures

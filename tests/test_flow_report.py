@@ -13,7 +13,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 STAGE = ("sky130hd", "tally", "base")
 
 FIGURES = {"route_violations", "slack_slow_ns", "slack_fast_ns", "logic_power_uw",
-           "cell_count", "core_area_um2"}
+           "cell_count", "core_area_um2", "isolation_cells"}
 
 ROUTE = {"detailedroute__route__drc_errors": 3,
          "detailedroute__antenna__violating__nets": 1,
@@ -26,6 +26,10 @@ FINISH = {"finish__design__instance__count__stdcell": 809,
           "finish__design__core__area": 14533.9}
 
 CASE_SLACKS = "worst slack max 87.5926\nworst slack min 0.1961\n"
+
+LATCH = "isolation.setting_latch\\[3\\].latch"
+CASE_ENABLE = (f"isolation enable {LATCH} isolation.iso_inverter "
+               "sky130_fd_sc_hd__inv_1 PLACED\n")
 
 
 def case(name):
@@ -52,6 +56,7 @@ def files():
         "slow":   (("timing_slow.rpt",), case("flow_timing.rpt")),
         "fast":   (("timing_fast.rpt",), timing(96.704, 0.1426)),
         "power":  (("power.rpt",), case("flow_power.rpt")),
+        "isolation": (("isolation.rpt",), case("flow_isolation.rpt")),
     }
 
 
@@ -80,6 +85,7 @@ def test_known_run(tmp_path):
     assert figures["logic_power_uw"] == pytest.approx(0.075625, rel=1e-6)
     assert figures["cell_count"] == 625
     assert figures["core_area_um2"] == pytest.approx(14533.9)
+    assert figures["isolation_cells"] == 13
 
 
 def test_clean_route(tmp_path):
@@ -113,6 +119,31 @@ def test_corners_stay_apart(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Isolation cells and the inverter of their enables
+# ----------------------------------------------------------------------------
+def isolation(enable):
+    """The case isolation report with the enable of one latch replaced."""
+    text = case("flow_isolation.rpt")
+    assert CASE_ENABLE in text
+    return text.replace(CASE_ENABLE, enable)
+
+
+@pytest.mark.parametrize("name, text, count", [
+    ("clone",    isolation(f"isolation enable {LATCH} clone_3 sky130_fd_sc_hd__inv_1 PLACED\n"), 12),
+    ("buffer",   isolation(f"isolation enable {LATCH} isolation.iso_inverter "
+                           "sky130_fd_sc_hd__clkbuf_4 PLACED\n"), 12),
+    ("loose",    isolation(f"isolation enable {LATCH} none none none\n"), 12),
+    ("unplaced", case("flow_isolation.rpt").replace("lpflow_inputiso1p_1 PLACED",
+                                                    "lpflow_inputiso1p_1 UNPLACED"), 12),
+    ("none",     "isolation end\n", 0),
+])
+def test_isolation_count(tmp_path, name, text, count):
+    code, figures = run(tmp_path, isolation=text)
+    assert code == 0
+    assert figures["isolation_cells"] == count
+
+
+# ----------------------------------------------------------------------------
 # Missing and garbled reports
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("missing", list(files()))
@@ -141,6 +172,11 @@ GARBLED = {
     "power_bad_sum":       ("power", case("flow_power.rpt").replace("7.5625e-08 100.0%",
                                                                     "7.5625e-07 100.0%")),
     "power_no_unit":       ("power", case("flow_power.rpt").replace("Power (Watts)", "Power")),
+    "isolation_no_end":    ("isolation", case("flow_isolation.rpt").replace("isolation end\n", "")),
+    "isolation_after_end": ("isolation", case("flow_isolation.rpt") + CASE_ENABLE),
+    "isolation_twice":     ("isolation", isolation(CASE_ENABLE * 2)),
+    "isolation_no_cell":   ("isolation", CASE_ENABLE + "isolation end\n"),
+    "isolation_short":     ("isolation", isolation(f"isolation enable {LATCH} PLACED\n")),
 }
 
 
