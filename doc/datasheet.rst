@@ -28,16 +28,24 @@ The block diagram is shown below.
 
 .. code-block:: text
 
-   VREF ──► dea_string ──VG1,VG2──► tl_core ──I_OUT──► ring (signal) ──FSIG──┐
-   SEL[1:0] ─┤ (res_high_po, 4:1 mux)   │ (pair, pfet mirrors,               ├─► tally_logic ─► COUNT, COUNT_VALID
-   TRIM[4:0]─┘ (32:1 trim mux)          │  translinear loop)                 │   (window, Gray count,      ACC, ACC_OVF
-   IREF ────────────────────────────────┘                                    │    power of n, accumulator)
-   IWIN ──────────────────────────────────────────────► ring (window) ──FWIN─┘
-                                                          WLEN[1:0], NPOW[1:0], RST_N ─┘
+   VREF ──► dea_string ──VG1,VG2──► tl_core ──I_OUT──► ring (signal) ──FSIG───┐
+            (res_high_po, 4:1 mux,  │ (pair, pfet mirrors,                    ├─► tally_logic ─► COUNT, COUNT_VALID
+             32:1 trim mux)         │  translinear loop)                      │   (window, Gray count,      ACC, ACC_OVF
+               ▲            IREF ───┘                                         │    power of n, accumulator)
+               │            IWIN ──────────────────────► ring (window) ──FWIN─┘          ▲
+               │ SEL, TRIM held                                        RST_N, WLEN, NPOW │ held
+               └─────────────────── tally_iso (isolation cells) ─────────────────────────┘
+                                            ▲
+                      ISO, RST_N, SEL[1:0], TRIM[4:0], WLEN[1:0], NPOW[1:0]
+
+The controller's pins reach the IP through the PDK's isolation cells, so the
+IP keeps counting and accumulating while the controller's own power domain is
+off (section 6.5).
 
 The IP is delivered as SPICE subcircuits (ip/), the drawn translinear core
-(layout/tl_core.py), synthesisable SystemVerilog (rtl/tally_logic.sv) with its
-OpenROAD flow (flow/), and a Verilog-A model (model/tally.va).
+(layout/tl_core.py), synthesisable SystemVerilog (rtl/: tally_digital with
+the isolation cells of tally_iso and the counting logic of tally_logic) with
+its OpenROAD flow (flow/), and a Verilog-A model (model/tally.va).
 
 2. Pins
 =======
@@ -64,27 +72,35 @@ the analog part and the logic.
    * - IWIN
      - analog in
      - 5 nA drawn from the window ring's bias diode
+   * - ISO
+     - digital in
+     - high while the controller's domain is off or its outputs are not
+       valid; holds RST_N released and every setting (section 6.5); from the
+       chip's always-on power controller
    * - SEL[1:0]
      - digital in
-     - dEa setting (section 5.1)
+     - dEa setting (section 5.1), through an isolation latch
    * - TRIM[4:0]
      - digital in
-     - offset trim of dEa in 0.4 meV steps, 16 untrimmed (section 5.2)
+     - offset trim of dEa in 0.4 meV steps, 16 untrimmed (section 5.2),
+       through an isolation latch
    * - WLEN[1:0]
      - digital in
-     - window of 64, 256, 1024 or 4096 FWIN cycles, synchronised to FWIN and
-       taken at the next window edge
+     - window of 64, 256, 1024 or 4096 FWIN cycles, through an isolation
+       latch, synchronised to FWIN and taken at a later window edge
+       (section 6.2)
    * - NPOW[1:0]
      - digital in
-     - power of each window count (0: 1, 1: 2, 2 and 3: 4), taken at the
-       release of RST_N
+     - power of each window count (0: 1, 1: 2, 2 and 3: 4), through an
+       isolation latch, taken at the release of RST_N (section 6.1)
    * - RST_N
      - digital in
      - asserted asynchronously (low) and released synchronously in each
-       clock domain, clears COUNT, ACC and ACC_OVF
+       clock domain, clears COUNT, ACC and ACC_OVF; held released while ISO
+       is high
    * - COUNT[16:0]
      - digital out
-     - FSIG cycles in the last window
+     - FSIG cycles in the last window, saturating at 131,071
    * - COUNT_VALID
      - digital out
      - strobe one FWIN cycle long, raised one FWIN cycle after COUNT and ACC
@@ -95,7 +111,8 @@ the analog part and the logic.
        4096-cycle windows, saturating
    * - ACC_OVF
      - digital out
-     - sticky, set when ACC has saturated
+     - sticky, set when ACC or a window's count has saturated, so that ACC
+       understates the history
 
 3. Operating conditions
 =======================
@@ -754,6 +771,108 @@ Each term is the window count raised to the power n and shifted left by
 N is its count. At power 1, ACC is the total number of FSIG cycles in all
 windows. ACC saturates at 2^96 - 1 and sets ACC_OVF, which stays set until
 reset, because a wrap would make the drug read younger than it is.
+
+6.5 Retention domain
+--------------------
+
+In the patch the IP is the always-on domain. ISO comes from the chip's
+always-on power controller. It is raised before the controller's domain
+powers down, while the controller's outputs are still valid, and lowered after
+they are valid again. While ISO is high the isolation cells hold the IP's view
+of the controller's pins, so those pins may float, fall to 0 V or rise to the
+controller's supply without effect. Counting, accumulation and COUNT_VALID go
+on, and at its next reading the controller finds every window of the off time
+in ACC. The cells are the PDK's own and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 22 28
+
+   * - Pin
+     - Cell
+     - While ISO is high
+     - After ISO falls
+   * - RST_N
+     - sky130_fd_sc_hd__lpflow_inputiso1p_1 (X = A or SLEEP, SLEEP = ISO)
+     - held released
+     - follows the pin at once
+   * - SEL[1:0], TRIM[4:0]
+     - sky130_fd_sc_hd__lpflow_inputisolatch_1
+     - held at their values when ISO rose
+     - the string follows at once
+   * - WLEN[1:0]
+     - sky130_fd_sc_hd__lpflow_inputisolatch_1
+     - held
+     - taken at a window edge, with the latency of section 6.2
+   * - NPOW[1:0]
+     - sky130_fd_sc_hd__lpflow_inputisolatch_1
+     - held
+     - taken only at the next release of RST_N
+
+The latches are transparent while SLEEP_B is high, so SLEEP_B is driven by an
+always-on inverter of ISO (sky130_fd_sc_hd__inv_1). A setting changed while
+ISO is high takes effect only after ISO falls. A latch in hold draws no
+crowbar current with its input at mid-rail, because its input stage is cut
+off from both rails. With SLEEP_B wired to ISO instead, each latch would
+follow its floating input and draw about 1.7 uA at mid-rail.
+
+ISO must be low while VDD ramps at the first power-up of the chip. With ISO
+high the isolation cell would hold RST_N released while the flip-flops power
+up in random states, and NPOW could stay unloaded. If the power controller
+cannot ensure this, the controller must pulse RST_N low once after the first
+fall of ISO.
+
+The retention bench holds the isolation cells on transistors and the logic in
+co-simulation, with FWIN at 1 MHz, FSIG at 1.34 MHz, SEL = 1, TRIM = 21,
+WLEN = 0 and NPOW = 1. ISO is high from 110 to 160 us. In that time the
+controller's supply ramps to 0 V, every pin sits at mid-rail through 1 kohm,
+the normally low pins are driven high while the others are at 0 V, and the
+supply returns. The same bench runs once more with the pins undisturbed and
+ISO low. The table gives the figures of the retention bench in
+`signoff run signoff/tally.toml`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 12 12 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - First strobe after ISO falls, against the undisturbed run
+     - 0 cycles
+     - 0 cycles
+     - 0 cycles
+     - at most 1 FWIN cycle
+   * - COUNT, ACC[11:0] and ACC[95:12] with ACC_OVF at that strobe, readings
+       that differ
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Held setting bits that changed
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Supply current of the isolation cells, ISO high, pins valid
+     - 0.057 nA
+     - 0.019 nA
+     - 0.93 nA
+     -
+   * - Rise of that current with every pin at mid-rail
+     - -0.006 nA
+     - -0.004 nA
+     - 0.24 nA
+     - at most 10 nA
+
+With the isolation of RST_N removed (the cell's SLEEP tied to VSS, the
+planted fault of section 12) the logic resets during the off time and its
+first strobe comes 26 FWIN cycles late at tt, and the reset cell draws
+1.19 uA at mid-rail. With the latches' SLEEP_B wired to ISO (a run at tt
+outside CI) the eleven latches draw 18.8 uA at mid-rail and every setting is
+lost.
 
 7. Accumulator fill time
 ========================

@@ -652,3 +652,61 @@ minutes (its wall time here scaled). Neither figure was measured on that
 machine, and the aim stands in signoff/pending. The trim bench took 19 to
 34 s a run beside the rest of the sign-off and 24 s alone at tt, about one
 CPU minute on the slower machine.
+
+8. Retention domain and logic repairs
+=====================================
+
+8.1 Isolation cells in the system bench
+---------------------------------------
+
+The isolation front end holds 13 PDK cells with 184 MOSFETs. Placed on
+transistors in the system bench with ISO low, they made a 3 ms piece of the
+0 C transient at tt 1.64 times slower (29.1 s of analysis against 17.8 s,
+with the same 46,000 iterations). The device load time grew from 10.3 s to
+16.6 s, because device bypass does not skip the cells' MOSFETs under the
+bench's current tolerance of 1e-14 A, and the matrix factor time from 4.3 s
+to 7.1 s. The eight cells on SEL and TRIM alone cost 1.43 times. The system
+bench's longest run (848 s) would then pass half of signoff's 30-minute
+limit, so the bench drives the string and the logic from its sources
+directly, with the latches' function (transparent while ISO is low) left
+out, and the retention bench holds the cells on transistors. The omission
+stands in signoff/pending.
+
+8.2 Device threads of the command benches
+-----------------------------------------
+
+The command benches (system, model, trim, retention) set OMP_NUM_THREADS=1,
+but ngspice ignores it and starts two device threads unless num_threads is
+set before the deck loads. A 0.8 ms piece of the system deck took 9.4 s of
+CPU time in 5.9 s with two threads and 5.6 s in 5.8 s with one, with
+identical waveforms. Each run folder now gets a start-up file that sets one
+thread. The trim bench's figures at tt moved slightly with the change (count
+2742 to 2741, trimmed error 0.033% to 0.030%, untrimmed 0.386% to 0.361%,
+g0 of the run 0.92384 to 0.92563), and a second one-thread run repeated every
+figure exactly. The design constant g0 of the trim stays 0.92384, because
+its 0.19% difference moves the trimmed dEa by about 0.05 meV (0.025%).
+
+8.3 Isolation cells in the stock flow
+-------------------------------------
+
+The platform lists lpflow_inputiso1p_1 and lpflow_inputisolatch_1 as cells
+not to use, which keeps synthesis and the resizer from choosing them but
+leaves the instanced cells in place. A clock on the ISO port, which STA
+needs so that the latches are not reported unclocked, made the flow clone
+the ISO inverter once per latch and build a clock tree on the reset of the
+logic, and set_sense -stop_propagation did not stop the tree. The clock is
+now defined on the latches' SLEEP_B pins, in its own asynchronous group, and
+clock tree synthesis is limited to FSIG and FWIN, so one sky130_fd_sc_hd__inv_1
+drives all eleven enables. The flow bench counts the placed isolation cells,
+with the inverter counted only when it alone drives every enable.
+
+8.4 Planted fault of the retention bench
+----------------------------------------
+
+The fault that drops the isolation of RST_N ties the reset cell's SLEEP to
+VSS, so that the cell passes the pin straight through. Wiring the logic's
+RST_N to the pin itself would need an element between two nets in the
+subcircuit. With the fault at tt the logic resets as the controller's supply
+falls and restarts as it returns, so its first strobe after the off time
+comes 26 FWIN cycles late with a count of 86 against 85, and the reset
+cell draws 1.19 uA while its pin sits at mid-rail.
