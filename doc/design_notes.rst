@@ -710,3 +710,16 @@ subcircuit. With the fault at tt the logic resets as the controller's supply
 falls and restarts as it returns, so its first strobe after the off time
 comes 26 FWIN cycles late with a count of 86 against 85, and the reset
 cell draws 1.19 uA while its pin sits at mid-rail.
+
+8.5 The PDK's Verilog cell models
+---------------------------------
+
+The cell models in sky130_fd_sc_hd.v describe the latch and the other
+sequential cells with user-defined primitives. Icarus compiles the whole
+file with -DFUNCTIONAL -DUNIT_DELAY=#1 in about 0.2 s, and in a short
+directed run the three isolation cells behaved as their datasheets state
+(the latch holds while SLEEP_B is low, inputiso1p gives A or SLEEP).
+Verilator 5.046 also builds a model of the three cells from the same files,
+which was not simulated. The co-simulation library holds the counting logic
+alone, because the isolation cells sit on transistors wherever the logic
+meets a transistor bench, so its bridge kept its seven inputs.

@@ -308,14 +308,21 @@ will cover it where its part is not built yet.
        ISO it follows the controller's falling pins.
      - settings lost and crowbar current
      - SLEEP_B is driven by an always-on inverter of ISO.
-     - not built yet (retention bench)
+     - closed: retention bench at tt, ss_cold and ff_hot (settings held, the
+       cells' current rises at most 0.24 nA with every pin at mid-rail; with
+       SLEEP_B on ISO, a run outside CI, 18.8 uA and every setting lost),
+       row retention_settings and retention_iso_current; tests/
+       test_iso_views.py checks the RTL and transistor views against each
+       other
    * - R16
      - Retention rows with pins parked at 0 V catch neither a missing
        isolation nor crowbar.
      - the planted fault and a polarity error pass
      - The first strobe is compared with an uninterrupted run, and the pins
        sit at mid-rail and high for parts of the off time.
-     - not built yet (retention bench)
+     - closed: rows retention_strobe and retention_reading at every corner;
+       the planted fault rst_n_not_isolated moves the first strobe by 26
+       FWIN cycles at tt
    * - R17
      - Retention and trim benches as long as the system bench push CI past
        30 minutes.
