@@ -17,6 +17,7 @@ module tally_logic (
 );
 
     localparam int COUNT_BITS   = 17;
+    localparam int SIGNAL_BITS  = 19;    // 4096 cycles at FSIG/FWIN below 128
     localparam int WINDOW_BITS  = 12;
     localparam int SQUARE_BITS  = 2 * COUNT_BITS;
     localparam int PRODUCT_BITS = 2 * SQUARE_BITS;
@@ -39,10 +40,10 @@ module tally_logic (
     assign signal_reset_n = signal_reset_pipe[1];
 
     // Free-running Gray counter
-    logic [COUNT_BITS-1:0] signal_binary;
-    logic [COUNT_BITS-1:0] signal_gray;
-    logic [COUNT_BITS-1:0] signal_binary_next;
-    logic                  signal_running;
+    logic [SIGNAL_BITS-1:0] signal_binary;
+    logic [SIGNAL_BITS-1:0] signal_gray;
+    logic [SIGNAL_BITS-1:0] signal_binary_next;
+    logic                   signal_running;
 
     assign signal_binary_next = signal_binary + 1'b1;
 
@@ -73,8 +74,8 @@ module tally_logic (
 
     // Power select
     // NPOW is a static setting, so it is loaded without a synchroniser on
-    // every FWIN edge until the first edge after the domain leaves reset,
-    // and held from then on. It must not change around the release.
+    // every FWIN edge up to the third edge after the release of RST_N, and
+    // held from then on. It must not change around the release.
     logic power_held;
     logic power_square;
     logic power_fourth;
@@ -90,40 +91,56 @@ module tally_logic (
         end
 
     // Crossings into FWIN
-    logic [1:0]            signal_ready_pipe;
-    logic [1:0]            wlen_meta;
-    logic [1:0]            wlen_sync;
-    logic [COUNT_BITS-1:0] gray_meta;
-    logic [COUNT_BITS-1:0] gray_sync;
-    logic                  signal_ready;
+    logic [1:0]             signal_ready_pipe;
+    logic [1:0]             wlen_meta;
+    logic [1:0]             wlen_sync;
+    logic [1:0]             wlen_previous;
+    logic [2:0]             wlen_fill;
+    logic [SIGNAL_BITS-1:0] gray_meta;
+    logic [SIGNAL_BITS-1:0] gray_sync;
+    logic                   signal_ready;
+    logic                   wlen_steady;
 
     always_ff @(posedge FWIN or negedge window_reset_n)
         if (!window_reset_n) begin
             signal_ready_pipe <= 2'b00;
             wlen_meta         <= 2'b00;
             wlen_sync         <= 2'b00;
+            wlen_previous     <= 2'b00;
+            wlen_fill         <= 3'b000;
             gray_meta         <= '0;
             gray_sync         <= '0;
         end else begin
             signal_ready_pipe <= {signal_ready_pipe[0], signal_running};
             wlen_meta         <= WLEN;
             wlen_sync         <= wlen_meta;
+            wlen_previous     <= wlen_sync;
+            wlen_fill         <= {wlen_fill[1:0], 1'b1};
             gray_meta         <= signal_gray;
             gray_sync         <= gray_meta;
         end
 
+    // The two WLEN bits are synchronised separately, so a change of both
+    // can show a value between the old and the new one for a cycle. WLEN
+    // therefore counts only once it has read the same on two cycles, and
+    // not before the synchroniser has filled after reset.
     assign signal_ready = signal_ready_pipe[1];
+    assign wlen_steady  = wlen_fill[2] && wlen_sync == wlen_previous;
 
     // Window counter
-    // The counter is held until the first sample is loaded, so the first
-    // counting window starts as soon as the signal domain runs instead of a
-    // whole window after reset. Each window keeps the WLEN latched at its
-    // start, so a change mid-window takes effect at the next window edge.
+    // Windows run from the first steady WLEN after reset whether or not FSIG
+    // runs, and count 0 until the signal domain is ready. The window in
+    // progress when it becomes ready is dropped without a strobe and a new
+    // one starts there, so that every count covers a whole window. A window
+    // that starts on an unsteady WLEN keeps the length of the window before.
     logic [WINDOW_BITS-1:0] window_position;
     logic [WINDOW_BITS-1:0] window_last;
     logic [1:0]             window_wlen;
+    logic                   windows_on;
+    logic                   first_start;
     logic                   window_edge;
     logic                   load_edge;
+    logic                   window_start;
     logic                   sample_loaded;
 
     always_comb
@@ -134,45 +151,62 @@ module tally_logic (
             default: window_last = 12'd4095;
         endcase
 
-    assign window_edge = sample_loaded && window_position == window_last;
-    assign load_edge   = signal_ready && !sample_loaded;
+    assign first_start  = !windows_on && wlen_steady;
+    assign window_edge  = windows_on && window_position == window_last;
+    assign load_edge    = windows_on && signal_ready && !sample_loaded;
+    assign window_start = first_start || window_edge || load_edge;
 
     always_ff @(posedge FWIN or negedge window_reset_n)
         if (!window_reset_n) begin
             window_position <= '0;
             window_wlen     <= 2'd0;
+            windows_on      <= 1'b0;
         end else begin
-            if (!sample_loaded || window_edge) window_position <= '0;
-            else                               window_position <= window_position + 1'b1;
+            if (window_start)    window_position <= '0;
+            else if (windows_on) window_position <= window_position + 1'b1;
 
-            if (load_edge || window_edge) window_wlen <= wlen_sync;
+            if (window_start && wlen_steady) window_wlen <= wlen_sync;
+            if (first_start)                 windows_on  <= 1'b1;
         end
 
     // Sample and difference
-    logic [COUNT_BITS-1:0] sample_binary;
-    logic [COUNT_BITS-1:0] sample_last;
-    logic [COUNT_BITS-1:0] window_count;
-    logic [1:0]            term_scale;    // log4(4096 / L) of the window just closed
+    // The difference is exact below 2^19 and a window of 2^17 counts or more
+    // reads 2^17 - 1, so that a long window never adds a wrapped count.
+    logic [SIGNAL_BITS-1:0] sample_binary;
+    logic [SIGNAL_BITS-1:0] sample_last;
+    logic [SIGNAL_BITS-1:0] window_difference;
+    logic                   window_full;
+    logic [COUNT_BITS-1:0]  window_count;
+    logic                   count_saturated;
+    logic [1:0]             term_scale;    // log4(4096 / L) of the window just closed
 
-    for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_decode
-        assign sample_binary[i] = ^gray_sync[COUNT_BITS-1:i];
+    for (genvar i = 0; i < SIGNAL_BITS; i++) begin : gray_decode
+        assign sample_binary[i] = ^gray_sync[SIGNAL_BITS-1:i];
     end
 
-    assign window_count = sample_binary - sample_last;
+    assign window_difference = sample_binary - sample_last;
+    assign window_full       = sample_loaded && window_difference[SIGNAL_BITS-1:COUNT_BITS] != '0;
+    assign window_count      = !sample_loaded ? '0
+                             : window_full    ? '1
+                             : window_difference[COUNT_BITS-1:0];
 
     always_ff @(posedge FWIN or negedge window_reset_n)
         if (!window_reset_n) begin
-            sample_last   <= '0;
-            sample_loaded <= 1'b0;
-            term_scale    <= 2'd0;
-            COUNT         <= '0;
-        end else if (load_edge) begin
-            sample_last   <= sample_binary;
-            sample_loaded <= 1'b1;
-        end else if (window_edge) begin
-            sample_last   <= sample_binary;
-            term_scale    <= ~window_wlen;
-            COUNT         <= window_count;
+            sample_last     <= '0;
+            sample_loaded   <= 1'b0;
+            term_scale      <= 2'd0;
+            count_saturated <= 1'b0;
+            COUNT           <= '0;
+        end else begin
+            if (window_start) begin
+                sample_last   <= sample_binary;
+                sample_loaded <= signal_ready;
+            end
+            if (window_edge) begin
+                term_scale      <= ~window_wlen;
+                count_saturated <= window_full;
+                COUNT           <= window_count;
+            end
         end
 
     // ------------------------------------------------------------------------
@@ -269,13 +303,14 @@ module tally_logic (
 
                 ADD: begin
                     // Saturate rather than wrap, because a wrap would make
-                    // the drug read younger than it is.
-                    if (acc_sum[ACC_BITS]) begin
-                        ACC     <= '1;
+                    // the drug read younger than it is. ACC_OVF marks an ACC
+                    // that understates the history, after a saturated sum
+                    // or a saturated count.
+                    if (acc_sum[ACC_BITS]) ACC <= '1;
+                    else                   ACC <= acc_sum[ACC_BITS-1:0];
+
+                    if (acc_sum[ACC_BITS] || count_saturated)
                         ACC_OVF <= 1'b1;
-                    end else begin
-                        ACC     <= acc_sum[ACC_BITS-1:0];
-                    end
                     phase <= STROBE;
                 end
 
