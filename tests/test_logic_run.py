@@ -76,14 +76,61 @@ def test_missing_strobes_with_unknown_outputs_is_a_result():
 
 
 # ----------------------------------------------------------------------------
+# Cell models of the kit
+# ----------------------------------------------------------------------------
+def fake_kit(root, names=logic_run.CELL_MODELS):
+    folder = root / logic_run.CELL_MODEL_DIR
+    folder.mkdir(parents=True)
+    for name in names:
+        (folder / name).write_text("// cell models\n")
+    return folder
+
+
+def test_cell_models_in_compile_order(tmp_path):
+    folder = fake_kit(tmp_path)
+    models = logic_run.cell_models({"PDK_ROOT": str(tmp_path)})
+    assert models == [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+
+
+@pytest.mark.parametrize("missing", logic_run.CELL_MODELS)
+def test_missing_cell_model_is_an_error(tmp_path, missing):
+    fake_kit(tmp_path, [name for name in logic_run.CELL_MODELS if name != missing])
+    with pytest.raises(logic_run.BenchError, match=missing):
+        logic_run.cell_models({"PDK_ROOT": str(tmp_path)})
+
+
+@pytest.mark.parametrize("environ", [{}, {"PDK_ROOT": ""}])
+def test_unset_pdk_root_is_an_error(environ):
+    with pytest.raises(logic_run.BenchError, match="PDK_ROOT"):
+        logic_run.cell_models(environ)
+
+
+# ----------------------------------------------------------------------------
 # Runs that cannot finish
 # ----------------------------------------------------------------------------
-def run_script(tmp_path, *arguments, path=None):
+def run_script(tmp_path, *arguments, path=None, pdk_root=None):
     env = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
     if path is not None:
         env["PATH"] = path
+    if pdk_root is not None:
+        env["PDK_ROOT"] = pdk_root
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
+
+
+def test_unset_pdk_root_fails(tmp_path):
+    run = run_script(tmp_path, pdk_root="")
+    assert run.returncode != 0
+    assert "PDK_ROOT is not set" in run.stderr
+    assert " = " not in run.stdout
+
+
+def test_missing_cell_model_fails(tmp_path):
+    fake_kit(tmp_path / "kit", ["primitives.v"])
+    run = run_script(tmp_path, pdk_root=str(tmp_path / "kit"))
+    assert run.returncode != 0
+    assert "sky130_fd_sc_hd.v not found" in run.stderr
+    assert " = " not in run.stdout
 
 
 def test_missing_simulator_fails(tmp_path):

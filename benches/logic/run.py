@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# run.py  Icarus logic bench and reset test of tally_logic
+# run.py  Icarus logic bench and reset test of tally_digital
 # ============================================================================
 import argparse
 import os
@@ -14,7 +14,11 @@ from pathlib import Path
 BENCH_DIR = Path(__file__).resolve().parent
 ROOT = BENCH_DIR.parents[1]
 DEFAULT_RTL = ROOT / "rtl" / "tally_logic.sv"
+FRONT_END = [ROOT / "rtl" / "tally_iso.sv", ROOT / "rtl" / "tally_digital.sv"]
 CLOCKS = BENCH_DIR / "tally_clocks.sv"
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+CELL_MODEL_DIR = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 TIMEOUT_S = 900
 
 BENCH_SUMMARY = re.compile(r"^logic bench: (\d+) checks, (\d+) failed$", re.MULTILINE)
@@ -75,6 +79,18 @@ def tool(name):
     return path
 
 
+def cell_models(environ=os.environ):
+    """Functional Verilog models of the kit's standard cells."""
+    pdk_root = environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    models = [Path(pdk_root) / CELL_MODEL_DIR / name for name in CELL_MODELS]
+    for model in models:
+        if not model.is_file():
+            raise BenchError(f"cell model {model} not found")
+    return models
+
+
 def simulate(name, top, sources, work):
     """Compile and run one testbench; return its output."""
     image = work / f"{name}.vvp"
@@ -84,7 +100,7 @@ def simulate(name, top, sources, work):
             raise BenchError(f"{source} not found")
 
     compile_run = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-o", str(image), "-s", top,
+        [tool("iverilog"), "-g2012", "-Wall", *CELL_DEFINES, "-o", str(image), "-s", top,
          *[str(source) for source in sources]],
         cwd=work, capture_output=True, text=True, timeout=TIMEOUT_S)
     sys.stderr.write(compile_run.stdout + compile_run.stderr)
@@ -104,19 +120,20 @@ def simulate(name, top, sources, work):
 
 
 def run_benches(rtl, work):
+    design = [*cell_models(), *FRONT_END, rtl, CLOCKS]
     bench_text = simulate("logic_bench", "tally_logic_tb",
-                          [rtl, CLOCKS, BENCH_DIR / "tally_logic_tb.sv"], work)
+                          [*design, BENCH_DIR / "tally_logic_tb.sv"], work)
     reset_text = simulate("logic_reset", "tally_logic_reset_tb",
-                          [rtl, CLOCKS, BENCH_DIR / "tally_logic_reset_tb.sv"], work)
+                          [*design, BENCH_DIR / "tally_logic_reset_tb.sv"], work)
 
     for line in bench_text.splitlines():
-        if line.startswith("FAIL"):
+        if line.startswith(("FAIL", "failed checks")):
             print(line, file=sys.stderr)
     failures = parse_bench(bench_text)
     unknown = parse_reset(reset_text)
 
     for line in (bench_text + reset_text).splitlines():
-        if SUMMARY_START.match(line) or line.startswith("strobe delay"):
+        if SUMMARY_START.match(line) or line.startswith("strobe delay") or " lane" in line:
             print(line)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
