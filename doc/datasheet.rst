@@ -399,9 +399,9 @@ block runs at the same corner. The limits are those of the specification.
      - at most 1, startup, extracted
 
 The logic rows are met as well: the self-checking logic bench reports no
-failed check in 1316 checks, the reset test sees no unknown output bit after
-reset in 7652 output samples, and the routed logic has no routing or DRC
-violation and a worst slack of 0.152 ns at the slow corner and 0.138 ns at
+failed check in 2288 checks, the reset test sees no unknown output bit after
+reset in 14,657 output samples, and the routed logic has no routing or DRC
+violation and a worst slack of 0.156 ns at the slow corner and 0.123 ns at
 the fast corner with a 5% derate (section 8).
 
 The curves below come from the same run. The first gives I_OUT against 1/kT
@@ -711,27 +711,51 @@ dEa by (trim - 16) x trim_step with trim_step = 0.4 meV (section 9).
 6.1 Reset and start
 -------------------
 
-RST_N must be held low until VDD, VREF, IREF and IWIN have settled. NPOW must
-be set before RST_N is released and must not change around the release,
-because it is taken once, as the FWIN domain leaves reset, and ACC is then
-cleared. A sum of counts and fourth powers has no unit, so a new power needs a
-new reset. After the release each clock domain leaves reset two of its own
-cycles later. The first FWIN edge after the FSIG domain runs only loads the
-sample of the signal counter, and the first window starts there. I_OUT settles
-within half a 64-cycle window of the supply ramp at 200 meV (section 4). The
-first count after power-up includes that settling unless RST_N is released
-one window after the ramp.
+RST_N must be held low until VDD, VREF, IREF and IWIN have settled. The FWIN
+edges after the release of RST_N are numbered from 1 below. NPOW is taken at
+edges 1 to 3 and held from then on, so it must be set before the release and
+held for three FWIN cycles after it. ACC is cleared by the reset, because a
+sum of counts and fourth powers has no unit, so a new power needs a new
+reset. After the release each clock domain leaves reset two of its own cycles
+later.
+
+Windows start in the FWIN domain whether or not FSIG runs. The first window
+starts at edge 6 and takes the WLEN sampled at edges 3 and 4 (one edge later
+for each pair of samples that disagree). Until the FSIG domain has counted
+its first edge and that flag has crossed into the FWIN domain, each window
+closes with COUNT 0 and a normal strobe, so a signal ring that never starts
+shows as strobes of zero. At the FWIN edge where the flag arrives, the window
+in progress is dropped without a strobe and the first counting window starts
+there, so every non-zero COUNT covers a whole window. When the third FSIG edge
+after the release comes before FWIN edge 4, the window from edge 6 counts,
+and the first strobe comes 72, 89 or 123 FWIN cycles after the release at
+power 1, 2 or 4. I_OUT settles within half a 64-cycle window of the supply
+ramp at 200 meV (section 4). The first count after power-up includes that
+settling unless RST_N is released one window after the ramp. A signal ring
+that stops after it has run gives windows of COUNT 0.
 
 6.2 Windows
 -----------
 
-The signal ring clocks a free-running 17-bit Gray counter that is never
+The signal ring clocks a free-running 19-bit Gray counter that is never
 gated. At each window edge the FWIN domain samples the Gray count through two
-flip-flops and takes the difference from the previous sample, exact modulo
-2^17. WLEN is synchronised into the FWIN domain and latched at each window
-edge, so a window keeps the length that it started with and a change takes
-effect at the next window. Each window therefore counts the FSIG cycles in
-exactly L FWIN cycles.
+flip-flops and takes the difference from the previous sample, exact below
+2^19. A window that holds 2^17 FSIG cycles or more reports COUNT = 131,071,
+adds that value to ACC and sets ACC_OVF. This needs FSIG at 32 or more times
+FWIN with 4096-cycle windows, 1.6 times the largest nominal ratio (about 20,
+at 50 meV and 70 C). I_OUT cannot exceed I_REF and the two rings share one
+f/I, so FSIG/FWIN stays below about 100, within the counter's exact range of
+128 at 4096 cycles.
+
+WLEN is synchronised into the FWIN domain through two flip-flops and then a
+third. A window that starts at edge s takes the WLEN sampled at edges s - 3
+and s - 2 when the two agree, and otherwise keeps the length of the window
+before, so that two bits that change a few picoseconds apart never select a
+length in between. A change of WLEN applies to the window that starts at a
+window edge when it reaches the pins more than three FWIN cycles before that
+edge, and to the window after it when it comes later. A window keeps the
+length that it started with, so a change never shortens, lengthens or drops
+a window, and each window counts the FSIG cycles in exactly L FWIN cycles.
 
 6.3 Strobe and reading
 ----------------------
@@ -770,7 +794,9 @@ Each term is the window count raised to the power n and shifted left by
 4096-cycle windows at every WLEN: each window adds (N 4096/L)^n L/4096, where
 N is its count. At power 1, ACC is the total number of FSIG cycles in all
 windows. ACC saturates at 2^96 - 1 and sets ACC_OVF, which stays set until
-reset, because a wrap would make the drug read younger than it is.
+reset, because a wrap would make the drug read younger than it is. A window
+whose count saturates (section 6.2) also sets ACC_OVF, so that ACC_OVF marks
+an ACC that understates the history.
 
 6.5 Retention domain
 --------------------
@@ -913,10 +939,13 @@ the ratio of the counts raised to the power n (at 100 meV and 70 C about
 8. Logic implementation
 =======================
 
-The logic is one synthesisable SystemVerilog module (rtl/tally_logic.sv) with
+The digital top, tally_digital (rtl/tally_digital.sv), holds the isolation
+front end tally_iso (rtl/tally_iso.sv, the 13 PDK cells of section 6.5) and
+the counting logic tally_logic (rtl/tally_logic.sv). The counting logic has
 two clock domains, FSIG and FWIN, which are asynchronous to each other. Only
 the Gray count, the FSIG domain's reset release and WLEN cross into the FWIN
-domain, each through two flip-flops. The serial multiplier is a shift-add
+domain, each through two flip-flops, and WLEN through a third that qualifies
+it (section 6.2). The serial multiplier is a shift-add
 unit that forms count^2 in 17 FWIN cycles and count^4 from it in 34 more, and
 the accumulator adds one term in one cycle with a 97-bit adder whose carry
 selects saturation.
@@ -924,9 +953,12 @@ selects saturation.
 The logic goes through the PDK's stock OpenROAD flow on sky130hd by one
 script, flow/run.sh, which is the flow bench of the sign-off. Both clocks are
 constrained at 100 ns, far above their real rates (FWIN about 1.4 kHz, FSIG
-at most about 30 kHz), and are asynchronous to each other. The reset, WLEN
-and NPOW inputs and the outputs read within the strobe are false paths. Timing
-is judged on the routed database with its extracted parasitics at the slow
+at most about 30 kHz), and are asynchronous to each other. The latches'
+SLEEP_B enables carry a third clock, ISO, asynchronous to both, so that no
+latch is left unclocked. The ISO, reset, SEL, TRIM, WLEN and NPOW inputs, the
+held SEL and TRIM outputs to the string and the outputs read within the
+strobe are false paths. Clock tree synthesis is limited to FSIG and FWIN, so
+one inverter drives every latch enable. Timing is judged on the routed database with its extracted parasitics at the slow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, one corner at a time,
 with a 5% derate. At 1.6 V the cells are slower cold than hot, so the cold
 views bracket the operating range. The table gives the results of the flow
@@ -943,25 +975,28 @@ bench in `signoff run signoff/tally.toml`.
      - 0
      - at most 0
    * - Worst setup or hold slack, slow corner, 5% derate
-     - 0.152 ns
+     - 0.156 ns
      - at least 0
    * - Worst setup or hold slack, fast corner, 5% derate
-     - 0.138 ns
+     - 0.123 ns
      - at least 0
+   * - Isolation cells placed, with one inverter on every latch enable
+     - 13
+     - exactly 13
    * - Standard cells
-     - 3426
+     - 3442
      -
    * - Core area (30% utilisation)
-     - 82,373 um2
+     - 83,422 um2
      -
    * - Power at FWIN 1.4 kHz and FSIG 20 kHz, tt Liberty (estimate)
-     - 0.125 uW
+     - 0.135 uW
      -
 
-Hold sets the slack: the worst paths are the removal checks of the reset
-synchronisers, while setup keeps over 80 ns of margin. The power figure uses
-OpenSTA's default switching activity at the bench's clock rates and is an
-estimate. It adds about 2% to the analog supply power of section 4.
+Hold sets the slack: the worst paths are the removal checks from the
+window domain's reset synchroniser, while setup keeps over 70 ns of
+margin. The power figure uses OpenSTA's default switching activity at the
+bench's clock rates and is an estimate. It adds about 2% to the analog supply power of section 4.
 
 9. Model
 ========
@@ -1159,9 +1194,9 @@ paper's sections are cited by number.
        make the window
    * - Counter
      - master-slave flip-flop counter (section 3.3)
-     - a free-running 17-bit Gray counter on FSIG, sampled through two
+     - a free-running 19-bit Gray counter on FSIG, sampled through two
        flip-flops in the FWIN domain, so that no enable crosses into a slow
-       clock
+       clock, and a window count that saturates at 2^17 - 1
    * - Multiplier and accumulator
      - serial multiplier and accumulator, count^n added every fixed interval
        (sections 3.4 and 4.3)
@@ -1170,6 +1205,11 @@ paper's sections are cited by number.
        units so that WLEN does not change the weight, NPOW taken only at
        reset, and a COUNT_VALID strobe so that the controller reads stable
        values
+   * - Controller power-down
+     - not covered
+     - the PDK's isolation cells on every controller pin, so that the IP
+       keeps counting and accumulating while the controller is off
+       (section 6.5)
 
 12. Verification
 ================

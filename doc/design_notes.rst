@@ -723,3 +723,35 @@ Verilator 5.046 also builds a model of the three cells from the same files,
 which was not simulated. The co-simulation library holds the counting logic
 alone, because the isolation cells sit on transistors wherever the logic
 meets a transistor bench, so its bridge kept its seven inputs.
+
+8.6 Logic repairs and the bench on the earlier logic
+----------------------------------------------------
+
+The logic bench now drives tally_digital with the PDK's cell models and
+predicts every window exactly: its start, zero windows before the signal
+domain is ready, saturated counts, ACC and ACC_OVF. FSIG jitter is 20% of
+each half period (0.2% before), and FWIN keeps 0.2%. At a ratio of 32 both
+clocks run without jitter, so that each 4096-cycle window holds exactly
+2^17 edges. The bench and the reset test took 34 s in Icarus, against 27.5 s
+before.
+
+Run once outside CI on the counting logic as it stood before the repairs
+(`python3 benches/logic/run.py --rtl` with that file), the bench reported
+1618 checks and 375 failures, with no unknown output. Part of them came from
+the old first window, which started one FWIN edge earlier, so the cases
+below were read at the old logic's own window edges. At a ratio of 32 COUNT
+read 0, ACC 0 and ACC_OVF stayed clear at every power; at 40 COUNT read about
+32,740 to 32,810 and at 50 about 73,700 to 73,790, with ACC adding the
+wrapped count and ACC_OVF clear. With FSIG held low or high from the reset
+no strobe came (0 of 4), and a signal domain that became ready near a zero
+window's edge gave none of the two strobes due. WLEN bits skewed around a
+sampling edge two cycles before a window edge gave a 4096-cycle window for a
+change from 01 to 10 and a 64-cycle window for 10 to 01, neither selected.
+NPOW changed one or two edges after the release was taken by both versions,
+and the datasheet now states the hold of three FWIN cycles. Seven altered
+copies of the repaired logic were each caught by the cases aimed at them.
+
+The reset test adds two lanes that power up with ISO high, every input and
+flip-flop unknown and both rings running, then lower ISO and pulse RST_N.
+Icarus has no random power-up state, so the unknown state stands for it:
+73,891 unknown output bits a lane before the pulse and none after it.

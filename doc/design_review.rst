@@ -194,8 +194,10 @@ the built netlists and RTL. The table lists its findings in the same form.
 After the whole specification was signed off, the logic and the model were
 checked once more from outside the project: the logic by an independent
 self-checking testbench in Icarus and Verilator, and the model bench deck by
-deck with a rerun at ss_cold. The table lists its findings. V1 to V4 concern
-the logic and are not built yet. They stand in signoff/pending.
+deck with a rerun at ss_cold. The table lists its findings. The logic bench
+with the cases of V1 to V4 was run once outside CI on the logic as it stood
+before the repairs, and 375 of its 1618 checks failed (tally design notes,
+section 8.6).
 
 .. list-table::
    :header-rows: 1
@@ -210,27 +212,32 @@ the logic and are not built yet. They stand in signoff/pending.
      - With WLEN 4096 and FSIG 32 or more times FWIN, COUNT wraps past 2^17
        and ACC adds the wrapped value with ACC_OVF low.
      - wrong history without a flag outside the nominal range
-     - COUNT saturates at 2^17 - 1 and sets a sticky flag.
-     - not built yet
+     - A 19-bit signal counter; COUNT saturates at 2^17 - 1, ACC adds the
+       saturated count and ACC_OVF is set.
+     - logic bench, ratios 31, 32, 40 and 50 at WLEN 4096 and every power
    * - V2
      - A signal ring that never starts gives no COUNT_VALID at all.
      - a failed ring is silent
      - Windows start from the release of RST_N in the FWIN domain, and a
        window in which the signal domain has not started counts 0.
-     - not built yet
+     - logic bench, FSIG dead from reset, dead after running, and starting
+       late at a ratio of 1/50
    * - V3
      - NPOW changed one or two FWIN edges after the release is still taken,
        and a WLEN change within two FWIN cycles of a window edge applies one
        window later.
      - documentation
-     - The datasheet states the NPOW hold and the WLEN latency.
-     - not built yet
+     - The datasheet states the NPOW hold (three FWIN cycles) and the WLEN
+       latency (more than three FWIN cycles before a window edge).
+     - logic bench, NPOW changed 1 to 4 edges after the release, WLEN changed
+       1 to 4 cycles before a window edge; tally datasheet, sections 6.1 and
+       6.2
    * - V4
      - WLEN's two bits are synchronised separately, so a skewed change can
        give one window of a length never selected.
      - one wrong window
      - A new WLEN is taken only after two equal synchronised samples.
-     - not built yet
+     - logic bench, WLEN bits 4 ps apart around a sampling edge
    * - V5
      - The model bench's ring deck set the temperature before each reset,
        which drops it, so at ss_cold the 70 C ring runs ran at 0 C.
@@ -329,9 +336,9 @@ will cover it where its part is not built yet.
      - CI time
      - The retention bench holds only the isolation cells and the logic; the
        trim bench costs at most about 1 CPU minute a run.
-     - trim part closed: 24 s a run alone at tt and 827 s for its 30
-       samples in the CI run, whose make test took 1054 s on 8 cores; the
-       retention bench is not built yet (design notes, section 7.8)
+     - closed: the trim bench takes 24 s a run alone at tt, and the
+       retention bench, with the isolation cells and the logic alone, about
+       25 s a corner (design notes, sections 7.8 and 8.8)
    * - R18
      - The power floor is about 2.5 uW, and a limited sense stage's threshold
        moves with slew.
@@ -344,4 +351,6 @@ will cover it where its part is not built yet.
      - wrong values until a reset
      - ISO must be low at the first power-up, or RST_N is pulsed once after
        the first fall of ISO.
-     - not built yet (reset test)
+     - closed: tally datasheet, section 6.5; reset test, two lanes that
+       power up with ISO high and every flip-flop unknown, then pulse RST_N
+       after ISO falls (no unknown output after the pulse)

@@ -16,9 +16,9 @@ BENCH        = os.path.join(ROOT, "benches", "system.sp")
 TEMPERATURES = {"cold": 0, "hot": 70}
 
 # Each transient stops at the first COUNT_VALID strobe after reset. At
-# power 1 it comes about 71 window-ring cycles after the reset release (two
-# synchroniser cycles, the loading edge, a 64-cycle window and two cycles to
-# the strobe), 51.6 ms at the slowest window ring (0.72 ms), so 80 ms leaves
+# power 1 it comes 72 window-ring cycles after the reset release (the first
+# window starts at the sixth FWIN edge, then a 64-cycle window and two cycles
+# to the strobe), 52 ms at the slowest window ring (0.72 ms), so 80 ms leaves
 # room. The run pauses every 5 ms to report its progress.
 STOP_TIME   = 80e-3
 MAX_STEP    = 20e-6
