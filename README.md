@@ -12,15 +12,21 @@ dEa to 50, 100, 150 or 200 meV, and five trim pins remove the part's offset
 of dEa, found from the window count at one known temperature. The logic
 raises each window count to the power 1, 2 or 4 and adds it to a 96-bit
 saturating accumulator, so the 200 meV setting also serves a drug with an
-activation energy near 800 meV.
+activation energy near 800 meV. The controller's pins pass through the kit's
+isolation cells, so that while ISO is high the controller's domain can power
+down without costing a window, a count or a setting.
 The datasheet is doc/datasheet.rst.
 
 ```
- VREF ──► dea_string ──VG1,VG2──► tl_core ──I_OUT──► ring (signal) ──FSIG──┐
- SEL[1:0] ─┤ (res_high_po, 4:1 mux)   │ (pair, pfet mirrors,               ├─► tally_logic ─► COUNT, COUNT_VALID
- TRIM[4:0]─┘ (32:1 trim mux)          │  translinear loop)                 │   (window, Gray count,      ACC, ACC_OVF
- IREF ────────────────────────────────┘                                    │    power of n, accumulator)
- IWIN ──────────────────────────────────────────────► ring (window) ──FWIN─┘
+ VREF ──► dea_string ──VG1,VG2──► tl_core ──I_OUT──► ring (signal) ──FSIG───┐
+          (res_high_po, 4:1 mux,  │ (pair, pfet mirrors,                    ├─► tally_logic ─► COUNT, COUNT_VALID
+           32:1 trim mux)         │  translinear loop)                      │   (window, Gray count,      ACC, ACC_OVF
+             ▲            IREF ───┘                                         │    power of n, accumulator)
+             │            IWIN ──────────────────────► ring (window) ──FWIN─┘          ▲
+             │ SEL, TRIM held                                        RST_N, WLEN, NPOW │ held
+             └─────────────────── tally_iso (isolation cells) ─────────────────────────┘
+                                          ▲
+                    ISO, RST_N, SEL[1:0], TRIM[4:0], WLEN[1:0], NPOW[1:0]
 ```
 
 The technique that sets this design apart is the op-amp-free translinear
@@ -133,11 +139,11 @@ both end in SIGNOFF PASS (datasheet, section 12).
 
 | Path | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block: dea_string, tl_core, ring, and the top level tally_analog |
+| ip/ | one SPICE subcircuit a block: dea_string, tl_core, ring, the top level tally_analog, and tally_iso, the transistor view of the isolation cells |
 | layout/ | tl_core.py, the klayout.db script that draws the core |
-| rtl/ | tally_logic, the counting logic in SystemVerilog |
+| rtl/ | tally_digital, the digital top in SystemVerilog, with tally_iso (the kit's isolation cells) and tally_logic (the counting logic) |
 | model/ | tally.va, the Verilog-A model, and its make fragment |
-| flow/ | the OpenROAD flow script of the logic, its design configuration and constraints |
+| flow/ | the OpenROAD flow script of the digital top, its design configuration and constraints |
 | benches/ | ngspice testbenches, the logic testbenches (benches/logic) and the co-simulation wrapper |
 | measure/ | measurement scripts that the benches run after ngspice, and the model bench |
 | tests/ | unit tests, planted faults and test cases |
