@@ -675,16 +675,17 @@ stands in signoff/pending.
 8.2 Device threads of the command benches
 -----------------------------------------
 
-The command benches (system, model, trim, retention) set OMP_NUM_THREADS=1,
-but ngspice ignores it and starts two device threads unless num_threads is
-set before the deck loads. A 0.8 ms piece of the system deck took 9.4 s of
-CPU time in 5.9 s with two threads and 5.6 s in 5.8 s with one, with
-identical waveforms. Each run folder now gets a start-up file that sets one
-thread. The trim bench's figures at tt moved slightly with the change (count
-2742 to 2741, trimmed error 0.033% to 0.030%, untrimmed 0.386% to 0.361%,
-g0 of the run 0.92384 to 0.92563), and a second one-thread run repeated every
-figure exactly. The design constant g0 of the trim stays 0.92384, because
-its 0.19% difference moves the trimmed dEa by about 0.05 meV (0.025%).
+Outside signoff, ngspice starts two device threads unless num_threads is set
+before the deck loads, whatever OMP_NUM_THREADS says (a 0.8 ms piece of the
+system deck took 9.4 s of CPU time in 5.9 s with two threads and 5.6 s in
+5.8 s with one, with identical waveforms). Under signoff every run reads the
+configuration's start-up file through SPICE_USERINIT_DIR, which sets one
+thread, the compatibility mode and the compiled model. A start-up file
+written into each run folder was tried. It replaced signoff's own, so the
+trim bench at tt ran without that compatibility mode and moved (count 2742
+to 2741, trimmed error 0.033% to 0.030%), and the model's unit tests lost
+the compiled model. It was removed. The retention bench's decks set one
+thread themselves, so that they also run on one outside signoff.
 
 8.3 Isolation cells in the stock flow
 -------------------------------------

@@ -85,20 +85,10 @@ def check_temperatures(deck, text, expected):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-THREADS_INIT = "set num_threads=1\n"
-
-
 def run_ngspice(directory, deck, temperatures):
     """Run one deck in batch mode on one thread; any error in its log fails."""
     log = deck.replace(".sp", ".log")
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    # ngspice starts two device threads unless num_threads is set before the
-    # deck loads, whatever OMP_NUM_THREADS says, so a folder without its own
-    # start-up file gets one that sets it.
-    init = os.path.join(directory, ".spiceinit")
-    if not os.path.exists(init):
-        with open(init, "w") as handle:
-            handle.write(THREADS_INIT)
     try:
         result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=directory,
                                 env=environment, capture_output=True, text=True)

@@ -106,24 +106,3 @@ def test_same_log_without_the_fallback_passes(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     (tmp_path / "core.sp").write_text("core deck\n.end\n")
     spice.run_ngspice(str(tmp_path), "core.sp", (0,))
-
-
-# ----------------------------------------------------------------------------
-# One device thread
-# ----------------------------------------------------------------------------
-THREAD_DECK = ("thread deck\nV1 a 0 1\nR1 a 0 1k\n"
-               ".control\nop\necho threads $num_threads\n.endc\n.end\n")
-
-
-def test_run_sets_one_thread(tmp_path):
-    (tmp_path / "threads.sp").write_text(THREAD_DECK)
-    spice.run_ngspice(str(tmp_path), "threads.sp", (27,))
-    assert (tmp_path / ".spiceinit").read_text() == spice.THREADS_INIT
-    assert "threads 1" in (tmp_path / "threads.log").read_text()
-
-
-def test_run_keeps_a_folder_start_up_file(tmp_path):
-    (tmp_path / ".spiceinit").write_text("set num_threads=3\n")
-    (tmp_path / "threads.sp").write_text(THREAD_DECK)
-    spice.run_ngspice(str(tmp_path), "threads.sp", (27,))
-    assert "threads 3" in (tmp_path / "threads.log").read_text()
