@@ -682,9 +682,9 @@ system deck took 9.4 s of CPU time in 5.9 s with two threads and 5.6 s in
 configuration's start-up file through SPICE_USERINIT_DIR, which sets one
 thread, the compatibility mode and the compiled model. A start-up file
 written into each run folder was tried. It replaced signoff's own, so the
-trim bench at tt ran without that compatibility mode and moved (count 2742
-to 2741, trimmed error 0.033% to 0.030%), and the model's unit tests lost
-the compiled model. It was removed. The retention bench's decks set one
+trim bench at tt ran without signoff's settings and its figures moved (count
+2742 to 2741, trimmed error 0.033% to 0.030%), and the model's unit tests
+lost the compiled model. It was removed. The retention bench's decks set one
 thread themselves, so that they also run on one outside signoff.
 
 8.3 Isolation cells in the stock flow
