@@ -310,7 +310,7 @@ block runs at the same corner. The limits are those of the specification.
      - 100 meV, 0 C
      - 93
      - 96
-     - 98
+     - 99
      - counts
      - at least 40, system, extracted
    * - Window count, WLEN = 0
@@ -322,7 +322,7 @@ block runs at the same corner. The limits are those of the specification.
      - system, extracted
    * - Window count ratio, 70 C over 0 C
      - 100 meV, WLEN = 0
-     - 2.36
+     - 2.34
      - 2.36
      - 2.38
      -
@@ -894,9 +894,10 @@ ISO low. The table gives the figures of the retention bench in
      - at most 10 nA
 
 With the isolation of RST_N removed (the cell's SLEEP tied to VSS, the
-planted fault of section 12) the logic resets during the off time and its
-first strobe comes 26 FWIN cycles late at tt, and the reset cell draws
-1.19 uA at mid-rail. With the latches' SLEEP_B wired to ISO (a run at tt
+planted fault of section 12) the logic resets during the off time, its first
+strobe comes 25 to 26 FWIN cycles late at the three corners with an ACC that
+has lost the windows before the off time, and the reset cell draws 1.19 uA
+at mid-rail at tt. With the latches' SLEEP_B wired to ISO (a run at tt
 outside CI) the eleven latches draw 18.8 uA at mid-rail and every setting is
 lost.
 
@@ -1216,21 +1217,23 @@ paper's sections are cited by number.
 
 `bash .ci/run` builds everything from source and runs `make test`: the unit
 tests of the measurement scripts, then `signoff run` on each configuration in
-signoff/. On a clean clone of the final sources `make test` took 17 min 34 s
-on 8 cores and 120 CPU minutes, and both configurations ended in SIGNOFF PASS
-(the time of each bench is in tally design notes, section 7.8). In that clone
+signoff/. On a clean clone of the final sources `make test` took 16 min 50 s
+on 8 cores and 114 CPU minutes, and both configurations ended in SIGNOFF PASS
+(the time of each bench is in tally design notes, section 8.7). In that clone
 after it, `signoff run signoff/tl_core.toml --release` and
 `signoff run signoff/tally.toml --release` (the release bars, with no
 sign-off item open) both ended in SIGNOFF PASS. signoff/tally.toml holds
 every row of the specification at the three corners with the translinear
 core on its drawn layout, the project's own rows (ring chatter, ring edges
 over 30 mismatch samples, string current, ACC against the first COUNT, the
-model's counts at 0, 25, 50 and 70 C, and the trim at every corner and over
-30 mismatch samples) and four planted faults: MF's gate tied to X (caught by
+model's counts at 0, 25, 50 and 70 C, the trim at every corner and over 30
+mismatch samples, the retention rows at every corner and the isolation cells
+placed by the flow) and five planted faults: MF's gate tied to X (caught by
 the dEa row), the 200 meV mux input wired to the 150 meV tap (caught by the
 dEa row, and moving the model's dEa' from 199.6 to 149.8 meV), the string's
-trim pins listed in reverse order (caught by the trim row, 2.6% at tt), and
-an accumulator that wraps instead of saturating (caught by the logic bench).
+trim pins listed in reverse order (caught by the trim row, 2.6% at tt), an
+accumulator that wraps instead of saturating (caught by the logic bench), and
+the isolation of RST_N removed (caught by the retention bench's strobe row).
 signoff/tl_core.toml holds the drawn core alone, with DRC, LVS, its
 linearity row and a layout fault (MB's source on VSS, caught by LVS). The
 benches of the blocks were also run once at the crossings of the ranges (ss
@@ -1244,6 +1247,6 @@ The following were not run: mismatch on the system and model benches, the
 storage history at corners other than tt, a transistor-level run of the
 power-of-2 and power-of-4 modes, whose arithmetic is checked by the logic
 bench and whose apparent dEa is taken on the model, and the whole CI run on
-a slower machine. The
-retention domain, the second later mode of the specification, is not built
-yet and stands in signoff/pending.
+a slower machine. The system bench drives the string and the logic without
+the isolation cells on transistors, which stands in signoff/pending; the
+retention bench holds them.

@@ -666,7 +666,7 @@ with the same 46,000 iterations). The device load time grew from 10.3 s to
 16.6 s, because device bypass does not skip the cells' MOSFETs under the
 bench's current tolerance of 1e-14 A, and the matrix factor time from 4.3 s
 to 7.1 s. The eight cells on SEL and TRIM alone cost 1.43 times. The system
-bench's longest run (848 s) would then pass half of signoff's 30-minute
+bench's longest run (795 s in the last CI run) would then pass half of signoff's 30-minute
 limit, so the bench drives the string and the logic from its sources
 directly, with the latches' function (transparent while ISO is low) left
 out, and the retention bench holds the cells on transistors. The omission
@@ -707,10 +707,11 @@ with the inverter counted only when it alone drives every enable.
 The fault that drops the isolation of RST_N ties the reset cell's SLEEP to
 VSS, so that the cell passes the pin straight through. Wiring the logic's
 RST_N to the pin itself would need an element between two nets in the
-subcircuit. With the fault at tt the logic resets as the controller's supply
-falls and restarts as it returns, so its first strobe after the off time
-comes 26 FWIN cycles late with a count of 86 against 85, and the reset
-cell draws 1.19 uA while its pin sits at mid-rail.
+subcircuit. With the fault the logic resets as the controller's supply falls and
+restarts as it returns, so its first strobe after the off time comes 26, 26
+and 25 FWIN cycles late at tt, ss_cold and ff_hot, with the same count but an
+ACC that has lost the windows before the off time. The reset cell draws
+1.19 uA at tt while its pin sits at mid-rail (whole CI run, fault stage).
 
 8.5 The PDK's Verilog cell models
 ---------------------------------
@@ -752,7 +753,94 @@ NPOW changed one or two edges after the release was taken by both versions,
 and the datasheet now states the hold of three FWIN cycles. Seven altered
 copies of the repaired logic were each caught by the cases aimed at them.
 
+The first window now starts at the sixth FWIN edge after the release
+instead of the fifth, because WLEN must read the same on two cycles first.
+The system bench's first window therefore meets the FSIG edges at another
+phase, and a count holds whole edges only: at ff_hot its 0 C count is 99
+where it was 98, and the ratio of row 5 2.343 where it was 2.367 (whole CI
+run). tt and ss_cold kept 96 and 227, and 93 and 221.
+
 The reset test adds two lanes that power up with ISO high, every input and
 flip-flop unknown and both rings running, then lower ISO and pulse RST_N.
 Icarus has no random power-up state, so the unknown state stands for it:
 73,891 unknown output bits a lane before the pulse and none after it.
+
+8.7 Bench times of the whole CI run
+-----------------------------------
+
+One `bash .ci/run` on a clean clone of the sources with the retention domain
+and the logic repairs, with CI=true, an empty HOME and nothing else running,
+took 16 min 50 s (1010 s) for `make test` on 8 cores. The unit tests (441)
+took 81 s, the spec check of `signoff run signoff/tally.toml` 833 s, its five
+planted faults 79 s, and `signoff run signoff/tl_core.toml` under 5 s.
+`make test` used 6779 s of user and 83 s of system CPU time (114 CPU
+minutes). The table gives each bench run's wall time from the run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system (two processes)
+     - 642 s
+     - 795 s
+     - 685 s
+   * - flow (no corners)
+     - 468 s
+     -
+     -
+   * - startup
+     - 303 s
+     - 369 s
+     - 380 s
+   * - power (tt only)
+     - 194 s
+     -
+     -
+   * - model
+     - 188 s
+     - 160 s
+     - 213 s
+   * - chatter
+     - 106 s
+     - 77 s
+     - 111 s
+   * - ring
+     - 77 s
+     - 69 s
+     - 91 s
+   * - retention (two processes)
+     - 34 s
+     - 33 s
+     - 30 s
+   * - trim
+     - 24 s
+     - 16 s
+     - 21 s
+   * - trim (30 mismatch samples at tt, all runs)
+     - 860 s
+     -
+     -
+   * - ring_edges (30 mismatch samples at tt, all runs)
+     - 327 s
+     -
+     -
+   * - logic (no corners)
+     - 51 s
+     -
+     -
+   * - arrhenius, step, string
+     - 2 to 5 s
+     - 2 to 5 s
+     - 2 to 5 s
+
+The retention bench adds 98 s of bench time, and the fault stage of all
+five faults took 79 s. The whole run took 1010 s against 1054 s in the last
+whole run before these changes. The longest run, the system bench's 0 C transient at ss_cold, took
+795 s, under half of signoff's 30-minute limit. On the slower machine, which
+took 2.4 times as long for the system bench before, it would take about
+32 minutes, past that limit, and the whole of `make test` about 34 minutes
+(its CPU time on 8 cores) to 40 minutes (its wall time here scaled). Neither
+figure was measured on that machine, and the aim stands in signoff/pending.

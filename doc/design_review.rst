@@ -328,8 +328,8 @@ will cover it where its part is not built yet.
      - The first strobe is compared with an uninterrupted run, and the pins
        sit at mid-rail and high for parts of the off time.
      - closed: rows retention_strobe and retention_reading at every corner;
-       the planted fault rst_n_not_isolated moves the first strobe by 26
-       FWIN cycles at tt
+       the planted fault rst_n_not_isolated moves the first strobe by 25 to
+       26 FWIN cycles at the three corners
    * - R17
      - Retention and trim benches as long as the system bench push CI past
        30 minutes.
@@ -338,7 +338,7 @@ will cover it where its part is not built yet.
        trim bench costs at most about 1 CPU minute a run.
      - closed: the trim bench takes 24 s a run alone at tt, and the
        retention bench, with the isolation cells and the logic alone, about
-       25 s a corner (design notes, sections 7.8 and 8.8)
+       25 s a corner (design notes, sections 7.8 and 8.7)
    * - R18
      - The power floor is about 2.5 uW, and a limited sense stage's threshold
        moves with slew.

@@ -57,7 +57,7 @@ at the same corner, and "RTL" and "routed" the logic.
 | 3 | mismatch sigma/mean of dEa, 30 samples | at most 3% | 0.57% | tt | extracted |
 | 3 | the same on the schematic core | at most 3% | 0.60% | tt | schematic |
 | 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 1.00% (0.93 to 1.00) | tt | schematic |
-| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.38 (2.36 to 2.38) | ss_cold | extracted |
+| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.34 (2.34 to 2.38) | ff_hot | extracted |
 | 5 | window count at 0 C, 100 meV | at least 40 | 93 | ss_cold | extracted |
 | 5 | the same two rows at tt alone | as above | 2.36 and 96 | tt | extracted |
 | 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 5.58 uW | tt | extracted |
@@ -67,10 +67,11 @@ at the same corner, and "RTL" and "routed" the logic.
 | model counts | model against transistor ring periods, 64-cycle counts at 0 and 70 C, 100 meV | at most 2% | 0.47% (0.44 to 0.47) | ss_cold | model, extracted |
 | model counts, 4096 | the same, 4096-cycle counts at 25 and 50 C, 200 meV | at most 2% | 0.58% (0.52 to 0.58) | tt | model, extracted |
 | model, stretch | apparent dEa of the power-of-4 mode, 200 meV, 4096-cycle windows | 720 to 880 meV | 796.2 meV (796.2 to 802.5) | ff_hot | model |
-| logic | failed checks of the logic bench around the model's rates | 0 | 0 of 1316 | | RTL |
+| logic | failed checks of the logic bench around the model's rates, with the isolation cells' models | 0 | 0 of 2288 | | RTL |
 | logic | unknown outputs after reset in Icarus | 0 | 0 | | RTL |
 | flow | routing and DRC violations, sky130hd | 0 | 0 | | routed |
-| flow | worst slack, slow and fast corners, 5% derate | at least 0 | 0.152 and 0.138 ns | | routed |
+| flow | worst slack, slow and fast corners, 5% derate | at least 0 | 0.156 and 0.123 ns | | routed |
+| flow | isolation cells placed, one inverter on every latch enable | 13 | 13 | | routed |
 | chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner | schematic |
 | ring edges | extra or missing ring output edges at 30 and 100 pA, 0 C, 30 mismatch samples | 0 | 0 in every sample | tt | schematic |
 | string | current drawn from VREF, worst setting | at most 1 uA | 0.855 uA | ff_hot | schematic |
@@ -78,24 +79,33 @@ at the same corner, and "RTL" and "routed" the logic.
 | trim, samples | the same in each of 30 mismatch samples | at most 0.5% | 0.28% | tt | extracted |
 | trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.111% (0.571% untrimmed) | tt | extracted |
 | accumulator | ACC against the first valid COUNT, power 1, 0 and 70 C | 0 | 0 | every corner | extracted |
+| retention | first strobe after a controller power-down against an undisturbed run | at most 1 FWIN cycle | 0 | every corner | isolation cells on transistors, RTL |
+| retention | COUNT and ACC readings at that strobe that differ | 0 | 0 | every corner | isolation cells on transistors, RTL |
+| retention | held setting bits that changed | 0 | 0 | every corner | isolation cells on transistors |
+| retention | rise of the isolation cells' supply current, every pin at mid-rail | at most 10 nA | 0.24 nA | ff_hot | isolation cells on transistors |
 
 The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
 --corner tt --schematic`. A 200-sample mismatch run on the extracted core at
 tt (`signoff sim signoff/tally.toml arrhenius --corner tt --samples 200`,
 outside CI, before the trim tree was added to the string, which changed the
 samples' random draws) gave 0.635%. The routed logic's power at the bench's clock rates
-is estimated at 0.125 uW (flow bench, tt Liberty). The planted faults are
+is estimated at 0.135 uW (flow bench, tt Liberty). The planted faults are
 caught: MF's gate on X moves dEa to 220.9 to 241.5 meV, the 200 meV mux
 input wired to the 150 meV tap moves it to about 150 meV (and the model's
 dEa' from 199.6 to 149.8 meV), the trim pins listed in reverse order leave a
 trimmed error of 2.6% at tt, an accumulator that wraps fails the logic
-bench, and MB's source strapped to VSS in the layout fails LVS. The block
+bench, the reset isolation cell's SLEEP tied to VSS delays the first strobe after a
+controller power-down by 25 to 26 FWIN cycles, and MB's source strapped to
+VSS in the layout fails LVS. The block
 benches at the crossings of the ranges (ss, 0 C, 1.62 V with low passives,
 and ff, 70 C, 1.62 V with high passives) meet every row, as recorded in
 doc/crossings.rst from `make crossings`. Both configurations end in SIGNOFF
-PASS. signoff/pending lists the parts not built yet (the retention domain
-and three repairs of the logic) and the slower machine's time aim, which is
-estimated, not met.
+PASS. signoff/pending lists two open items, each with its reason and best
+figure: system_isolation (the whole-circuit system bench drives the string
+and the logic without the isolation cells on transistors, because they would
+make its longest run 1.6 times slower; the retention bench holds them) and
+ci_slow_machine (the longest bench run, estimated at 32 minutes on a slower
+machine of the same kind, against an aim of about 12; not measured there).
 
 ## Drawn core
 
