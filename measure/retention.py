@@ -118,13 +118,7 @@ def parameters(interrupted):
 
 
 def deck(header, name):
-    try:
-        with open(BENCH) as handle:
-            bench = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {BENCH}: {error.strerror}") from None
-    if "xiso" not in bench.lower():
-        raise MeasureError(f"{BENCH} holds no XISO")
+    bench = "".join(spice.read_bench(BENCH, "xiso"))
     title, _, body = bench.replace("$ROOT", ROOT).partition("\n")
     body = "".join(line for line in body.splitlines(True) if line.strip().lower() != ".end")
     lets = "\n".join(f"let {vector} = {expression}" for vector, expression in VECTORS.items())

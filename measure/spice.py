@@ -46,8 +46,8 @@ def environment():
     return directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd
 
 
-def strip_includes(path, marker):
-    """A SPICE file without its .include lines; it must hold the marker."""
+def read_bench(path, marker):
+    """Lines of a SPICE file that must hold a line starting with the marker."""
     try:
         with open(path) as handle:
             lines = handle.readlines()
@@ -55,6 +55,12 @@ def strip_includes(path, marker):
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
     if not any(line.lower().startswith(marker) for line in lines):
         raise MeasureError(f"{path} holds no {marker}")
+    return lines
+
+
+def strip_includes(path, marker):
+    """A SPICE file without its .include lines; it must hold the marker."""
+    lines = read_bench(path, marker)
     return "".join(line for line in lines if not line.lower().startswith(".include"))
 
 
