@@ -729,7 +729,7 @@ in progress is dropped without a strobe and the first counting window starts
 there, so every non-zero COUNT covers a whole window. When the third FSIG edge
 after the release comes before FWIN edge 4, the window from edge 6 counts,
 and the first strobe comes 72, 89 or 123 FWIN cycles after the release at
-power 1, 2 or 4. I_OUT settles within half a 64-cycle window of the supply
+power 1, 2 or 4 (logic bench of `signoff run signoff/tally.toml`). I_OUT settles within half a 64-cycle window of the supply
 ramp at 200 meV (section 4). The first count after power-up includes that
 settling unless RST_N is released one window after the ramp. A signal ring
 that stops after it has run gives windows of COUNT 0.
@@ -897,8 +897,9 @@ With the isolation of RST_N removed (the cell's SLEEP tied to VSS, the
 planted fault of section 12) the logic resets during the off time, its first
 strobe comes 25 to 26 FWIN cycles late at the three corners with an ACC that
 has lost the windows before the off time, and the reset cell draws 1.19 uA
-at mid-rail at tt. With the latches' SLEEP_B wired to ISO (a run at tt
-outside CI) the eleven latches draw 18.8 uA at mid-rail and every setting is
+at mid-rail at tt. With the latches' SLEEP_B wired to ISO (a copy so
+altered, `signoff sim signoff/tally.toml retention --corner tt`, outside CI)
+the eleven latches draw 18.8 uA at mid-rail and every setting is
 lost.
 
 7. Accumulator fill time

@@ -661,7 +661,9 @@ CPU minute on the slower machine.
 
 The isolation front end holds 13 PDK cells with 184 MOSFETs. Placed on
 transistors in the system bench with ISO low, they made a 3 ms piece of the
-0 C transient at tt 1.64 times slower (29.1 s of analysis against 17.8 s,
+0 C transient at tt 1.64 times slower (the 0 C deck of
+`signoff sim signoff/tally.toml system --corner tt`, cut to 3 ms and run
+alone in ngspice with and without the cells) (29.1 s of analysis against 17.8 s,
 with the same 46,000 iterations). The device load time grew from 10.3 s to
 16.6 s, because device bypass does not skip the cells' MOSFETs under the
 bench's current tolerance of 1e-14 A, and the matrix factor time from 4.3 s
@@ -677,12 +679,12 @@ stands in signoff/pending.
 
 Outside signoff, ngspice starts two device threads unless num_threads is set
 before the deck loads, whatever OMP_NUM_THREADS says (a 0.8 ms piece of the
-system deck took 9.4 s of CPU time in 5.9 s with two threads and 5.6 s in
+same tt system deck, run alone in ngspice outside signoff, took 9.4 s of CPU time in 5.9 s with two threads and 5.6 s in
 5.8 s with one, with identical waveforms). Under signoff every run reads the
 configuration's start-up file through SPICE_USERINIT_DIR, which sets one
 thread, the compatibility mode and the compiled model. A start-up file
 written into each run folder was tried. It replaced signoff's own, so the
-trim bench at tt ran without signoff's settings and its figures moved (count
+trim bench at tt (`signoff sim signoff/tally.toml trim --corner tt`) ran without signoff's settings and its figures moved (count
 2742 to 2741, trimmed error 0.033% to 0.030%), and the model's unit tests
 lost the compiled model. It was removed. The retention bench's decks set one
 thread themselves, so that they also run on one outside signoff.

@@ -317,7 +317,7 @@ will cover it where its part is not built yet.
      - SLEEP_B is driven by an always-on inverter of ISO.
      - closed: retention bench at tt, ss_cold and ff_hot (settings held, the
        cells' current rises at most 0.24 nA with every pin at mid-rail; with
-       SLEEP_B on ISO, a run outside CI, 18.8 uA and every setting lost),
+       SLEEP_B on ISO, the retention bench at tt on a copy so altered, outside CI, 18.8 uA and every setting lost),
        row retention_settings and retention_iso_current; tests/
        test_iso_views.py checks the RTL and transistor views against each
        other
