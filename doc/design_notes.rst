@@ -846,3 +846,11 @@ took 2.4 times as long for the system bench before, it would take about
 32 minutes, past that limit, and the whole of `make test` about 34 minutes
 (its CPU time on 8 cores) to 40 minutes (its wall time here scaled). Neither
 figure was measured on that machine, and the aim stands in signoff/pending.
+
+Three more whole CI runs of the same circuit, after changes to the records
+and one to how the retention bench reads its deck, took 977 s, 1075 s and
+1173 s for `make test`, and the system bench at ss_cold took 744 s, 817 s
+and 916 s. The last is past half of signoff's 30-minute limit, with the same
+figures in every row, so the time of that bench moves by about a fifth from
+run to run on this machine and its margin is gone. The aim stands in
+signoff/pending.
