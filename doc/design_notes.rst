@@ -840,8 +840,8 @@ minutes). The table gives each bench run's wall time from the run folders.
 
 The retention bench adds 98 s of bench time, and the fault stage of all
 five faults took 79 s. The whole run took 1010 s against 1054 s in the last
-whole run before these changes. The longest run, the system bench's 0 C transient at ss_cold, took
-795 s, under half of signoff's 30-minute limit. On the slower machine, which
+whole run before these changes. The longest run, the system bench's 0 C
+transient at ss_cold, took 795 s, under half of signoff's 30-minute limit. On the slower machine, which
 took 2.4 times as long for the system bench before, it would take about
 32 minutes, past that limit, and the whole of `make test` about 34 minutes
 (its CPU time on 8 cores) to 40 minutes (its wall time here scaled). Neither
