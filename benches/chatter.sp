@@ -4,6 +4,7 @@ ring oscillator output edges under supply ripple at 79 pA
 * ============================================================================
 
 .include $ROOT/ip/ring.spice
+.include $ROOT/benches/reference_line.sp
 
 * The signal current at 200 meV and 0 C. Its nodes ramp at about 120 V/s
 * at any temperature, while 1 mV at 100 kHz moves the sense threshold at
@@ -20,11 +21,12 @@ VSUP  VRAMP   0      pwl(0 0 {tramp} {vdd})
 VRIP  VSUPPLY VRAMP  sin(0 {ripple} {fripple})
 RSUP  VSUPPLY VDD    1
 IBIAS IBIAS   0      pwl(0 0 {tramp} {ibias})
+XREF  LIM     VDD    0 reference_line
 
 * ----------------------------------------------------------------------------
 * Ring and its next stage
 * ----------------------------------------------------------------------------
-XDUT  IBIAS OUT VDD 0 ring
+XDUT  IBIAS LIM OUT VDD 0 ring
 XNEXT OUT 0 0 0 VDD VDD QNEXT sky130_fd_sc_hd__dfxtp_1
 * OUT route to the counter (estimate)
 CWOUT OUT 0 5f

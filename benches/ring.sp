@@ -4,21 +4,23 @@ ring oscillator frequency per bias current at 0 C and 70 C
 * ============================================================================
 
 .include $ROOT/ip/ring.spice
+.include $ROOT/benches/reference_line.sp
 
 .param ibias = 1n
 .param tramp = 20u
 
 * ----------------------------------------------------------------------------
-* Supply and bias reference
+* Supply, bias and limit references
 * ----------------------------------------------------------------------------
 VSUP  VSUPPLY 0      pwl(0 0 {tramp} {vdd})
 RSUP  VSUPPLY VDD    1
 IBIAS IBIAS   0      pwl(0 0 {tramp} {ibias})
+XREF  LIM     VDD    0 reference_line
 
 * ----------------------------------------------------------------------------
 * Ring and its next stage
 * ----------------------------------------------------------------------------
-XDUT  IBIAS OUT VDD 0 ring
+XDUT  IBIAS LIM OUT VDD 0 ring
 XNEXT OUT 0 0 0 VDD VDD QNEXT sky130_fd_sc_hd__dfxtp_1
 * OUT route to the counter (estimate)
 CWOUT OUT 0 5f

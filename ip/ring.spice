@@ -2,7 +2,7 @@
 * ring.spice  current-starved ring oscillator with hysteretic stages
 * ============================================================================
 
-.subckt ring IBIAS OUT VDD VSS
+.subckt ring IBIAS LIM OUT VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias mirrors
@@ -13,14 +13,15 @@ XBIAS IBIAS NB NC VDD VSS ring_bias
 * Stages
 * ----------------------------------------------------------------------------
 * Each stage starves both edges of its node N from the mirrors and charges
-* C_P. The unstarved sense inverter trips at a level that does not depend on
-* IBIAS, and the minimum inverter after it drives the next stage's switches.
+* C_P. The sense inverter's pull-down is limited from LIM, a gate line at
+* the current density of the core's reference line, so it trips at a level
+* that does not depend on IBIAS and its crowbar current is bounded.
 * C_P of the first stage returns to VDD, so N1 powers up high while N2 and N3
 * power up low. With every plate on VSS, all three nodes rise together to the
 * sense level and the ring idles there for about two periods before it starts.
-XST1 D3 N1 S1 D1 IBIAS NB NC VDD VDD VSS ring_stage
-XST2 D1 N2 S2 D2 IBIAS NB NC VSS VDD VSS ring_stage
-XST3 D2 N3 S3 D3 IBIAS NB NC VSS VDD VSS ring_stage
+XST1 D3 N1 S1 D1 IBIAS NB NC LIM VDD VDD VSS ring_stage
+XST2 D1 N2 S2 D2 IBIAS NB NC LIM VSS VDD VSS ring_stage
+XST3 D2 N3 S3 D3 IBIAS NB NC LIM VSS VDD VSS ring_stage
 
 * ----------------------------------------------------------------------------
 * Output buffer
@@ -58,7 +59,7 @@ CWNC  NC    VSS 5f
 * ============================================================================
 * One starved stage with its sense and drive inverters
 * ============================================================================
-.subckt ring_stage IN N S D PB NB NC CB VDD VSS
+.subckt ring_stage IN N S D PB NB NC LIM CB VDD VSS
 
 * Pull-up leg and switch
 XMP  PU    PB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2    L=8    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
@@ -72,8 +73,10 @@ XMN  PD    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=4    L=2    nf=1 ad=1.16  
 * C_P, 18 um x 18 um
 XCP  N     CB    sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 
-* Sense inverter, L = 0.25 trades its delay at ss against crowbar at tt
-XSSN S     N     VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Sense inverter with its pull-down limited to one reference finger's
+* current (W/L = 4.5 on the reference line, about 112 nA)
+XSSN S     N     SL    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL  SL    LIM   VSS   VSS  sky130_fd_pr__nfet_01v8 W=9    L=2    nf=1 ad=2.61   as=2.61   pd=18.58 ps=18.58
 XSSP S     N     VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Drive inverter
@@ -90,6 +93,7 @@ XCF  N     D     sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * Wire loads (estimates)
 CWN   N     VSS 5f
 CWS   S     VSS 2f
+CWL   SL    VSS 2f
 CWD   D     VSS 3f
 
 .ends ring_stage

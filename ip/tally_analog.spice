@@ -5,6 +5,7 @@
 .include dea_string.spice
 .include tl_core.spice
 .include ring.spice
+.include ring_limit.spice
 
 .subckt tally_analog VREF SEL0 SEL1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF IWIN FSIG FWIN VDD VSS
 
@@ -13,9 +14,12 @@
 * ----------------------------------------------------------------------------
 XSTR  VREF SEL0 SEL1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VG1 VG2 VDD VSS dea_string
 XCORE VG1 VG2 IREF IOUT VDD VSS tl_core
-* Signal ring on I_OUT, window ring on IWIN
-XRSIG IOUT FSIG VDD VSS ring
-XRWIN IWIN FWIN VDD VSS ring
+* Signal ring on I_OUT, window ring on IWIN. Each ring's sense stages are
+* limited from its own reference: the signal ring's from I_REF's line, the
+* window ring's from IWIN.
+XRSIG IOUT IREF FSIG VDD VSS ring
+XRWIN IWIN WLIM FWIN VDD VSS ring
+XWLIM IWIN WLIM VDD VSS ring_limit
 
 * ----------------------------------------------------------------------------
 * Wire loads between blocks (estimates)

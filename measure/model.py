@@ -330,6 +330,12 @@ def window_file(celsius):
     return f"model_window_{celsius}c.txt"
 
 
+def signal_limit():
+    """The signal ring's limit line, rebuilt as the core's reference line."""
+    line = os.path.join(os.getcwd(), "benches", "reference_line.sp")
+    return f".include {line}\nXREF   lim     vdd   0 reference_line\n"
+
+
 def single_ring_deck(title, header, netlist, vdd, source, runs):
     """One ring with its next stage; runs are (temperature, bias, file) in turn."""
     control = []
@@ -355,7 +361,7 @@ IBIAS  ibias   0     pwl(0 0 {{tramp}} {{ibias}})
 * ----------------------------------------------------------------------------
 * Ring and its next stage
 * ----------------------------------------------------------------------------
-XDUT   ibias out vdd 0 ring
+XDUT   ibias lim out vdd 0 ring
 XNEXT  out 0 0 0 vdd vdd qnext sky130_fd_sc_hd__dfxtp_1
 CWOUT  out 0 5f
 
@@ -379,12 +385,13 @@ def ring_deck(header, netlist, vdd, celsius):
     runs = [(celsius, current, ring_file(celsius, index))
             for index, current in enumerate(RING_CURRENTS[celsius])]
     return single_ring_deck(f"model rings: one ring with its next stage at {celsius} C",
-                            header, netlist, vdd, "", runs)
+                            header, netlist, vdd, signal_limit(), runs)
 
 
 def window_deck(header, netlist, vdd):
     runs = [(celsius, I_WIN, window_file(celsius)) for celsius in WINDOW_TEMPERATURES_C]
-    source = f"RIWIN  ibias   0     {WINDOW_SOURCE_RESISTANCE:g}\n"
+    source = (f"RIWIN  ibias   0     {WINDOW_SOURCE_RESISTANCE:g}\n"
+              "XWLIM  ibias   lim   vdd 0 ring_limit\n")
     return single_ring_deck("model window: the window ring on the bench's window reference",
                             header, netlist, vdd, source, runs)
 

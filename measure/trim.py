@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 from measure.model import (COLD_C, HOT_C, I_REF, I_WIN, SETTINGS_MEV, WINDOW_SOURCE_RESISTANCE,
-                           inverse_kt, selection, window_count)
+                           inverse_kt, selection, signal_limit, window_count)
 from measure.spice import Deck, environment, run_decks
 from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, trim_nets
 from measure.waveform import MeasureError, crossings, read_transient, read_values, report
@@ -184,10 +184,11 @@ def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
     one sample must match.
     """
     if ring == "signal":
-        bias = "ISIG   ibias  0      {ibias}"
+        bias = "ISIG   ibias  0      {ibias}\n" + signal_limit()
     elif ring == "window":
         bias = (f"IWIN   ibias  0      {I_WIN:g}\n"
-                f"RIWIN  ibias  0      {WINDOW_SOURCE_RESISTANCE:g}")
+                f"RIWIN  ibias  0      {WINDOW_SOURCE_RESISTANCE:g}\n"
+                "XWLIM  ibias  lim    vdd 0 ring_limit")
     else:
         raise MeasureError(f"no ring named {ring!r}")
     control = ["op", f"print v(xdut.nb) > {name}_bias.txt", "destroy all"]
@@ -211,7 +212,7 @@ def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
 
 VDD    vdd    0      {vdd}
 {bias}
-XDUT   ibias  out    vdd 0 ring
+XDUT   ibias  lim    out    vdd 0 ring
 CWO    out    0      5f
 
 * The ring starts from its power-up state (N1 high)
