@@ -44,9 +44,10 @@ CWB   D1    VSS 2f
 * Long L keeps the pfet legs within 1% from 30 pA to 100 nA against their
 * drain swing. The nfet mirror is cascoded, because an nfet_01v8 in weak
 * inversion gains about 13% of current per volt of drain voltage at any length.
+* The cascode's L sets K's temperature drift (see the stage's leg).
 XMPD IBIAS IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPN NC    IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNC NC    NC    NB    VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC NC    NC    NB    VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMND NB    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Wire loads (estimates)
@@ -65,16 +66,22 @@ CWNC  NC    VSS 5f
 XMP  PU    PB    VDD   VDD  sky130_fd_pr__pfet_01v8 W=2    L=8    nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 XSP  N     IN    PU    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Pull-down leg and switch; L = 1 holds the off leak under 1 pA at ff, 70 C
+* Pull-down leg and switch; L = 1 holds the off leak under 1 pA at ff, 70 C.
+* While the switch is off, the cascode's channel charges to NC, and it gives
+* that charge back to N when the switch closes, a step of some 30 mV that
+* shrinks as NC falls with temperature. L = 0.5 sizes the step so that it
+* cancels the drift of the limited sense stage's trip level, holding K within
+* 0.2% from 0 to 70 C (L = 1 gave -0.26% at tt).
 XSN  N     IN    PC    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNC PC    NC    PD    VSS  sky130_fd_pr__nfet_01v8 W=4    L=1    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMNC PC    NC    PD    VSS  sky130_fd_pr__nfet_01v8 W=4    L=0.5  nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
 XMN  PD    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=4    L=2    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
 
 * C_P, 18 um x 18 um
 XCP  N     CB    sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 
-* Sense inverter with its pull-down limited to one reference finger's
-* current (W/L = 4.5 on the reference line, about 112 nA)
+* Sense inverter with its pull-down limited from LIM (W/L = 4.5 against the
+* core's 20 squares at 500 nA, about 112 nA), which bounds its crowbar while
+* N ramps through it. Its trip lies where the pfet passes the limit.
 XSSN S     N     SL    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSL  SL    LIM   VSS   VSS  sky130_fd_pr__nfet_01v8 W=9    L=2    nf=1 ad=2.61   as=2.61   pd=18.58 ps=18.58
 XSSP S     N     VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

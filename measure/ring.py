@@ -19,6 +19,14 @@ MINIMUM_PERIODS = 2
 # extra OUT edge, which no figure may average away
 PERIOD_SPREAD = 0.01
 
+# The window ring's bias, at which K is compared between the sweeps
+WINDOW_BIAS = 5e-9
+
+# Supply current by part, as the bench probes it. The total is the ring's
+# own supply ammeter, so it also holds junction leakage.
+PARTS         = ("legs", "sense", "drive", "buffer")
+SUPPLY_BIASES = {5e-9: "5n", 72e-9: "72n"}
+
 
 # ----------------------------------------------------------------------------
 # Data files
@@ -204,10 +212,73 @@ def stage_delay(run):
     return float(np.mean(delays))
 
 
+def k_drift(points, bias=WINDOW_BIAS):
+    """f/I at 70 C over f/I at 0 C at one bias, minus 1, in percent."""
+    ratio = {}
+    for celsius in SWEEPS:
+        matches = [frequency / current for temperature, current, frequency in points
+                   if temperature == celsius and math.isclose(current, bias, rel_tol=1e-6)]
+        if len(matches) != 1:
+            raise MeasureError(f"{len(matches)} runs at {bias:g} A and {celsius} C, expected one")
+        ratio[celsius] = matches[0]
+    cold, hot = sorted(SWEEPS)
+    return (ratio[hot] / ratio[cold] - 1) * 100
+
+
+# ----------------------------------------------------------------------------
+# Supply current by part
+# ----------------------------------------------------------------------------
+def whole_periods(run):
+    """Time span of the whole OUT periods after start-up."""
+    time = run["time"]
+    out = run["out"]
+    edges = crossings(time, out, (out.max() + out.min()) / 2, rising=True)
+    edges = edges[edges > settled(time)]
+    if len(edges) < MINIMUM_PERIODS + 1:
+        raise MeasureError(f"OUT makes {max(len(edges) - 1, 0)} periods after start-up "
+                           f"in the supply run at {constant(run, 'bias'):g} A")
+    return edges[0], edges[-1]
+
+
+def span_mean(time, values, start, stop):
+    """Time average of a sampled signal between two instants."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def supply_parts(runs):
+    """Mean supply current of each part, in nA, keyed by bias label."""
+    figures = {}
+    for run in runs:
+        bias = constant(run, "bias")
+        labels = [label for value, label in SUPPLY_BIASES.items()
+                  if math.isclose(bias, value, rel_tol=1e-6)]
+        if not labels:
+            raise MeasureError(f"supply run at an unexpected bias {bias:g} A")
+        start, stop = whole_periods(run)
+        means = {part: span_mean(run["time"], run[part], start, stop) * 1e9
+                 for part in PARTS + ("total",)}
+        for part, value in means.items():
+            if value <= 0:
+                raise MeasureError(f"{part} draws {value:g} nA at {bias:g} A, not a supply current")
+        for part, value in means.items():
+            key = f"supply_{labels[0]}_{part}_na"
+            if key in figures:
+                raise MeasureError(f"two supply runs at {bias:g} A")
+            figures[key] = value
+    missing = [label for label in SUPPLY_BIASES.values()
+               if f"supply_{label}_total_na" not in figures]
+    if missing:
+        raise MeasureError(f"no supply run at {', '.join(missing)}")
+    return figures
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def figures(period_runs, sense_runs):
+def figures(period_runs, sense_runs, supply_runs):
     points = [(constant(run, "celsius"), constant(run, "bias"), 1 / period(run))
               for run in period_runs]
     check_sweeps(points)
@@ -222,13 +293,16 @@ def figures(period_runs, sense_runs):
         "fi_dev_pct": deviation,
         "sense_delay_pct": share,
         "fi_khz_per_na": mean * 1e-12,
+        "k_drift_pct": k_drift(points),
+        **supply_parts(supply_runs),
     }
 
 
 def main():
     period_runs = read_runs(run_file("ring_periods.txt"), ["out", "celsius", "bias"])
     sense_runs = read_runs(run_file("ring_sense.txt"), ["node", "sense", "next", "supply", "bias"])
-    return figures(period_runs, sense_runs)
+    supply_runs = read_runs(run_file("ring_supply.txt"), ["out", *PARTS, "total", "bias"])
+    return figures(period_runs, sense_runs, supply_runs)
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ MINIMUM_SWING_SHARE = 0.5
 # One run
 # ----------------------------------------------------------------------------
 def run_edges(run):
-    """Extra or missing OUT edges of one run at its worst level, and its cycle count."""
+    """Extra or missing OUT edges of one run at its worst level, its cycle count and f/I."""
     time = run["time"]
     bias = constant(run, "bias")
     supply = float(np.median(run["supply"]))
@@ -42,7 +42,8 @@ def run_edges(run):
 
     wrong = [wrong_edges(starts, crossings(time, run["out"], share * supply, rising=True))
              for share in LEVEL_SHARES]
-    return max(wrong), cycles
+    frequency_per_current = 1 / (float(np.mean(np.diff(starts))) * bias)
+    return max(wrong), cycles, frequency_per_current
 
 
 def check_currents(biases):
@@ -61,11 +62,18 @@ def check_currents(biases):
 def main():
     runs = read_runs(run_file("ring_edges.txt"), ["out", "node", "supply", "bias"])
     check_currents([constant(run, "bias") for run in runs])
-    results = [run_edges(run) for run in runs]
-    return {
-        "extra_edges": sum(wrong for wrong, _ in results),
-        "cycles": sum(cycles for _, cycles in results),
+    results = {constant(run, "bias"): run_edges(run) for run in runs}
+    if len(results) != len(runs):
+        raise MeasureError("two runs at the same current")
+
+    # f/I beside the counts shows each mismatch sample's own ring
+    figures = {
+        "extra_edges": sum(wrong for wrong, _, _ in results.values()),
+        "cycles": sum(cycles for _, cycles, _ in results.values()),
     }
+    for bias, (_, _, ratio) in sorted(results.items()):
+        figures[f"fi_{bias * 1e12:.0f}p_khz_per_na"] = ratio * 1e-12
+    return figures
 
 
 if __name__ == "__main__":

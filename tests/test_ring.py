@@ -15,7 +15,13 @@ VDD = 1.8
 FI = 0.28e12
 DUTY = 0.3
 EDGE_SHARE = 1e-4
-POINTS = [(0, 30e-12), (0, 1e-9), (0, 100e-9), (70, 200e-12), (70, 100e-9)]
+POINTS = [(0, 30e-12), (0, 1e-9), (0, 5e-9), (0, 100e-9),
+          (70, 200e-12), (70, 5e-9), (70, 100e-9)]
+
+# Supply runs: the mean current of each part in nA, by bias
+SUPPLY = {5e-9:  {"legs": 15.0, "sense": 72.0, "drive": 11.0, "buffer": 0.5},
+          72e-9: {"legs": 215.0, "sense": 73.0, "drive": 27.0, "buffer": 0.7}}
+LEAK_NA = 0.3
 
 # Sense runs: node trip levels for a falling and a rising node, the sense
 # delay at the high bias and the stage delay
@@ -89,6 +95,25 @@ def sense_run(bias, delay):
             "bias": np.full_like(time, bias)}
 
 
+def supply_run(bias, parts):
+    """OUT with each part's current pulsed once a period around its mean.
+
+    A pulse that is cut at the edge of the averaging span would move the mean,
+    so only whole periods of OUT give the stated values.
+    """
+    run = out_run(27, bias)
+    time = run["time"]
+    period = 1 / (FI * bias)
+    phase = ((time - 0.3 * period) % period) / period
+    pulse = np.where(phase < 0.1, 9.0, -1.0)
+    supply = {"time": time, "out": run["out"]}
+    for part, mean in parts.items():
+        supply[part] = mean * 1e-9 * (1 + 0.5 * pulse)
+    supply["total"] = sum(supply[part] for part in parts) + LEAK_NA * 1e-9
+    supply["bias"] = np.full_like(time, bias)
+    return supply
+
+
 def write_runs(path, runs):
     lines = []
     for run in runs:
@@ -99,7 +124,8 @@ def write_runs(path, runs):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write(tmp_path, errors=None, glitch=None, points=POINTS, delay=SENSE_DELAY, sense=None):
+def write(tmp_path, errors=None, glitch=None, points=POINTS, delay=SENSE_DELAY, sense=None,
+          supply=None):
     errors = errors or {}
     runs = [out_run(celsius, bias, errors.get((celsius, bias), 0.0),
                     glitch if (celsius, bias) == points[0] else None)
@@ -108,6 +134,9 @@ def write(tmp_path, errors=None, glitch=None, points=POINTS, delay=SENSE_DELAY, 
     if sense is None:
         sense = [sense_run(30e-12, 0.0), sense_run(100e-9, delay)]
     write_runs(tmp_path / "ring_sense.txt", sense)
+    if supply is None:
+        supply = [supply_run(bias, parts) for bias, parts in SUPPLY.items()]
+    write_runs(tmp_path / "ring_supply.txt", supply)
 
 
 def run(tmp_path):
@@ -128,6 +157,7 @@ def test_ideal_ring(tmp_path):
     assert code == 0
     assert figures["fi_khz_per_na"] == pytest.approx(FI * 1e-12, rel=1e-4)
     assert figures["fi_dev_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["k_drift_pct"] == pytest.approx(0, abs=1e-3)
     assert figures["sense_delay_pct"] == pytest.approx(100 * SENSE_DELAY / STAGE_DELAY, rel=1e-3)
 
 
@@ -206,10 +236,57 @@ def test_too_few_periods(tmp_path):
     assert failed(tmp_path)
 
 
+@pytest.mark.parametrize("point, drift", [((70, 5e-9), 1.0), ((0, 5e-9), 1 / 1.01 * 100 - 100)])
+def test_k_drift_sign(tmp_path, point, drift):
+    write(tmp_path, errors={point: 0.01})
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["k_drift_pct"] == pytest.approx(drift, rel=1e-3)
+
+
+def test_k_drift_needs_the_window_bias(tmp_path):
+    write(tmp_path, points=[point for point in POINTS if point != (70, 5e-9)])
+    assert failed(tmp_path)
+
+
+def test_supply_parts(tmp_path):
+    write(tmp_path)
+    code, figures = run(tmp_path)
+    assert code == 0
+    for bias, label in ((5e-9, "5n"), (72e-9, "72n")):
+        for part, mean in SUPPLY[bias].items():
+            assert figures[f"supply_{label}_{part}_na"] == pytest.approx(mean, rel=2e-3)
+        total = sum(SUPPLY[bias].values()) + LEAK_NA
+        assert figures[f"supply_{label}_total_na"] == pytest.approx(total, rel=2e-3)
+
+
+def test_supply_runs_in_either_order(tmp_path):
+    runs = [supply_run(bias, parts) for bias, parts in SUPPLY.items()]
+    write(tmp_path, supply=runs[::-1])
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["supply_5n_sense_na"] == pytest.approx(72.0, rel=2e-3)
+    assert figures["supply_72n_legs_na"] == pytest.approx(215.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("case", ["one_bias", "same_bias_twice", "other_bias", "negative"])
+def test_bad_supply_runs(tmp_path, case):
+    if case == "one_bias":
+        runs = [supply_run(5e-9, SUPPLY[5e-9])]
+    elif case == "same_bias_twice":
+        runs = [supply_run(5e-9, SUPPLY[5e-9])] * 2
+    elif case == "other_bias":
+        runs = [supply_run(5e-9, SUPPLY[5e-9]), supply_run(50e-9, SUPPLY[72e-9])]
+    else:
+        runs = [supply_run(5e-9, {**SUPPLY[5e-9], "drive": -11.0}), supply_run(72e-9, SUPPLY[72e-9])]
+    write(tmp_path, supply=runs)
+    assert failed(tmp_path)
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["ring_periods.txt", "ring_sense.txt"])
+@pytest.mark.parametrize("name", ["ring_periods.txt", "ring_sense.txt", "ring_supply.txt"])
 def test_missing_file(tmp_path, name):
     write(tmp_path)
     (tmp_path / name).unlink()

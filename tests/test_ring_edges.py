@@ -7,7 +7,7 @@ import pytest
 from measure_cli import run_measure
 
 VDD = 1.8
-PERIODS = {30e-12: 120e-3, 100e-12: 36e-3}
+PERIODS = {30e-12: 120e-3, 100e-12: 33e-3}
 RUN_PERIODS = 4.0
 SAMPLES = 40001
 EDGE_SHARE = 1e-4
@@ -81,7 +81,19 @@ def test_one_edge_per_cycle(tmp_path):
     write(tmp_path, runs())
     code, figures = run(tmp_path)
     assert code == 0
-    assert figures == {"extra_edges": 0, "cycles": 6}
+    assert figures["extra_edges"] == 0
+    assert figures["cycles"] == 6
+    assert figures["fi_30p_khz_per_na"] == pytest.approx(1 / (120e-3 * 30e-12) * 1e-12, rel=1e-3)
+    assert figures["fi_100p_khz_per_na"] == pytest.approx(1 / (33e-3 * 100e-12) * 1e-12, rel=1e-3)
+
+
+def test_runs_in_either_order(tmp_path):
+    tables = runs()
+    write(tmp_path, dict(reversed(list(tables.items()))))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["fi_30p_khz_per_na"] == pytest.approx(0.27778, rel=1e-3)
+    assert figures["fi_100p_khz_per_na"] == pytest.approx(0.30303, rel=1e-3)
 
 
 def test_runts_sum_over_runs(tmp_path):
