@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 CROSSING_CONFIG  := crossings/tally.toml
 CROSSING_CORNERS := ss_cold_lowrc ff_hot_lowv
-CROSSING_BENCHES := arrhenius ring step startup chatter string
+CROSSING_BENCHES := arrhenius ring step startup chatter string iref_missing
 CROSSING_CORES   ?= 3
 
 .PHONY: all layout demo demo-circuit test unit signoff crossings plots clean

@@ -71,17 +71,18 @@ The figures of sections 3 and 4 come from one pass of the following target::
    make crossings
 
 For each crossing corner and each of the benches arrhenius, ring, step,
-startup, chatter and string, the target runs the command below and keeps its
+startup, chatter, string and iref_missing, the target runs the command below and keeps its
 output in build/crossings. At most three ngspice runs go at once, each on
 one thread::
 
    signoff sim -j 3 --out build/crossings/CORNER.BENCH crossings/tally.toml BENCH --corner CORNER
 
-The pass ended with exit status 0. It was run again after the trim ladder
-and its tree were added to the string (tally design notes, section 7), and
-the figures are those of that pass, which took 17 minutes. The mismatch
-samples draw differently from the earlier passes, because the string holds
-more devices. The translinear core is simulated on its
+The pass ended with exit status 0. It was run again after the ring's sense
+stages were limited (tally design notes, section 9), and the figures are
+those of that pass, which took 30 minutes with the I_REF case added. The
+arrhenius and string figures match the pass before, and the step figures
+move by less than 0.001 percentage points, because those benches hold only
+the ring's bias masters, whose cascode alone changed. The translinear core is simulated on its
 extracted layout (tl_core, capacitance only), and the setting string and the
 rings on their schematics with estimated wire loads.
 
@@ -118,8 +119,18 @@ limit and the figure at each crossing. Every row is met at both crossings.
    * - ring_linearity
      - f/I deviation from its mean
      - at most 8%
-     - 1.23%
-     - 0.97%
+     - 1.02%
+     - 0.83%
+   * - ring_linearity_own
+     - the same, row of the project's own
+     - at most 2%
+     - 1.02%
+     - 0.83%
+   * - ring_k_drift
+     - f/I at 70 C over f/I at 0 C, 5 nA, minus 1
+     - -0.2 to 0.2%
+     - +0.066%
+     - +0.133%
    * - stability
      - I_OUT overshoot after a 5% step of I_REF
      - at most 10%
@@ -128,8 +139,8 @@ limit and the figure at each crossing. Every row is met at both crossings.
    * - startup
      - settling of I_OUT from the supply ramp, 200 meV
      - at most 1 window
-     - 0.572 window
-     - 0.056 window
+     - 0.562 window
+     - 0.055 window
    * - chatter
      - extra ring output edges, 79 pA, 1 mV ripple
      - 0
@@ -220,9 +231,11 @@ gives the range of each figure over the samples and its sigma.
 -------------------
 
 The ring bench prints the f/I deviation over both bias sweeps, the sense
-inverter's delay at 100 nA and 0 C as a share of the stage delay, and the
-mean f/I. The mean f/I follows the MIM corner, which sets C_P. It does not
-reach the window count, because both rings share it.
+inverter's delay at 100 nA and 0 C as a share of the stage delay, the mean
+f/I, the drift of f/I at 5 nA from 0 to 70 C, and one ring's supply current
+by part at 5 and 72 nA and the corner's temperature. The mean f/I follows
+the MIM corner, which sets C_P. It does not reach the window count, because
+both rings share it.
 
 .. list-table::
    :header-rows: 1
@@ -234,16 +247,36 @@ reach the window count, because both rings share it.
      - ff_hot_lowv
    * - fi_dev_pct
      - %
-     - 1.2345
-     - 0.97351
+     - 1.0191
+     - 0.82661
    * - sense_delay_pct
      - %
-     - 0.10337
-     - 0.0075167
+     - 0.9211
+     - 0.41757
    * - fi_khz_per_na
      - kHz/nA
-     - 0.34875
-     - 0.27169
+     - 0.34441
+     - 0.26922
+   * - k_drift_pct
+     - %
+     - 0.065959
+     - 0.1327
+   * - supply_5n_legs_na, _sense_na, _drive_na, _buffer_na
+     - nA
+     - 14.94, 29.54, 0.98, 0.04
+     - 14.95, 88.93, 27.38, 0.13
+   * - supply_5n_total_na
+     - nA
+     - 45.376
+     - 131.34
+   * - supply_72n_legs_na, _sense_na, _drive_na, _buffer_na
+     - nA
+     - 214.66, 29.99, 6.02, 0.54
+     - 214.56, 88.95, 52.61, 1.11
+   * - supply_72n_total_na
+     - nA
+     - 249.16
+     - 355.73
 
 4.3 Step response
 -----------------
@@ -261,15 +294,15 @@ The step bench prints the overshoot of I_OUT after a 5% step of I_REF at the
      - ff_hot_lowv
    * - overshoot_50_pct
      - %
-     - 3.3064
+     - 3.3065
      - 1.6832
    * - overshoot_200_pct
      - %
-     - 0.0017302
-     - 0.007306
+     - 0.0017605
+     - 0.0066905
    * - overshoot_pct
      - %
-     - 3.3064
+     - 3.3065
      - 1.6832
 
 4.4 Start-up
@@ -291,12 +324,12 @@ notes, section 4.1).
      - ff_hot_lowv
    * - settle_windows
      - windows
-     - 0.5722
-     - 0.055755
+     - 0.56216
+     - 0.055205
    * - fwin_hz
      - Hz
-     - 1773.9
-     - 1385.2
+     - 1753
+     - 1370.7
 
 4.5 Chatter
 -----------
@@ -398,6 +431,46 @@ switches run near threshold, so the ratio reads 0.93.
      - mV
      - 8.8716
      - 8.8757
+
+4.7 I_REF missing
+-----------------
+
+The iref_missing case runs the analog top twice, with I_REF at 500 nA and
+with the IREF pin open (only the source's 10 Gohm left), and prints FWIN
+and the supply current over three window-ring periods after start-up. The
+window ring's limit comes from IWIN, so FWIN stays within 0.13% while the
+core and the signal ring stop. At tt (`signoff sim crossings/tally.toml
+iref_missing --corner tt`) FWIN was 1390.9 and 1391.6 Hz and the supply
+current 1.207 and 0.098 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Unit
+     - ss_cold_lowrc
+     - ff_hot_lowv
+   * - fwin_hz_iref
+     - Hz
+     - 1749.0
+     - 1369.1
+   * - fwin_hz_open
+     - Hz
+     - 1749.1
+     - 1370.9
+   * - fwin_shift_pct
+     - %
+     - 0.0042
+     - 0.130
+   * - supply_ua_iref
+     - uA
+     - 1.0457
+     - 1.3989
+   * - supply_ua_open
+     - uA
+     - 0.0517
+     - 0.1827
    * - trim_step_mv
      - mV
      - 0.59144

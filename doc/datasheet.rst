@@ -42,6 +42,36 @@ The controller's pins reach the IP through the PDK's isolation cells, so the
 IP keeps counting and accumulating while the controller's own power domain is
 off (section 6.5).
 
+The analog blocks and their ports are listed below. Each is one SPICE
+subcircuit in ip/, and tally_analog connects them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Block
+     - Ports
+     - Function
+   * - dea_string
+     - VREF, SEL0, SEL1, TRIM0 to TRIM4, VG1, VG2, VDD, VSS
+     - res_high_po string with the 4:1 setting mux and the 32:1 trim mux
+   * - tl_core
+     - VG1, VG2, IREF, IOUT, VDD, VSS
+     - input pair, pfet mirrors and translinear loop; IREF is also the
+       reference line that limits the signal ring
+   * - ring
+     - IBIAS, LIM, OUT, VDD, VSS
+     - three current-starved stages with hysteresis and an output buffer;
+       LIM is the gate line of the sense stages' current limits, at the
+       current density of the core's reference line
+   * - ring_limit
+     - IBIAS, LIM, VDD, VSS
+     - the window ring's limit line, made from a copy of its own bias
+       current (IWIN)
+
+The signal ring's LIM is the core's IREF line and the window ring's comes
+from ring_limit, so each ring depends only on the references that set it.
+
 The IP is delivered as SPICE subcircuits (ip/), the drawn translinear core
 (layout/tl_core.py), synthesisable SystemVerilog (rtl/: tally_digital with
 the isolation cells of tally_iso and the counting logic of tally_logic) with
@@ -404,6 +434,27 @@ reset in 14,657 output samples, and the routed logic has no routing or DRC
 violation and a worst slack of 0.156 ns at the slow corner and 0.123 ns at
 the fast corner with a 5% derate (section 8).
 
+The supply power is dominated by the references and bias legs. Each ring
+stage's sense inverter is limited to about 112 nA from the ring's LIM line,
+so its crowbar current no longer grows with the ring's rate. The table below
+gives one ring's supply current by part at the window ring's bias (5 nA) and
+at the signal ring's bias in row 6's conditions (72 nA), from the ring bench
+of the same run at tt and 27 C. The ring bench feeds LIM from a copy of the
+core's reference line. The total is the ring's own supply ammeter, so it also
+holds junction leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part (three stages)
+     - 5 nA
+     - 72 nA
+@PARTS@
+
+The supply power at each corner's own supply and temperature, from the power
+bench of the same run, is @POWERS@.
+
 The curves below come from the same run. The first gives I_OUT against 1/kT
 at the four settings and three corners, the second the ring's f/I against its
 bias current at 0 and 70 C.
@@ -729,8 +780,9 @@ in progress is dropped without a strobe and the first counting window starts
 there, so every non-zero COUNT covers a whole window. When the third FSIG edge
 after the release comes before FWIN edge 4, the window from edge 6 counts,
 and the first strobe comes 72, 89 or 123 FWIN cycles after the release at
-power 1, 2 or 4 (logic bench of `signoff run signoff/tally.toml`). I_OUT settles within half a 64-cycle window of the supply
-ramp at 200 meV (section 4). The first count after power-up includes that
+power 1, 2 or 4 (logic bench of `signoff run signoff/tally.toml`). I_OUT
+settles within @SETTLE@ of a 64-cycle window of the supply ramp at 200 meV
+(startup bench, section 4). The first count after power-up includes that
 settling unless RST_N is released one window after the ramp. A signal ring
 that stops after it has run gives windows of COUNT 0.
 
@@ -757,12 +809,22 @@ edge, and to the window after it when it comes later. A window keeps the
 length that it started with, so a change never shortens, lengthens or drops
 a window, and each window counts the FSIG cycles in exactly L FWIN cycles.
 
+The window's real length is L / (K I_WIN), where K is the rings' f/I, so ACC
+per unit of real time is proportional to K I_WIN times the count to the
+power n. Any temperature coefficient of K or of I_WIN therefore adds its own
+apparent activation energy to ACC, about 1.15 meV for each percent that the
+product moves from 0 to 70 C, at every power. K moves by @KDRIFT@ from 0 to
+70 C at 5 nA (ring bench, section 4). IWIN must come from a reference whose
+temperature coefficient the application can accept on that scale, because
+the IP cannot tell it from the drug's own.
+
 6.3 Strobe and reading
 ----------------------
 
 COUNT changes at the window edge and ACC after the multiplier. COUNT_VALID
 is raised one FWIN cycle after both have been updated and stays high for one
-FWIN cycle (0.67 to 0.71 ms at IWIN = 5 nA), while COUNT, ACC and ACC_OVF
+FWIN cycle (@STROBE@ ms at IWIN = 5 nA, from FWIN in the startup bench),
+while COUNT, ACC and ACC_OVF
 are stable. The controller synchronises COUNT_VALID to its own clock and
 reads within the strobe. The strobe delay from the window edge is given
 below. The strobe ends before the next window edge even with 64-cycle

@@ -854,3 +854,71 @@ and 916 s. The last is past half of signoff's 30-minute limit, with the same
 figures in every row, so the time of that bench moves by about a fifth from
 run to run on this machine and its margin is gone. The aim stands in
 signoff/pending.
+
+9. Current-limited ring sense stage
+===================================
+
+9.1 Limit lines and power
+-------------------------
+
+Each sense inverter's pull-down runs through an nfet of W/L = 4.5 on the
+ring's limit port LIM. The signal ring's LIM is the core's reference line
+(MC's 20 squares at 500 nA), so its limit is about 112 nA and it adds no
+bias leg. The window ring's LIM comes from ring_limit, a copy of IWIN (5 nA)
+into a master of W/L = 0.21, so that a missing I_REF leaves the window ring
+alone. That master is scaled 21:1 below the limits.
+
+With the limit alone (`signoff sim signoff/tally.toml ring --corner tt` and
+`signoff sim signoff/tally.toml power --corner tt`), one ring drew 98 nA at
+5 nA bias and 312 nA at 72 nA, against 0.85 and 1.06 uA before, and the IP
+drew 2.85 uW in row 6's conditions, against 5.58 uW. Two drive stages were
+tried in a deck of one ring at tt, 27 C, run alone in ngspice. A drive
+inverter starved from LIM as well cut the drive share from 26 nA to 6.5 nA
+at 72 nA, but put f/I at 72 nA 1.4% below its value at 5 nA and moved K by
+-0.30% from 0 to 70 C, so it was dropped. A drive inverter of L = 0.5 lost
+its edges at 72 nA and drew 4.1 uA. The drive inverter stays at minimum
+size and unstarved.
+
+9.2 Temperature drift of K
+--------------------------
+
+With the limit alone, K at 5 nA moved by -0.26% from 0 to 70 C at tt,
+-0.14% at ss_cold and -0.37% at ff_hot (ring bench at each corner), past
+the 0.2% goal. The earlier, unlimited stage gave -0.12% at tt in a deck of
+one ring at 5 nA, 0 and 70 C, run alone in ngspice. Two terms set the drift.
+The limited stage trips where the sense pfet's current passes the limit, at
+1.00 V on N at 0 C and 1.16 V at 70 C (0.75 and 0.78 V for the unlimited
+inverter). The falling ramp also starts with a step, 40 mV at 0 C and 30 mV
+at 70 C, because the nfet leg's cascode holds channel charge while its
+switch is off (its gate at NC, its source and drain at VSS) and gives it
+back to N when the switch closes, and NC falls with temperature.
+
+The following changes were tried in the same deck at tt, each alone: limits
+of W = 4.5, 18 and 90 (-0.35%, -0.23% and -0.18%), a sense pfet of L = 1 or
+L = 0.5 (-0.31% and -0.32%), a drive pfet of W = 1 (-0.24%), and pull-up
+legs 1.5% wider (-0.29%). The cascode's channel charge was the lever that
+worked: W = 1, L = 0.25 gave +0.30%, W = 2, L = 0.5 gave +0.16%, W = 3,
+L = 0.75 gave -0.02% and W = 4, L = 0.5 gave +0.03%. The cascodes of the
+nfet legs and of their master are now W = 4, L = 0.5. The ring bench then
+gave K drifts of +0.03% (tt), +0.15% (ss_cold) and -0.07% (ff_hot), and
+f/I deviations of 1.10%, 0.96% and 1.17%.
+
+9.3 Ring edges under mismatch
+-----------------------------
+
+With the new stage every one of the 30 mismatch samples of the ring_edges
+bench gave the same figures (no wrong edge in 6 cycles), and signoff would
+not judge the row, because nothing it printed showed that mismatch acts.
+The bench now prints each sample's f/I at 30 and 100 pA beside the counts:
+0.243 to 0.295 kHz/nA at 30 pA (sigma 0.012) over the 30 samples at tt
+(`signoff sim signoff/tally.toml ring_edges --corner tt`), with no wrong
+edge.
+
+9.4 I_REF missing
+-----------------
+
+The crossings case iref_missing runs the analog top with I_REF at 500 nA
+and with the pin open (only the source's 10 Gohm left). At tt
+(`signoff sim crossings/tally.toml iref_missing --corner tt`), FWIN was
+1390.9 Hz with I_REF and 1391.6 Hz without (+0.05%), and the supply current
+fell from 1.207 uA to 0.098 uA, because the core and the signal ring stop.

@@ -344,7 +344,9 @@ will cover it where its part is not built yet.
        moves with slew.
      - the 2% f/I goal holds only by cancellation
      - The plan budgets both.
-     - not built yet (ring and power benches)
+     - closed: the limited stage's IP draws 2.85 uW at tt in row 6's
+       conditions (row power_own), and f/I deviates at most 1.17% from its
+       mean at every corner (row ring_linearity_own)
    * - R19
      - With ISO high at the first power-up, the flops come up in random states
        and NPOW may never load.
@@ -354,3 +356,70 @@ will cover it where its part is not built yet.
      - closed: tally datasheet, section 6.5; reset test, two lanes that
        power up with ISO high and every flip-flop unknown, then pulse RST_N
        after ISO falls (no unknown output after the pulse)
+
+6. Review of the model bench and the plan for the low-power sense stage
+======================================================================
+
+The model bench was run over 30 mismatch samples at tt, the datasheet and
+the README were read against the CI log and signoff/pending, and the plan for
+the current-limited sense stage was reviewed against hand calculation and
+two runs of a ring with limited stages. The table lists the findings and the
+run that closes each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V11
+     - In 2 of 30 samples the DC operating point of the core's block run at
+       0 C failed, and ngspice's transient fallback landed on a wrong state
+       (I_OUT 455 nA where 0.87 nA is right).
+     - one sample in 15 fails, or carries a wrong current into the fit
+     - V11_FIX
+     - V11_COVER
+   * - V12
+     - Both rings share K(T), so K cancels in every count that the model
+       rows compare, at the temperatures of the fit's own block runs.
+     - a wrong ring constant passes every model row
+     - V12_FIX
+     - V12_COVER
+   * - V13
+     - The datasheet's start-up, strobe and fill-time figures did not come
+       from the runs that they named.
+     - low
+     - Each figure is taken from the run that it names.
+     - V13_COVER
+   * - V14
+     - The README said that signoff/pending lists only parts not built yet.
+     - low
+     - The README says what each row of signoff/pending is.
+     - closed: README, Results
+   * - R20
+     - A limit near 50 nA lowers f/I at the top of row 4's range by 4.3% at
+       ff_hot and misses the 2% goal.
+     - the f/I goal fails over half the range
+     - The limit is at least 100 nA (about 112 nA from the reference line,
+       about 107 nA from IWIN).
+     - closed: f/I deviation 1.10%, 0.96% and 1.17% at tt, ss_cold and
+       ff_hot (row ring_linearity_own); K drift from 0 to 70 C +0.03%,
+       +0.15% and -0.07% (row ring_k_drift)
+   * - R21
+     - The drive inverters conduct through much of each slow sense edge and
+       were left out of the power share.
+     - 3 uW holds only without a master leg
+     - No limit adds a master leg of its own, and the ring bench prints the
+       drive inverters' share.
+     - closed: the ring bench's supply current by part at 5 and 72 nA
+       (drive 11 and 27 nA at tt); row power_own, 2.85 uW at tt
+   * - R22
+     - With both limits taken from I_REF, an open IREF pin would slow the
+       window ring and make it draw microamperes.
+     - a fault mode loads the always-on supply
+     - The window ring's limit comes from IWIN through ring_limit.
+     - closed: crossings case iref_missing at tt, FWIN 1391.6 Hz open
+       against 1390.9 Hz with I_REF, supply current 0.098 uA open
