@@ -5,10 +5,16 @@ import os
 import sys
 import time
 
-from measure import model, model_history
+from measure import model_history
+from measure.model_blocks import (BLOCK_TEMPERATURES_C, LEAK_TEMPERATURES_C, SETTINGS_MEV,
+                                  block_current, block_runs, core_parameters)
+from measure.model_fit import COLD_C, HOT_C
+from measure.model_transistor import (RING_CURRENTS, ROOT, ring_constants, ring_deck,
+                                      ring_periods_at)
+from measure.spice import run_decks
 from measure.waveform import MeasureError
 
-FOLDER = os.path.join(model.ROOT, "build", "demo")
+FOLDER = os.path.join(ROOT, "build", "demo")
 DEMO   = model_history.Storage(plateaus=((5, 1), (25, 1), (40, 1)), modes=((200, 4096),),
                                powers=(1, 4))
 
@@ -33,19 +39,19 @@ def columns(header, lines, left=1):
 
 
 def block_text(values):
-    header = ["Setting"] + [f"{celsius} C" for celsius in model.BLOCK_TEMPERATURES_C]
-    lines = [[f"{nominal} meV"] + [current_text(model.block_current(values, nominal, celsius))
-                                   for celsius in model.BLOCK_TEMPERATURES_C]
-             for nominal in model.SETTINGS_MEV]
+    header = ["Setting"] + [f"{celsius} C" for celsius in BLOCK_TEMPERATURES_C]
+    lines = [[f"{nominal} meV"] + [current_text(block_current(values, nominal, celsius))
+                                   for celsius in BLOCK_TEMPERATURES_C]
+             for nominal in SETTINGS_MEV]
     floors = ", ".join(f"{current_text(values[f'floor_t{celsius}'])} at {celsius} C"
-                       for celsius in model.LEAK_TEMPERATURES_C)
+                       for celsius in LEAK_TEMPERATURES_C)
     return columns(header, lines) + f"\n  Leakage floor of a core with every gate off: {floors}"
 
 
 def ring_text(celsius, periods):
     lines = [[f"{celsius} C", current_text(current), f"{period * 1e6:.2f}",
               f"{1e-9 / (period * current):.2f}"]
-             for current, period in zip(model.RING_CURRENTS[celsius], periods)]
+             for current, period in zip(RING_CURRENTS[celsius], periods)]
     return columns(["Temperature", "Bias", "Period (us)", "f/I (Hz/nA)"], lines)
 
 
@@ -54,8 +60,8 @@ def fit_text(settings, constants):
               f"{fitted['leak_scale']:.2f}", f"{fitted['residual']:.4f}"]
              for nominal, fitted in settings.items()]
     text = columns(["Setting", "dEa' (meV)", "g", "Floor kept", "Largest ln residual"], lines)
-    return (text + f"\n  K = {constants[model.COLD_C] * 1e-9:.2f} Hz/nA at 0 C and "
-            f"{constants[model.HOT_C] * 1e-9:.2f} Hz/nA at 70 C")
+    return (text + f"\n  K = {constants[COLD_C] * 1e-9:.2f} Hz/nA at 0 C and "
+            f"{constants[HOT_C] * 1e-9:.2f} Hz/nA at 70 C")
 
 
 def history_text(rows):
@@ -81,19 +87,19 @@ def main(folder=FOLDER):
           f"runs in {folder}", flush=True)
 
     step("1. String and core: I_OUT into the signal ring's bias diode")
-    values = model.block_runs(folder, header, netlist, model_history.VDD)
+    values = block_runs(folder, header, netlist, model_history.VDD)
     print(block_text(values), flush=True)
 
-    for celsius in model.RING_CURRENTS:
+    for celsius in RING_CURRENTS:
         step(f"2. One ring with its next stage at {celsius} C")
-        model.run_decks(folder, {f"model_ring_{celsius}c.sp":
-                                 model.ring_deck(header, netlist, model_history.VDD, celsius)})
-        periods = model.ring_periods_at(folder, model_history.VDD, celsius)
+        run_decks(folder, {f"model_ring_{celsius}c.sp":
+                           ring_deck(header, netlist, model_history.VDD, celsius)})
+        periods = ring_periods_at(folder, model_history.VDD, celsius)
         print(ring_text(celsius, periods), flush=True)
 
     step("3. Fitted model: I_OUT = g I_REF exp(-dEa'/kT) + I_leak(T), f = K I")
-    _, _, settings = model.core_parameters(values)
-    constants, _ = model.ring_constants(folder, model_history.VDD)
+    _, _, settings = core_parameters(values)
+    constants, _ = ring_constants(folder, model_history.VDD)
     print(fit_text(settings, constants), flush=True)
 
     levels = [f"{celsius}" for celsius, _ in DEMO.plateaus]

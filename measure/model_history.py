@@ -9,7 +9,12 @@ from collections import namedtuple
 
 import numpy as np
 
-from measure import model
+from measure.model_blocks import block_runs, core_parameters
+from measure.model_fit import (COLD_C, HOT_C, I_REF, I_WIN, LONG_WINDOW_CYCLES, inverse_kt,
+                               term)
+from measure.model_run import SIMULATOR_DEFAULT_C, model_line
+from measure.model_transistor import ROOT, ring_runs
+from measure.spice import Deck, run_decks
 from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, check_code
 from measure.waveform import MeasureError, read_transient
 
@@ -33,7 +38,7 @@ WHOLE        = "whole history"
 # Typical corner, schematic cells
 CORNER = "tt"
 VDD    = 1.8
-OSDI   = os.path.join(model.ROOT, "build", "model", "tally.osdi")
+OSDI   = os.path.join(ROOT, "build", "model", "tally.osdi")
 CELLS  = ("dea_string", "tl_core", "ring")
 
 
@@ -71,7 +76,7 @@ def temperature_at(time, plateaus=RECORD.plateaus):
 
 
 def oscillator_constant_at(celsius, k_cold, k_hot):
-    return k_cold + (k_hot - k_cold) * (celsius - model.COLD_C) / (model.HOT_C - model.COLD_C)
+    return k_cold + (k_hot - k_cold) * (celsius - COLD_C) / (HOT_C - COLD_C)
 
 
 # ----------------------------------------------------------------------------
@@ -99,7 +104,7 @@ def window_counts(time, signal_phase, window_phase, window_cycles, first=0, numb
 
 def accumulate(multiplicities, power, window_cycles):
     """Saturating ACC from {count: windows}, and whether it saturated."""
-    total = sum(windows * model.term(count, power, window_cycles)
+    total = sum(windows * term(count, power, window_cycles)
                 for count, windows in multiplicities.items())
     return min(total, ACC_FULL), total >= ACC_FULL
 
@@ -114,9 +119,9 @@ def ideal_integral(start, stop, dea, power, window_rate, plateaus=RECORD.plateau
     total = 0.0
     for left, right in zip(edges[:-1], edges[1:]):
         time = np.linspace(left, right, 2001)
-        current = model.I_REF * np.exp(-dea * model.inverse_kt(temperature_at(time, plateaus)))
-        rate = window_rate / model.LONG_WINDOW_CYCLES * (
-            model.LONG_WINDOW_CYCLES * current / model.I_WIN) ** power
+        current = I_REF * np.exp(-dea * inverse_kt(temperature_at(time, plateaus)))
+        rate = window_rate / LONG_WINDOW_CYCLES * (
+            LONG_WINDOW_CYCLES * current / I_WIN) ** power
         total += float(np.sum(np.diff(time) * (rate[1:] + rate[:-1]) / 2))
     return total
 
@@ -144,7 +149,7 @@ def kit_files(folder):
     with open(netlist, "w") as handle:
         handle.write("* schematic cells\n")
         for cell in CELLS:
-            handle.write(f".include {os.path.join(model.ROOT, 'ip', cell + '.spice')}\n")
+            handle.write(f".include {os.path.join(ROOT, 'ip', cell + '.spice')}\n")
     init = os.path.join(folder, "spice")
     os.makedirs(init, exist_ok=True)
     with open(os.path.join(init, ".spiceinit"), "w") as handle:
@@ -162,7 +167,7 @@ def history_deck(cards, ring, storage=RECORD):
     outputs = ["celsius"]
     lets = ["let celsius = v(temp)"]
     for setting, _ in storage.modes:
-        models.append(model.model_line(f"tally_{setting}", {**cards[setting], **ring}))
+        models.append(model_line(f"tally_{setting}", {**cards[setting], **ring}))
         instances.append(f"N{setting} temp signal_{setting} window_{setting} tally_{setting}")
         lets += [f"let signal{setting} = v(signal_{setting})",
                  f"let window{setting} = v(window_{setting})"]
@@ -187,7 +192,7 @@ wrdata model_history.txt {' '.join(outputs)}
 .end
 """
     # The model reads its temperature from TEMP, and the deck has no header
-    return model.Deck(text, (model.SIMULATOR_DEFAULT_C,))
+    return Deck(text, (SIMULATOR_DEFAULT_C,))
 
 
 # ----------------------------------------------------------------------------
@@ -217,7 +222,7 @@ def multiplicities_by_span(time, signal_phase, window_phase, window_cycles,
 def records(data, cards, ring, storage=RECORD):
     if NORMALISE_C not in dict(storage.plateaus):
         raise MeasureError(f"the history holds no {NORMALISE_C} C plateau to normalise at")
-    window_rate = oscillator_constant_at(NORMALISE_C, ring["k_cold"], ring["k_hot"]) * model.I_WIN
+    window_rate = oscillator_constant_at(NORMALISE_C, ring["k_cold"], ring["k_hot"]) * I_WIN
     normal_span = plateau_name(NORMALISE_C, dict(storage.plateaus)[NORMALISE_C])
     rows = []
     for setting, window_cycles in storage.modes:
@@ -318,8 +323,8 @@ def parameter_text(settings, ileak, eleak, constants):
              f"largest ln residual {fitted['residual']:.4f}"
              for nominal, fitted in settings.items()]
     lines += [f"measured floor: I_leak(70 C) = {ileak * 1e12:.4g} pA, E_leak = {eleak:.4g} eV",
-              f"K(0 C) = {constants[model.COLD_C] * 1e-9:.5g} Hz/nA, "
-              f"K(70 C) = {constants[model.HOT_C] * 1e-9:.5g} Hz/nA"]
+              f"K(0 C) = {constants[COLD_C] * 1e-9:.5g} Hz/nA, "
+              f"K(70 C) = {constants[HOT_C] * 1e-9:.5g} Hz/nA"]
     return "\n".join(lines)
 
 
@@ -333,8 +338,8 @@ def fitted_cards(settings, constants, storage, code=UNTRIMMED):
     leaves out the bench's source resistance across IWIN.
     """
     check_code(code)
-    ring = {"iref": model.I_REF, "iwin": model.I_WIN, "k_cold": constants[model.COLD_C],
-            "k_hot": constants[model.HOT_C]}
+    ring = {"iref": I_REF, "iwin": I_WIN, "k_cold": constants[COLD_C],
+            "k_hot": constants[HOT_C]}
     trim = {"trim": code, "trim_step": STEP_MEV / 1000}
     cards = {setting: {**{key: settings[setting][key]
                           for key in ("dea", "gain", "ileak", "eleak")}, **trim}
@@ -344,7 +349,7 @@ def fitted_cards(settings, constants, storage, code=UNTRIMMED):
 
 def history(folder, cards, ring, storage=RECORD):
     """Run the model through the storage history; records of every mode and power."""
-    model.run_decks(folder, {"model_history.sp": history_deck(cards, ring, storage)})
+    run_decks(folder, {"model_history.sp": history_deck(cards, ring, storage)})
     columns = ["celsius"] + [f"{kind}{setting}" for setting, _ in storage.modes
                              for kind in ("signal", "window")]
     time, data = read_transient(os.path.join(folder, "model_history.txt"), columns)
@@ -372,9 +377,9 @@ def main(folder, codes=(UNTRIMMED,)):
     os.environ["SPICE_USERINIT_DIR"] = init
 
     # Block runs at the typical corner
-    values = model.block_runs(folder, header, netlist, VDD)
-    ileak, eleak, settings = model.core_parameters(values)
-    constants, _ = model.ring_runs(folder, header, netlist, VDD)
+    values = block_runs(folder, header, netlist, VDD)
+    ileak, eleak, settings = core_parameters(values)
+    constants, _ = ring_runs(folder, header, netlist, VDD)
 
     # History on the model, once for each code
     for code in codes:

@@ -6,8 +6,10 @@ import os
 
 import numpy as np
 
-from measure.model import (COLD_C, HOT_C, I_REF, I_WIN, SETTINGS_MEV, WINDOW_SOURCE_RESISTANCE,
-                           inverse_kt, selection, signal_limit, window_count)
+from measure.model_blocks import SETTINGS_MEV, selection
+from measure.model_fit import (COLD_C, HOT_C, I_REF, I_WIN, WINDOW_SOURCE_RESISTANCE, inverse_kt,
+                               window_count)
+from measure.model_transistor import signal_limit
 from measure.spice import Deck, environment, run_decks
 from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, trim_nets
 from measure.waveform import MeasureError, crossings, read_transient, read_values, report

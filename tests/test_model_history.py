@@ -9,7 +9,9 @@ import sys
 import numpy as np
 import pytest
 
-from measure import model, model_history
+from measure import model_history
+from measure.model_fit import COLD_C, HOT_C, I_REF, I_WIN
+from measure.model_run import SIMULATOR_DEFAULT_C
 from measure.waveform import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -77,8 +79,8 @@ def test_accumulator_saturates():
 def test_ideal_integral_on_a_plateau():
     name, start, stop = model_history.spans()[1]
     celsius = model_history.RECORD.plateaus[1][0]
-    current = model.I_REF * math.exp(-0.2 / (BOLTZMANN_EV * (celsius + 273.15)))
-    count = 4096 * current / model.I_WIN
+    current = I_REF * math.exp(-0.2 / (BOLTZMANN_EV * (celsius + 273.15)))
+    count = 4096 * current / I_WIN
     expected = (stop - start) * 1400.0 / 4096 * count ** 4
     assert model_history.ideal_integral(start, stop, 0.2, 4, 1400.0) == pytest.approx(
         expected, rel=1e-9)
@@ -102,13 +104,13 @@ def test_history_holds_every_plateau_in_turn():
 
 
 def test_history_deck_follows_the_plateaus():
-    ring = {"iref": model.I_REF, "iwin": model.I_WIN, "k_cold": 2.8e11, "k_hot": 2.8e11}
+    ring = {"iref": I_REF, "iwin": I_WIN, "k_cold": 2.8e11, "k_hot": 2.8e11}
     cards = {100: {"dea": 0.1, "gain": 1.0, "ileak": 4e-12, "eleak": 0.95},
              200: {"dea": 0.2, "gain": 0.93, "ileak": 0.0, "eleak": 0.95}}
     deck = model_history.history_deck(cards, ring)
     assert "pwl(0 5 172800 5 176400 25 349200 25 352800 40 525600 40)" in deck.text
     assert "N200 temp signal_200 window_200 tally_200" in deck.text
-    assert deck.temperatures == (model.SIMULATOR_DEFAULT_C,)
+    assert deck.temperatures == (SIMULATOR_DEFAULT_C,)
 
 
 def test_short_history_keeps_one_day_plateaus():
@@ -183,7 +185,7 @@ def test_empty_span_fails():
 # ----------------------------------------------------------------------------
 FITTED = {100: {"dea": 0.0996, "gain": 1.03, "ileak": 1e-12, "eleak": 0.95, "residual": 0.001},
           200: {"dea": 0.1992, "gain": 0.93, "ileak": 0.0, "eleak": 0.95, "residual": 0.002}}
-CONSTANTS = {model.COLD_C: 2.80e11, model.HOT_C: 2.86e11}
+CONSTANTS = {COLD_C: 2.80e11, HOT_C: 2.86e11}
 
 
 @pytest.mark.parametrize("code", [16, 18])

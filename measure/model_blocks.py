@@ -1,0 +1,140 @@
+# ============================================================================
+# model_blocks.py  block runs of the string and core, and their fit
+# ============================================================================
+import os
+
+from measure.model_fit import core_current, fit_core_and_floor, fit_leakage
+from measure.spice import Deck, run_decks
+from measure.string_trim import UNTRIMMED, trim_nets, trim_sources
+from measure.waveform import read_values
+
+SETTINGS_MEV         = (50, 100, 150, 200)
+BLOCK_TEMPERATURES_C = (0, 25, 50, 70)
+
+# The floor is measured where it stands well above the simulator's junction
+# conductance, which does not fall with temperature
+LEAK_TEMPERATURES_C = (50, 70)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def selection(setting):
+    return setting & 1, setting >> 1
+
+
+def block_deck(header, netlist, vdd):
+    control = []
+    temperatures = []
+    for setting in range(len(SETTINGS_MEV)):
+        sel0, sel1 = selection(setting)
+        control += [f"alterparam sel0 = {sel0}", f"alterparam sel1 = {sel1}", "reset"]
+        for celsius in BLOCK_TEMPERATURES_C:
+            control += [f"option temp = {celsius}", "op",
+                        f"let iout_s{setting}_t{celsius} = -i(vam)",
+                        f"print iout_s{setting}_t{celsius} >> model_blocks.txt"]
+            if setting == 0 and celsius in LEAK_TEMPERATURES_C:
+                control += [f"let floor_t{celsius} = -i(vamf)",
+                            f"print floor_t{celsius} >> model_blocks.txt"]
+            control.append("destroy all")
+            temperatures.append(celsius)
+    text = f"""\
+* model blocks: I_OUT and its leakage floor at four temperatures and settings
+.include {header}
+.include {netlist}
+
+.param sel0 = 0
+.param sel1 = 0
+
+* With the trim tree in the string, the schematic core at 200 meV and 0 C
+* needs more than the default 100 DC iterations, and source stepping then
+* failed
+.option itl1=1000
+
+* ----------------------------------------------------------------------------
+* Supplies and bench references
+* ----------------------------------------------------------------------------
+VDD    vdd    0      {vdd}
+VREFS  vref_s 0      0.9
+RREFS  vref_s vref   1k
+IREF   vdd    iref   500n
+RIREF  vdd    iref   10G
+VSEL0  sel0_s 0      {{{vdd}*sel0}}
+VSEL1  sel1_s 0      {{{vdd}*sel1}}
+RSEL0  sel0_s sel0   1k
+RSEL1  sel1_s sel1   1k
+{trim_sources(vdd, UNTRIMMED)}
+* ----------------------------------------------------------------------------
+* String and core, loaded by the signal ring's bias network
+* ----------------------------------------------------------------------------
+XSTR   vref sel0 sel1 {trim_nets()} vg1 vg2 vdd 0 dea_string
+XCORE  vg1 vg2 iref iout vdd 0 tl_core
+VAM    iout iring 0
+XRING  iring nb nc vdd 0 ring_bias
+
+* ----------------------------------------------------------------------------
+* Leakage floor
+* ----------------------------------------------------------------------------
+* A second core has its reference pin held 0.3 V below VSS, so that every
+* nfet gate in it is off and only the junction leakage of its output node
+* reaches the ring's bias. At VSS the output device's channel would still
+* carry several pA at 70 C.
+VIREFF irefn  0      -0.3
+RIREFF irefn  ireff  1k
+XCOREF vg1 vg2 ireff ioutf vdd 0 tl_core
+VAMF   ioutf  iringf 0
+XRINGF iringf nbf ncf vdd 0 ring_bias
+
+.control
+shell rm -f model_blocks.txt
+{chr(10).join(control)}
+.endc
+
+.end
+"""
+    return Deck(text, tuple(temperatures))
+
+
+# ----------------------------------------------------------------------------
+# Readings and fit
+# ----------------------------------------------------------------------------
+def block_keys():
+    keys = [f"iout_s{setting}_t{celsius}"
+            for setting in range(len(SETTINGS_MEV)) for celsius in BLOCK_TEMPERATURES_C]
+    return keys + [f"floor_t{celsius}" for celsius in LEAK_TEMPERATURES_C]
+
+
+def block_current(values, setting_mev, celsius):
+    return values[f"iout_s{SETTINGS_MEV.index(setting_mev)}_t{celsius}"]
+
+
+def core_parameters(values):
+    """Measured floor, and the fit of every setting with the part of it kept."""
+    ileak, eleak = fit_leakage(LEAK_TEMPERATURES_C,
+                               [values[f"floor_t{celsius}"] for celsius in LEAK_TEMPERATURES_C])
+    settings = {}
+    for nominal in SETTINGS_MEV:
+        currents = [block_current(values, nominal, celsius) for celsius in BLOCK_TEMPERATURES_C]
+        scale, dea, gain, residual = fit_core_and_floor(BLOCK_TEMPERATURES_C, currents,
+                                                        ileak, eleak)
+        settings[nominal] = {"dea": dea, "gain": gain, "residual": residual,
+                             "leak_scale": scale, "ileak": scale * ileak, "eleak": eleak}
+    return ileak, eleak, settings
+
+
+def model_deviation_pct(values, fitted, nominal):
+    """Largest deviation of the model's I_OUT from the block runs of one setting, in percent."""
+    worst = 0.0
+    for celsius in BLOCK_TEMPERATURES_C:
+        model = core_current(celsius, fitted["dea"], fitted["gain"], fitted["ileak"],
+                             fitted["eleak"])
+        worst = max(worst, abs(model / block_current(values, nominal, celsius) - 1) * 100)
+    return float(worst)
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+def block_runs(directory, header, netlist, vdd):
+    run_decks(directory, {"model_blocks.sp": block_deck(header, netlist, vdd)})
+    return read_values(os.path.join(directory, "model_blocks.txt"), block_keys())

@@ -1,0 +1,124 @@
+# ============================================================================
+# test_model_transistor.py  transistor run decks and period readings
+# ============================================================================
+import numpy as np
+import pytest
+
+from measure import model_transistor
+from measure.waveform import MeasureError
+
+
+# ----------------------------------------------------------------------------
+# Periods
+# ----------------------------------------------------------------------------
+def pulses(rises, widths, stop, vdd=1.8, edge=1e-6):
+    """Piecewise-linear pulse train rising at the given times."""
+    time = [0.0]
+    level = [0.0]
+    for rise, width in zip(rises, widths):
+        time += [rise, rise + edge, rise + width, rise + width + edge]
+        level += [0.0, vdd, vdd, 0.0]
+    time.append(stop)
+    level.append(0.0)
+    return np.array(time), np.array(level)
+
+
+def test_period_of_known_wave():
+    period = 700e-6
+    # The first cycle is long, as after a kick, and the duty cycle wanders,
+    # so only rising edges give the period
+    rises = [100e-6, 100e-6 + 1.3 * period] + [100e-6 + (1.3 + n) * period for n in range(1, 5)]
+    widths = [0.5 * period, 0.3 * period, 0.6 * period, 0.2 * period, 0.7 * period, 0.4 * period]
+    time, level = pulses(rises, widths, rises[-1] + period)
+    assert model_transistor.settled_period(time, level, 0.9, "test") == pytest.approx(period, rel=1e-9)
+
+
+def test_period_needs_three_whole_cycles():
+    period = 700e-6
+    rises = [100e-6 + n * period for n in range(4)]
+    time, level = pulses(rises, [period / 2] * 4, rises[-1] + period)
+    with pytest.raises(MeasureError):
+        model_transistor.settled_period(time, level, 0.9, "test")
+
+
+def test_drifting_period_fails():
+    rises = np.cumsum([100e-6] + [700e-6 * (1 + 0.001 * n) for n in range(6)])
+    time, level = pulses(rises, [300e-6] * len(rises), rises[-1] + 800e-6)
+    with pytest.raises(MeasureError, match="drifts"):
+        model_transistor.settled_period(time, level, 0.9, "test")
+
+
+def test_pin_mean_over_whole_periods():
+    # The pin reads 0.7 V for 0.1 of each period and 0.6 V otherwise, so its
+    # mean over whole periods is 0.61 V, whatever the start-up does
+    period = 700e-6
+    rises = [100e-6 + n * period for n in range(7)]
+    time, level = pulses(rises, [period / 2] * 7, rises[-1] + period, edge=1e-9)
+    fine = np.linspace(time[0], time[-1], 200001)
+    pin = np.where(((fine - 100e-6) % period) < 0.1 * period, 0.7, 0.6)
+    pin[fine < 100e-6 + period] = 1.8
+    mean = model_transistor.settled_mean(fine, np.interp(fine, time, level), 0.9, pin)
+    assert mean == pytest.approx(0.61, abs=1e-3)
+
+
+def test_extra_edge_fails():
+    period = 700e-6
+    rises = sorted([100e-6 + n * period for n in range(6)] + [100e-6 + 2.6 * period])
+    widths = [10e-6] * len(rises)
+    time, level = pulses(rises, widths, rises[-1] + period)
+    with pytest.raises(MeasureError, match="extra or missing edge"):
+        model_transistor.settled_period(time, level, 0.9, "test")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def test_signal_deck_kicks_both_rings_and_strips_includes():
+    deck = model_transistor.signal_deck("header.spice", "cells.spice", 1.8, 200, (25, 50),
+                                        (2e-10, 4e-10))
+    assert ".include dea_string.spice" not in deck.text
+    assert ".subckt tally_analog" in deck.text
+    assert "v(xana.xrsig.n1)=1.8" in deck.text
+    assert "v(xana.xrwin.n1)=1.8" in deck.text
+    assert "VSEL0  sel0_s 0      1.8" in deck.text
+    assert "VSEL1  sel1_s 0      1.8" in deck.text
+    assert "RIWIN  vdd    iwin   1k" in deck.text
+    # The run at 200 pA lasts 5.5 periods of 2.1 pF x 1.8 V / 200 pA
+    assert "tran 6.3e-05 0.10395 0 6.3e-05" in deck.text
+
+
+def test_window_deck_has_the_bench_source_resistance():
+    deck = model_transistor.window_deck("header.spice", "cells.spice", 1.8)
+    assert "RIWIN  ibias   0     1e+10" in deck.text
+    assert deck.temperatures == model_transistor.WINDOW_TEMPERATURES_C
+
+
+
+def test_ring_deck_at_70_c_runs_at_70_c():
+    deck = model_transistor.ring_deck("header.spice", "cells.spice", 1.62, 70)
+    assert deck.text.count("option temp = 70\n") == 3
+    assert deck.text.count("\ntran ") == 3
+    assert deck.temperatures == (70, 70, 70)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+def test_garbled_ring_file_fails(tmp_path):
+    (tmp_path / model_transistor.ring_file(0, 0)).write_text("time out\n0 0\n1e-6 garbled\n")
+    with pytest.raises(MeasureError):
+        model_transistor.ring_constants(str(tmp_path), 1.8)
+
+
+def test_missing_period_files_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        model_transistor.signal_periods(str(tmp_path), 1.8)
+    with pytest.raises(MeasureError):
+        model_transistor.window_periods(str(tmp_path), 1.8)
+
+
+def test_window_file_without_its_pin_fails(tmp_path):
+    for celsius in model_transistor.WINDOW_TEMPERATURES_C:
+        (tmp_path / model_transistor.window_file(celsius)).write_text("time out\n0 0\n1e-6 1.8\n")
+    with pytest.raises(MeasureError, match="missing pin"):
+        model_transistor.window_periods(str(tmp_path), 1.8)
