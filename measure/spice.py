@@ -14,8 +14,9 @@ from measure.waveform import MeasureError
 FAILURE  = re.compile(r"error|abort|too small|singular|source stepping failed", re.IGNORECASE)
 
 # Under mismatch the transient fallback can also land on a wrong state (I_OUT
-# of 455 nA where 0.87 nA is right), so a run that takes it fails
-FALLBACK = re.compile(r"^\s*Transient op started", re.MULTILINE)
+# of 455 nA where 0.87 nA is right), so a run that takes it fails. ngspice 45
+# prints the line as "Note: Transient op started".
+FALLBACK = re.compile(r"^\s*(?:Note:\s*)?Transient op started", re.MULTILINE)
 ANALYSIS = re.compile(r"^\s*Doing analysis at TEMP = (\S+)", re.MULTILINE)
 
 TEMPERATURE_TOLERANCE = 1e-6
@@ -88,6 +89,23 @@ def check_temperatures(deck, text, expected):
         raise MeasureError(f"{deck} ran its analyses at {ran} C, meant {meant} C")
 
 
+def log_failure(deck, text, returncode=0):
+    """Why a run of the deck failed, from its exit code and log; None if it did not.
+
+    The transient fallback is named first, because it is what can leave the
+    run in a wrong state, and the failed stepping before it is given as its
+    cause.
+    """
+    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    if FALLBACK.search(text):
+        after = f" after {failures[0]}" if failures else ""
+        return (f"{deck}: an operating point fell back to a transient run "
+                f"(Transient op started){after}, which can settle in a wrong state")
+    if returncode != 0 or failures or not text:
+        return f"{deck}: {failures[0] if failures else f'exit {returncode}'}"
+    return None
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -105,13 +123,9 @@ def run_ngspice(directory, deck, temperatures):
             text = handle.read()
     except OSError:
         text = ""
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures or not text:
-        detail = failures[0] if failures else f"exit {result.returncode}"
-        raise MeasureError(f"{deck}: {detail}")
-    if FALLBACK.search(text):
-        raise MeasureError(f"{deck}: an operating point fell back to a transient run "
-                           f"(Transient op started), which can settle in a wrong state")
+    reason = log_failure(deck, text, result.returncode)
+    if reason:
+        raise MeasureError(reason)
     check_temperatures(deck, text, temperatures)
 
 

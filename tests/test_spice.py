@@ -1,6 +1,8 @@
 # ============================================================================
 # test_spice.py  ngspice runs and their log checks
 # ============================================================================
+import os
+
 import pytest
 
 from measure import spice
@@ -75,13 +77,18 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 # Transient operating point
 # ----------------------------------------------------------------------------
-FALLBACK_LOG = """Circuit: * trim core
-Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
-Warning: Dynamic gmin stepping failed
-Warning: True gmin stepping failed
-Note: Transient op started
-Note: Transient op finished successfully
-"""
+# Start of an ngspice 45 log whose first op failed every stepping and fell back
+CASES        = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+FALLBACK_LOG = os.path.join(CASES, "ngspice_transient_op.log")
+
+
+def fallback_log():
+    with open(FALLBACK_LOG) as handle:
+        return handle.read()
+
+
+def without(text, part):
+    return "".join(line + "\n" for line in text.splitlines() if part not in line)
 
 
 def fake_ngspice(folder, log_text):
@@ -91,18 +98,43 @@ def fake_ngspice(folder, log_text):
     script.chmod(0o755)
 
 
+def test_fallback_of_ngspice_45_is_found():
+    text = fallback_log()
+    assert "Note: Transient op started" in text
+    assert spice.FALLBACK.search(text)
+    assert not spice.FALLBACK.search(without(text, "Transient op"))
+
+
+def test_fallback_is_named_with_its_deck_and_cause():
+    reason = spice.log_failure("trim_window.sp", fallback_log())
+    assert reason.startswith("trim_window.sp: an operating point fell back to a transient run")
+    assert "after Warning: source stepping failed" in reason
+
+
+def test_fallback_alone_fails():
+    text = without(fallback_log(), "source stepping failed")
+    reason = spice.log_failure("model_blocks.sp", text)
+    assert reason.startswith("model_blocks.sp: an operating point fell back")
+    assert "after" not in reason
+
+
+def test_log_without_fallback_or_failure_passes():
+    text = without(without(fallback_log(), "Transient op"), "stepping failed")
+    assert spice.log_failure("trim_window.sp", text) is None
+    assert spice.log_failure("trim_window.sp", text, returncode=1) == "trim_window.sp: exit 1"
+    assert spice.log_failure("trim_window.sp", "") == "trim_window.sp: exit 0"
+
+
 def test_transient_operating_point_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, FALLBACK_LOG.replace("Note: ", ""))
+    fake_ngspice(tmp_path, without(fallback_log(), "source stepping failed"))
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
-    (tmp_path / "core.sp").write_text("core deck\n.end\n")
-    with pytest.raises(MeasureError, match="fell back to a transient"):
-        spice.run_ngspice(str(tmp_path), "core.sp", (0,))
+    (tmp_path / "trim_window.sp").write_text("window deck\n.end\n")
+    with pytest.raises(MeasureError, match="trim_window.sp: an operating point fell back"):
+        spice.run_ngspice(str(tmp_path), "trim_window.sp", (27,))
 
 
 def test_same_log_without_the_fallback_passes(tmp_path, monkeypatch):
-    text = "".join(line + "\n" for line in FALLBACK_LOG.replace("Note: ", "").splitlines()
-                   if "Transient op" not in line)
-    fake_ngspice(tmp_path, text)
+    fake_ngspice(tmp_path, without(without(fallback_log(), "Transient op"), "stepping failed"))
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
-    (tmp_path / "core.sp").write_text("core deck\n.end\n")
-    spice.run_ngspice(str(tmp_path), "core.sp", (0,))
+    (tmp_path / "trim_window.sp").write_text("window deck\n.end\n")
+    spice.run_ngspice(str(tmp_path), "trim_window.sp", (27,))
