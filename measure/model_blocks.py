@@ -15,12 +15,44 @@ BLOCK_TEMPERATURES_C = (0, 25, 50, 70)
 # conductance, which does not fall with temperature
 LEAK_TEMPERATURES_C = (50, 70)
 
+# Initial guess of the core's operating point: the typical core at 25 C, each
+# node at 50 meV and its change a setting step, d1 and d2 below VDD. From
+# ngspice's own start, most block ops needed gmin stepping, and in some
+# mismatch samples at 0 C source stepping failed too, where the transient
+# fallback then settled in a wrong state.
+CORE_GUESS = {
+    "g1":   (0.395,  0.0),
+    "tail": (0.225,  0.0),
+    "sl":   (0.062,  0.0575),
+    "x":    (1.072, -0.092),
+    "y":    (0.487, -0.076),
+}
+CORE_GUESS_BELOW_VDD = {
+    "d1": (0.970,  0.0),
+    "d2": (0.851, -0.085),
+}
+
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 def selection(setting):
     return setting & 1, setting >> 1
+
+
+def core_nodeset(instance, vdd, step):
+    """.nodeset line of one core; step is the setting's index, or a parameter expression of it."""
+    def guess(value, change):
+        if change == 0:
+            return f"{value:.4g}"
+        if isinstance(step, str):
+            return f"{{{value:.4g}{change:+.4g}*({step})}}"
+        return f"{value + change * step:.4g}"
+
+    guesses = {**CORE_GUESS, **{node: (vdd - value, -change)
+                                for node, (value, change) in CORE_GUESS_BELOW_VDD.items()}}
+    return ".nodeset " + " ".join(f"v({instance}.{node})={guess(*entry)}"
+                                  for node, entry in guesses.items())
 
 
 def block_deck(header, netlist, vdd):
@@ -50,6 +82,9 @@ def block_deck(header, netlist, vdd):
 * needs more than the default 100 DC iterations, and source stepping then
 * failed
 .option itl1=1000
+
+* Initial guess of the core's operating point at each setting
+{core_nodeset("xcore", vdd, "sel0+2*sel1")}
 
 * ----------------------------------------------------------------------------
 * Supplies and bench references

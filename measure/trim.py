@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from measure.model_blocks import SETTINGS_MEV, selection
+from measure.model_blocks import SETTINGS_MEV, core_nodeset, selection
 from measure.model_fit import (COLD_C, HOT_C, I_REF, I_WIN, WINDOW_SOURCE_RESISTANCE, inverse_kt,
                                window_count)
 from measure.model_transistor import signal_limit
@@ -41,6 +41,9 @@ PERIOD_SPREAD     = 0.002
 
 # Operating points of two passes of one sample must agree to this share
 REPEAT_TOLERANCE = 1e-6
+
+# Step of the short transient whose initial point gives a ring's bias
+BIAS_STEP = 1e-9
 
 
 # ----------------------------------------------------------------------------
@@ -141,6 +144,9 @@ def core_deck(header, netlist, vdd, points, name):
 * iterations, so that no operating point ends in source stepping
 .option itl1=1000
 
+* Initial guess of the core's operating point at each setting
+{core_nodeset("xcore", vdd, "sel0+2*sel1")}
+
 * ----------------------------------------------------------------------------
 * Supplies and bench references
 * ----------------------------------------------------------------------------
@@ -181,7 +187,7 @@ def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
     """One ring, on a bench current (signal) or on the window reference (window).
 
     runs are (current, temperature, run length in s); the window ring's
-    current is its reference's. An operating point at the corner's
+    current is its reference's. A two-step transient at the corner's
     temperature first gives the ring's bias voltage, by which two passes of
     one sample must match.
     """
@@ -193,7 +199,12 @@ def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
                 "XWLIM  ibias  lim    vdd 0 ring_limit")
     else:
         raise MeasureError(f"no ring named {ring!r}")
-    control = ["op", f"print v(xdut.nb) > {name}_bias.txt", "destroy all"]
+    # The bias is read at the initial point of a transient, where the .ic
+    # line holds the ring in its power-up state. A plain op of the running
+    # ring failed in some samples and fell back to a transient op, which
+    # stopped before the bias diode had settled.
+    control = [f"tran {BIAS_STEP:g} {2 * BIAS_STEP:g} 0 {BIAS_STEP:g}",
+               "let nb = v(xdut.nb)[0]", f"print nb > {name}_bias.txt", "destroy all"]
     for index, (current, celsius, length) in enumerate(runs):
         positive(length, f"{ring} ring run length")
         step = length / FIRST_RUN_PERIODS / STEPS_A_PERIOD
@@ -249,7 +260,7 @@ def ring_pass(directory, header, netlist, vdd, corner_c, ring, runs, name):
     """Bias voltage of the ring and the period of each run, in order."""
     run_decks(directory, {f"{name}.sp": ring_deck(header, netlist, vdd, corner_c, ring, runs,
                                                   name)})
-    bias = read_values(os.path.join(directory, f"{name}_bias.txt"), ["v(xdut.nb)"])
+    bias = read_values(os.path.join(directory, f"{name}_bias.txt"), ["nb"])
     periods = []
     for index, (current, celsius, _) in enumerate(runs):
         time, data = read_transient(os.path.join(directory, ring_file(name, index)), ["v(out)"])

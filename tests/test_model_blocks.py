@@ -45,6 +45,25 @@ def test_block_deck_prints_every_key_once():
     assert sorted(printed) == sorted(model_blocks.block_keys())
 
 
+def test_block_deck_starts_each_setting_near_its_operating_point():
+    deck = model_blocks.block_deck("header.spice", "cells.spice", 1.62)
+    nodeset = [line for line in deck.text.splitlines() if line.startswith(".nodeset")]
+    assert nodeset == [model_blocks.core_nodeset("xcore", 1.62, "sel0+2*sel1")]
+    assert "v(xcore.sl)={0.062+0.0575*(sel0+2*sel1)}" in nodeset[0]
+    assert "v(xcore.d2)={0.769+0.085*(sel0+2*sel1)}" in nodeset[0]
+
+
+@pytest.mark.parametrize("step, sl, d2", [(0, "0.062", "0.949"), (3, "0.2345", "1.204")])
+def test_core_guess_follows_the_setting(step, sl, d2):
+    line = model_blocks.core_nodeset("xana.xcore", 1.8, step)
+    fields = dict(field.split("=") for field in line.split()[1:])
+    assert fields["v(xana.xcore.sl)"] == sl
+    assert fields["v(xana.xcore.d2)"] == d2
+    assert fields["v(xana.xcore.d1)"] == "0.83"
+    assert set(fields) == {f"v(xana.xcore.{node})"
+                           for node in ("g1", "tail", "sl", "x", "y", "d1", "d2")}
+
+
 def test_settings_select_their_lines():
     assert [model_blocks.selection(setting) for setting in range(4)] == [
         (0, 0), (1, 0), (0, 1), (1, 1)]

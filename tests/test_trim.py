@@ -168,6 +168,17 @@ def test_ring_deck_runs_at_each_temperature():
     assert "alterparam ibias = 1e-10" in deck.text
 
 
+@pytest.mark.parametrize("ring", ["signal", "window"])
+def test_ring_bias_comes_from_a_held_initial_point(ring):
+    # A free-running ring has no reliable op, so no analysis of the deck is one
+    deck = trim.ring_deck("h.spice", "n.spice", VDD, 27, ring, [(1e-10, 0, 0.07)], "sig")
+    lines = deck.text.splitlines()
+    control = lines[lines.index(".control"):]
+    assert "op" not in control
+    assert control.index("tran 1e-09 2e-09 0 1e-09") < control.index("print nb > sig_bias.txt")
+    assert ".ic v(xdut.n1)=1.8 v(xdut.n2)=0 v(xdut.n3)=0" in lines
+
+
 def test_bench_without_its_run_folder_fails(tmp_path):
     code, figures = run_measure("measure.trim", tmp_path / "missing")
     assert code != 0 and not figures
