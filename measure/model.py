@@ -6,11 +6,12 @@ import math
 from measure.model_blocks import (BLOCK_TEMPERATURES_C, SETTINGS_MEV, block_runs,
                                   core_parameters, model_deviation_pct)
 from measure.model_fit import (COLD_C, HOT_C, LONG_WINDOW_CYCLES, count_error_pct, count_ratio,
-                               power_dea_mev, ratio_error_pct, window_count, window_current,
-                               worst_pct)
+                               frequency_error_pct, power_dea_mev, ratio_error_pct, window_count,
+                               window_current, worst_pct)
 from measure.model_run import (POWER4_SETTING_MEV, POWER4_TEMPERATURES_C, RATIO_SETTING_MEV,
                                WINDOW_CYCLES, model_parameters, model_run)
-from measure.model_transistor import analog_top, period_runs, ring_runs
+from measure.model_transistor import (CHECK_SETTING_MEV, CHECK_TEMPERATURES_C, analog_top,
+                                      check_runs, period_runs, ring_runs)
 from measure.spice import environment
 from measure.waveform import report
 
@@ -45,11 +46,13 @@ def main():
     ileak, eleak, settings = core_parameters(values)
     constants, spread = ring_runs(directory, header, netlist, vdd)
     signal, window, pins = period_runs(directory, header, netlist, vdd, values)
+    signal_check, window_check, ring_check = check_runs(directory, header, netlist, vdd,
+                                                        settings[CHECK_SETTING_MEV])
     ratio, power4, ring = model_parameters(settings, pins, constants)
     phases = model_run(directory, ratio, power4, ring)
 
     # Period ratio of the short runs against the model's count ratio, both at the
-    # two temperatures of the fit
+    # two temperatures of the fit, where K cancels
     cold = (signal[RATIO_SETTING_MEV, COLD_C], window[COLD_C])
     hot = (signal[RATIO_SETTING_MEV, HOT_C], window[HOT_C])
     ratio_transistor = count_ratio(cold, hot)
@@ -58,7 +61,7 @@ def main():
                "ratio_transistor": ratio_transistor,
                "ratio_model": ratio_model}
 
-    # Absolute counts, 100 meV, 64-cycle windows
+    # Counts at the fit's temperatures, 100 meV, 64-cycle windows
     figures.update(count_figures("count", [
         (name, phases[f"phase_{name}"], window_count(WINDOW_CYCLES, *periods))
         for name, periods in (("cold", cold), ("hot", hot))]))
@@ -68,6 +71,18 @@ def main():
         (f"{celsius}c", phases[f"phase_4_{celsius}"],
          window_count(LONG_WINDOW_CYCLES, signal[POWER4_SETTING_MEV, celsius], window[celsius]))
         for celsius in COUNT4_TEMPERATURES_C]))
+
+    # Counts at temperatures that neither the fit nor the block runs use
+    figures.update(count_figures("count_out", [
+        (f"{celsius}c", phases[f"phase_out_{celsius}"],
+         window_count(WINDOW_CYCLES, signal_check[celsius], window_check[celsius]))
+        for celsius in CHECK_TEMPERATURES_C]))
+
+    # Ring frequency K(T) I at a bias and temperature outside the fit
+    ring_transistor = 1 / ring_check
+    figures["ring_out_transistor_hz"] = ring_transistor
+    figures["ring_out_model_hz"] = phases["ring_hz"]
+    figures["ring_out_error_pct"] = abs(frequency_error_pct(phases["ring_hz"], ring_transistor))
 
     # Power-of-4 mode on the model's whole counts
     counts4 = [math.floor(phases[f"phase_4_{celsius}"]) for celsius in POWER4_TEMPERATURES_C]

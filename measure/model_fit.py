@@ -129,6 +129,12 @@ def count_error_pct(modelled, transistor):
     return 100 * (modelled / transistor - 1)
 
 
+def frequency_error_pct(modelled, transistor):
+    """Signed error of a model ring frequency against a transistor ring's, in percent."""
+    positive((modelled, transistor), "ring frequency")
+    return 100 * (modelled / transistor - 1)
+
+
 def worst_pct(errors):
     if not errors:
         raise MeasureError("no error to judge")

@@ -5,8 +5,9 @@ import os
 
 import numpy as np
 
-from measure.model_blocks import SETTINGS_MEV, block_current, selection
-from measure.model_fit import COLD_C, HOT_C, I_WIN, WINDOW_SOURCE_RESISTANCE, oscillator_constant
+from measure.model_blocks import SETTINGS_MEV, block_current, core_nodeset, selection
+from measure.model_fit import (COLD_C, HOT_C, I_WIN, WINDOW_SOURCE_RESISTANCE, core_current,
+                               oscillator_constant)
 from measure.spice import Deck, run_decks, strip_includes
 from measure.string_trim import UNTRIMMED, trim_nets, trim_sources
 from measure.waveform import MeasureError, crossings, read_transient, window_mean
@@ -38,6 +39,18 @@ MINIMUM_PERIODS = 3
 PERIOD_SPREAD   = 0.01
 PERIOD_DRIFT    = 0.002
 
+# Check runs at points that neither the fit nor the block runs use: the
+# counts at 100 meV at three temperatures, and the signal ring alone at one
+# bias (C, A). A run of 3.2 nominal periods holds two whole periods between
+# falling edges and one or two between the rising edges after the first
+# fall, which must agree within CHECK_SPREAD.
+CHECK_SETTING_MEV    = 100
+CHECK_TEMPERATURES_C = (10, 40, 60)
+CHECK_RING           = (40, 40e-9)
+CHECK_PERIODS        = 3.2
+CHECK_MINIMUM        = 3
+CHECK_SPREAD         = 0.002
+
 
 # ----------------------------------------------------------------------------
 # Periods
@@ -62,6 +75,26 @@ def settled_period(time, signal, level, label):
     return float(np.mean(periods))
 
 
+def check_period(time, signal, level, label):
+    """Mean of the whole periods between falling edges and between the rising edges after them.
+
+    A rising edge before the first fall can come from the supply ramp, so it
+    is left out.
+    """
+    falls = crossings(time, signal, level, rising=False)
+    rises = crossings(time, signal, level, rising=True)
+    if len(falls):
+        rises = rises[rises > falls[0]]
+    periods = np.concatenate([np.diff(falls), np.diff(rises)])
+    if len(periods) < CHECK_MINIMUM:
+        raise MeasureError(f"{label} makes {len(periods)} whole periods, {CHECK_MINIMUM} needed")
+    mean = float(np.mean(periods))
+    if np.max(np.abs(periods / mean - 1)) > CHECK_SPREAD:
+        raise MeasureError(f"{label} has an extra or missing edge or has not settled "
+                           f"(periods {np.min(periods):.6g} to {np.max(periods):.6g} s)")
+    return mean
+
+
 def settled_mean(time, signal, level, values):
     """Time-weighted mean of values over the whole periods that settled_period keeps."""
     edges = crossings(time, signal, level, rising=True)
@@ -82,10 +115,10 @@ def ring_period(vdd, current):
     return RING_CAPACITANCE * vdd / current
 
 
-def transient(period):
-    """tran line for RUN_PERIODS nominal periods with the step under period/300."""
+def transient(period, periods=RUN_PERIODS):
+    """tran line for the given nominal periods with the step under period/300."""
     step = period / STEPS_A_PERIOD
-    return f"tran {step:.6g} {RUN_PERIODS * period:.6g} 0 {step:.6g}"
+    return f"tran {step:.6g} {periods * period:.6g} 0 {step:.6g}"
 
 
 def ring_file(celsius, index):
@@ -102,12 +135,12 @@ def signal_limit():
     return f".include {line}\nXREF   lim     vdd   0 reference_line\n"
 
 
-def single_ring_deck(title, header, netlist, vdd, source, runs):
+def single_ring_deck(title, header, netlist, vdd, source, runs, periods=RUN_PERIODS):
     """One ring with its next stage; runs are (temperature, bias, file) in turn."""
     control = []
     for celsius, current, name in runs:
         control += [f"alterparam ibias = {current:.6g}", "reset", f"option temp = {celsius}",
-                    transient(ring_period(vdd, current)),
+                    transient(ring_period(vdd, current), periods),
                     "let out = v(out)", "let pin = v(ibias)", f"wrdata {name} out pin"]
     text = f"""\
 * {title}
@@ -154,19 +187,33 @@ def ring_deck(header, netlist, vdd, celsius):
                             header, netlist, vdd, signal_limit(), runs)
 
 
-def window_deck(header, netlist, vdd):
-    runs = [(celsius, I_WIN, window_file(celsius)) for celsius in WINDOW_TEMPERATURES_C]
+def window_deck(header, netlist, vdd, temperatures_c=WINDOW_TEMPERATURES_C,
+                periods=RUN_PERIODS):
+    runs = [(celsius, I_WIN, window_file(celsius)) for celsius in temperatures_c]
     source = (f"RIWIN  ibias   0     {WINDOW_SOURCE_RESISTANCE:g}\n"
               "XWLIM  ibias   lim   vdd 0 ring_limit\n")
     return single_ring_deck("model window: the window ring on the bench's window reference",
-                            header, netlist, vdd, source, runs)
+                            header, netlist, vdd, source, runs, periods)
+
+
+def check_ring_file():
+    celsius, current = CHECK_RING
+    return f"model_check_ring_{celsius}c_{current * 1e9:g}na.txt"
+
+
+def check_ring_deck(header, netlist, vdd):
+    celsius, current = CHECK_RING
+    return single_ring_deck(f"model check ring: the signal ring alone at {current * 1e9:g} nA "
+                            f"and {celsius} C", header, netlist, vdd, signal_limit(),
+                            [(celsius, current, check_ring_file())], CHECK_PERIODS)
 
 
 def signal_file(setting_mev, celsius):
     return f"model_signal_{setting_mev}_{celsius}c.txt"
 
 
-def signal_deck(header, netlist, vdd, setting_mev, temperatures_c, currents):
+def signal_deck(header, netlist, vdd, setting_mev, temperatures_c, currents,
+                periods=RUN_PERIODS):
     """Signal ring on the string and core of tally_analog; currents set the run lengths."""
     sel0, sel1 = selection(SETTINGS_MEV.index(setting_mev))
     kicks = []
@@ -175,7 +222,8 @@ def signal_deck(header, netlist, vdd, setting_mev, temperatures_c, currents):
                      f"v(xana.{ring}.n3)=0")
     control = []
     for celsius, current in zip(temperatures_c, currents):
-        control += ["reset", f"option temp = {celsius}", transient(ring_period(vdd, current)),
+        control += ["reset", f"option temp = {celsius}",
+                    transient(ring_period(vdd, current), periods),
                     "let fsig = v(fsig)", f"wrdata {signal_file(setting_mev, celsius)} fsig"]
     text = f"""\
 * model signal: signal ring of the analog part at {setting_mev} meV
@@ -218,6 +266,7 @@ CFW    fwin   0      5f
 * The core starts from its operating point. A ring at its operating point is
 * metastable, so each ring starts from its power-up state (N1 high).
 {chr(10).join(kicks)}
+{core_nodeset("xana.xcore", vdd, SETTINGS_MEV.index(setting_mev))}
 
 .save v(fsig)
 
@@ -281,6 +330,23 @@ def signal_periods(directory, vdd):
     return periods
 
 
+def check_periods(directory, vdd):
+    """Periods of the check runs: signal and window ring by temperature, and the ring alone."""
+    signal = {}
+    window = {}
+    for celsius in CHECK_TEMPERATURES_C:
+        time, data = read_transient(
+            os.path.join(directory, signal_file(CHECK_SETTING_MEV, celsius)), ["fsig"])
+        signal[celsius] = check_period(time, data["fsig"], vdd / 2,
+                                       f"FSIG at {CHECK_SETTING_MEV} meV, {celsius} C")
+        time, data = read_transient(os.path.join(directory, window_file(celsius)), ["out"])
+        window[celsius] = check_period(time, data["out"], vdd / 2, f"window ring at {celsius} C")
+    celsius, current = CHECK_RING
+    time, data = read_transient(os.path.join(directory, check_ring_file()), ["out"])
+    ring = check_period(time, data["out"], vdd / 2, f"ring at {current:g} A, {celsius} C")
+    return signal, window, ring
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -300,3 +366,16 @@ def period_runs(directory, header, netlist, vdd, values, jobs=JOBS):
     decks["model_window.sp"] = window_deck(header, netlist, vdd)
     run_decks(directory, decks, jobs)
     return (signal_periods(directory, vdd), *window_periods(directory, vdd))
+
+
+def check_runs(directory, header, netlist, vdd, fitted, jobs=JOBS):
+    """Short runs at the check points; the fitted core of the check setting sets their lengths."""
+    currents = [core_current(celsius, fitted["dea"], fitted["gain"], fitted["ileak"],
+                             fitted["eleak"]) for celsius in CHECK_TEMPERATURES_C]
+    decks = {"model_check_signal.sp": signal_deck(header, netlist, vdd, CHECK_SETTING_MEV,
+                                                  CHECK_TEMPERATURES_C, currents, CHECK_PERIODS),
+             "model_check_window.sp": window_deck(header, netlist, vdd, CHECK_TEMPERATURES_C,
+                                                  CHECK_PERIODS),
+             "model_check_ring.sp": check_ring_deck(header, netlist, vdd)}
+    run_decks(directory, decks, jobs)
+    return check_periods(directory, vdd)

@@ -39,6 +39,12 @@ def every_deck():
     for setting, temperatures in model_transistor.SIGNAL_RUNS:
         yield model_transistor.signal_deck("header.spice", "cells.spice", 1.8, setting,
                                            temperatures, [1e-9] * len(temperatures))
+    yield model_transistor.signal_deck("header.spice", "cells.spice", 1.8,
+                                       model_transistor.CHECK_SETTING_MEV,
+                                       model_transistor.CHECK_TEMPERATURES_C, [1e-9] * 3, 3.2)
+    yield model_transistor.window_deck("header.spice", "cells.spice", 1.8,
+                                       model_transistor.CHECK_TEMPERATURES_C, 3.2)
+    yield model_transistor.check_ring_deck("header.spice", "cells.spice", 1.8)
 
 
 @pytest.mark.parametrize("deck", list(every_deck()), ids=lambda deck: deck.text.split(":")[0])

@@ -36,7 +36,8 @@ DEA, GAIN, ILEAK, ELEAK = 0.2, 0.93, 20e-12, 0.95
 
 def test_leakage_law_recovered():
     temperatures = (50, 70)
-    ileak, eleak = model_fit.fit_leakage(temperatures, [floor(t, ILEAK, ELEAK) for t in temperatures])
+    ileak, eleak = model_fit.fit_leakage(temperatures,
+                                         [floor(t, ILEAK, ELEAK) for t in temperatures])
     assert ileak == pytest.approx(ILEAK, rel=1e-9)
     assert eleak == pytest.approx(ELEAK, rel=1e-9)
     assert model_fit.leakage(25, ileak, eleak) == pytest.approx(floor(25, ILEAK, ELEAK), rel=1e-9)
@@ -148,6 +149,13 @@ def test_count_error_keeps_its_sign():
     assert model_fit.count_error_pct(100, 102) == pytest.approx(-100 * 2 / 102)
     with pytest.raises(MeasureError):
         model_fit.count_error_pct(100, -1)
+
+
+def test_frequency_error_keeps_its_sign():
+    assert model_fit.frequency_error_pct(10100.0, 10000.0) == pytest.approx(1.0)
+    assert model_fit.frequency_error_pct(10000.0, 10100.0) == pytest.approx(-100 / 101)
+    with pytest.raises(MeasureError):
+        model_fit.frequency_error_pct(10000.0, 0.0)
 
 
 @pytest.mark.parametrize("errors", [(0.3, -1.2), (-1.2, 0.3)])

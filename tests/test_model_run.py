@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from measure import model_run
+from measure.model_transistor import CHECK_SETTING_MEV
 from measure.spice import Deck, run_decks
 from measure.waveform import read_values
 
@@ -44,6 +45,27 @@ def test_cards_take_each_setting_and_the_ring_readings():
     assert (ring["vwin_cold"], ring["vwin_hot"]) == (0.65, 0.79)
     assert (ring["k_cold"], ring["k_hot"]) == (2.80e11, 2.86e11)
     assert ring["gwin"] == pytest.approx(1e-10)
+
+
+def test_check_counts_use_the_ratio_card():
+    assert model_run.RATIO_SETTING_MEV == CHECK_SETTING_MEV
+
+
+@pytest.mark.parametrize("celsius, current", [(40, 40e-9), (60, 2e-9)])
+def test_ring_card_gives_the_check_bias(celsius, current):
+    card = model_run.ring_card(celsius, current)
+    assert signal(celsius, card["dea"], card["gain"]) == pytest.approx(current, rel=1e-12)
+    assert card["ileak"] == 0
+
+
+def test_model_deck_reads_the_ring_halfway():
+    ring = {"k_cold": 2.8e11, "k_hot": 2.7e11}
+    stop = model_run.run_stop(ring)
+    assert stop == pytest.approx(1.2 * 4096 / (2.7e11 * 5e-9))
+    deck = model_run.model_deck({"dea": 0.1}, {"dea": 0.2}, ring)
+    assert f"meas tran phase_ring find v(signal_ring) at={stop / 2:.6g}" in deck.text
+    assert f"let ring_hz = phase_ring / {stop / 2:.6g}" in deck.text
+    assert "VTEMP_out_40 temp_out_40 0 40" in deck.text
 
 
 def test_model_line_keeps_nine_digits():
@@ -84,6 +106,12 @@ def test_model_counts_follow_its_equations(tmp_path, compiled_model, monkeypatch
     for celsius in (0, 25, 50, 70):
         assert phases[f"phase_4_{celsius}"] == pytest.approx(
             count(celsius, DEA, GAIN, ILEAK, 4096), rel=1e-4)
+    for celsius in (10, 40, 60):
+        assert phases[f"phase_out_{celsius}"] == pytest.approx(
+            count(celsius, 0.1, 1.03, 0, 64), rel=1e-4)
+
+    # K at 40 C lies 4/7 of the way from K(0 C) to K(70 C)
+    assert phases["ring_hz"] == pytest.approx((2.80e11 + 0.06e11 * 40 / 70) * 40e-9, rel=1e-5)
 
 
 def test_trim_code_moves_dea_by_its_step(tmp_path, compiled_model, monkeypatch):

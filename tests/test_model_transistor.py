@@ -30,7 +30,8 @@ def test_period_of_known_wave():
     rises = [100e-6, 100e-6 + 1.3 * period] + [100e-6 + (1.3 + n) * period for n in range(1, 5)]
     widths = [0.5 * period, 0.3 * period, 0.6 * period, 0.2 * period, 0.7 * period, 0.4 * period]
     time, level = pulses(rises, widths, rises[-1] + period)
-    assert model_transistor.settled_period(time, level, 0.9, "test") == pytest.approx(period, rel=1e-9)
+    assert model_transistor.settled_period(time, level, 0.9, "test") == pytest.approx(
+        period, rel=1e-9)
 
 
 def test_period_needs_three_whole_cycles():
@@ -70,6 +71,48 @@ def test_extra_edge_fails():
         model_transistor.settled_period(time, level, 0.9, "test")
 
 
+def test_check_period_skips_the_ramp_edge():
+    # A run of 3.2 periods: OUT rises with the supply ramp, falls a third of a
+    # period in and then rises at 0.86 of one. The duty cycle is not a half.
+    period = 94e-6
+    rises = [0.0] + [0.86 * period + n * period for n in range(3)]
+    widths = [0.33 * period] + [0.47 * period] * 3
+    time, level = pulses(rises, widths, 3.2 * period, edge=1e-9)
+    assert model_transistor.check_period(time, level, 0.9, "test") == pytest.approx(
+        period, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_check_period_scales_with_the_wave(scale):
+    period = 94e-6 * scale
+    rises = [0.86 * period + n * period for n in range(3)]
+    time, level = pulses(rises, [0.47 * period] * 3, 3.2 * period, edge=1e-9)
+    assert model_transistor.check_period(time, level, 0.9, "test") == pytest.approx(
+        period, rel=1e-6)
+
+
+def test_check_period_needs_three_whole_periods():
+    period = 94e-6
+    rises = [0.86 * period + n * period for n in range(2)]
+    time, level = pulses(rises, [0.47 * period] * 2, 2.2 * period, edge=1e-9)
+    with pytest.raises(MeasureError, match="3 needed"):
+        model_transistor.check_period(time, level, 0.9, "test")
+
+
+def test_check_period_with_an_extra_edge_fails():
+    period = 94e-6
+    rises = sorted([0.86 * period + n * period for n in range(3)] + [1.5 * period])
+    time, level = pulses(rises, [0.1 * period] * 4, 3.2 * period, edge=1e-9)
+    with pytest.raises(MeasureError, match="extra or missing edge"):
+        model_transistor.check_period(time, level, 0.9, "test")
+
+
+def test_check_period_of_a_flat_line_fails():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(MeasureError):
+        model_transistor.check_period(time, np.full(11, 1.8), 0.9, "test")
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -101,6 +144,28 @@ def test_ring_deck_at_70_c_runs_at_70_c():
     assert deck.temperatures == (70, 70, 70)
 
 
+def test_check_decks_run_at_points_outside_the_fit():
+    check = model_transistor.CHECK_TEMPERATURES_C
+    assert not set(check) & set(model_transistor.WINDOW_TEMPERATURES_C)
+    window = model_transistor.window_deck("header.spice", "cells.spice", 1.8, check, 3.2)
+    assert window.temperatures == check
+    # 3.2 periods of 2.1 pF x 1.8 V / 5 nA
+    assert "tran 2.52e-06 0.0024192 0 2.52e-06" in window.text
+    ring = model_transistor.check_ring_deck("header.spice", "cells.spice", 1.8)
+    celsius, current = model_transistor.CHECK_RING
+    assert ring.temperatures == (celsius,)
+    assert celsius not in model_transistor.RING_CURRENTS
+    assert f"alterparam ibias = {current:g}" in ring.text
+    assert "XREF   lim     vdd   0 reference_line" in ring.text
+
+
+def test_signal_deck_starts_the_core_near_its_operating_point():
+    deck = model_transistor.signal_deck("header.spice", "cells.spice", 1.62, 200, (25,), (2e-10,))
+    assert ".nodeset v(xana.xcore.g1)=0.395" in deck.text
+    assert "v(xana.xcore.sl)=0.2345" in deck.text
+    assert "v(xana.xcore.d1)=0.65" in deck.text
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
@@ -122,3 +187,8 @@ def test_window_file_without_its_pin_fails(tmp_path):
         (tmp_path / model_transistor.window_file(celsius)).write_text("time out\n0 0\n1e-6 1.8\n")
     with pytest.raises(MeasureError, match="missing pin"):
         model_transistor.window_periods(str(tmp_path), 1.8)
+
+
+def test_missing_check_files_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        model_transistor.check_periods(str(tmp_path), 1.8)
