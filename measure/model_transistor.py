@@ -263,8 +263,9 @@ XANA   vref sel0 sel1 {trim_nets()} iref iwin fsig fwin vdd 0 tally_analog
 CFS    fsig   0      5f
 CFW    fwin   0      5f
 
-* The core starts from its operating point. A ring at its operating point is
-* metastable, so each ring starts from its power-up state (N1 high).
+* The core starts from its operating point, found from the guess of the
+* .nodeset line. A ring at its operating point is metastable, so each ring
+* starts from its power-up state (N1 high).
 {chr(10).join(kicks)}
 {core_nodeset("xana.xcore", vdd, SETTINGS_MEV.index(setting_mev))}
 
