@@ -47,7 +47,7 @@ def main():
     constants, spread = ring_runs(directory, header, netlist, vdd)
     signal, window, pins = period_runs(directory, header, netlist, vdd, values)
     signal_check, window_check, ring_check = check_runs(directory, header, netlist, vdd,
-                                                        settings[CHECK_SETTING_MEV])
+                                                        settings[CHECK_SETTING_MEV], constants)
     ratio, power4, ring = model_parameters(settings, pins, constants)
     phases = model_run(directory, ratio, power4, ring)
 

@@ -107,6 +107,12 @@ def oscillator_constant(currents, periods):
     return mean, float(np.max(np.abs(ratios / mean - 1)) * 100)
 
 
+def oscillator_constant_at(celsius, constants):
+    """K at a temperature, linear between its values at 0 and 70 C, as in the model."""
+    k_cold, k_hot = constants[COLD_C], constants[HOT_C]
+    return k_cold + (k_hot - k_cold) * (celsius - COLD_C) / (HOT_C - COLD_C)
+
+
 def window_count(cycles, signal_period, window_period):
     """Signal cycles in a window of the given window-ring cycles."""
     positive((signal_period, window_period), "period")

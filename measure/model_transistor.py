@@ -7,7 +7,7 @@ import numpy as np
 
 from measure.model_blocks import SETTINGS_MEV, block_current, core_nodeset, selection
 from measure.model_fit import (COLD_C, HOT_C, I_WIN, WINDOW_SOURCE_RESISTANCE, core_current,
-                               oscillator_constant)
+                               oscillator_constant, oscillator_constant_at)
 from measure.spice import Deck, run_decks, strip_includes
 from measure.string_trim import UNTRIMMED, trim_nets, trim_sources
 from measure.waveform import MeasureError, crossings, read_transient, window_mean
@@ -41,13 +41,14 @@ PERIOD_DRIFT    = 0.002
 
 # Check runs at points that neither the fit nor the block runs use: the
 # counts at 100 meV at three temperatures, and the signal ring alone at one
-# bias (C, A). A run of 3.2 nominal periods holds two whole periods between
-# falling edges and one or two between the rising edges after the first
-# fall, which must agree within CHECK_SPREAD.
+# bias (C, A). Their lengths come from K(T) I, which is known within about 3%
+# once the ring runs are done. A run of 2.8 such periods holds two whole
+# periods between falling edges and at least one between the rising edges
+# after the first fall, which must agree within CHECK_SPREAD.
 CHECK_SETTING_MEV    = 100
 CHECK_TEMPERATURES_C = (10, 40, 60)
 CHECK_RING           = (40, 40e-9)
-CHECK_PERIODS        = 3.2
+CHECK_PERIODS        = 2.8
 CHECK_MINIMUM        = 3
 CHECK_SPREAD         = 0.002
 
@@ -115,6 +116,13 @@ def ring_period(vdd, current):
     return RING_CAPACITANCE * vdd / current
 
 
+def expected_period(vdd, celsius, current, constants=None):
+    """Ring period from N C_P, or from K(T) I once the ring runs have given K."""
+    if constants is None:
+        return ring_period(vdd, current)
+    return 1 / (oscillator_constant_at(celsius, constants) * current)
+
+
 def transient(period, periods=RUN_PERIODS):
     """tran line for the given nominal periods with the step under period/300."""
     step = period / STEPS_A_PERIOD
@@ -135,12 +143,13 @@ def signal_limit():
     return f".include {line}\nXREF   lim     vdd   0 reference_line\n"
 
 
-def single_ring_deck(title, header, netlist, vdd, source, runs, periods=RUN_PERIODS):
+def single_ring_deck(title, header, netlist, vdd, source, runs, periods=RUN_PERIODS,
+                     constants=None):
     """One ring with its next stage; runs are (temperature, bias, file) in turn."""
     control = []
     for celsius, current, name in runs:
         control += [f"alterparam ibias = {current:.6g}", "reset", f"option temp = {celsius}",
-                    transient(ring_period(vdd, current), periods),
+                    transient(expected_period(vdd, celsius, current, constants), periods),
                     "let out = v(out)", "let pin = v(ibias)", f"wrdata {name} out pin"]
     text = f"""\
 * {title}
@@ -188,12 +197,12 @@ def ring_deck(header, netlist, vdd, celsius):
 
 
 def window_deck(header, netlist, vdd, temperatures_c=WINDOW_TEMPERATURES_C,
-                periods=RUN_PERIODS):
+                periods=RUN_PERIODS, constants=None):
     runs = [(celsius, I_WIN, window_file(celsius)) for celsius in temperatures_c]
     source = (f"RIWIN  ibias   0     {WINDOW_SOURCE_RESISTANCE:g}\n"
               "XWLIM  ibias   lim   vdd 0 ring_limit\n")
     return single_ring_deck("model window: the window ring on the bench's window reference",
-                            header, netlist, vdd, source, runs, periods)
+                            header, netlist, vdd, source, runs, periods, constants)
 
 
 def check_ring_file():
@@ -201,11 +210,11 @@ def check_ring_file():
     return f"model_check_ring_{celsius}c_{current * 1e9:g}na.txt"
 
 
-def check_ring_deck(header, netlist, vdd):
+def check_ring_deck(header, netlist, vdd, constants=None):
     celsius, current = CHECK_RING
     return single_ring_deck(f"model check ring: the signal ring alone at {current * 1e9:g} nA "
                             f"and {celsius} C", header, netlist, vdd, signal_limit(),
-                            [(celsius, current, check_ring_file())], CHECK_PERIODS)
+                            [(celsius, current, check_ring_file())], CHECK_PERIODS, constants)
 
 
 def signal_file(setting_mev, celsius):
@@ -213,7 +222,7 @@ def signal_file(setting_mev, celsius):
 
 
 def signal_deck(header, netlist, vdd, setting_mev, temperatures_c, currents,
-                periods=RUN_PERIODS):
+                periods=RUN_PERIODS, constants=None):
     """Signal ring on the string and core of tally_analog; currents set the run lengths."""
     sel0, sel1 = selection(SETTINGS_MEV.index(setting_mev))
     kicks = []
@@ -223,7 +232,7 @@ def signal_deck(header, netlist, vdd, setting_mev, temperatures_c, currents,
     control = []
     for celsius, current in zip(temperatures_c, currents):
         control += ["reset", f"option temp = {celsius}",
-                    transient(ring_period(vdd, current), periods),
+                    transient(expected_period(vdd, celsius, current, constants), periods),
                     "let fsig = v(fsig)", f"wrdata {signal_file(setting_mev, celsius)} fsig"]
     text = f"""\
 * model signal: signal ring of the analog part at {setting_mev} meV
@@ -369,14 +378,15 @@ def period_runs(directory, header, netlist, vdd, values, jobs=JOBS):
     return (signal_periods(directory, vdd), *window_periods(directory, vdd))
 
 
-def check_runs(directory, header, netlist, vdd, fitted, jobs=JOBS):
-    """Short runs at the check points; the fitted core of the check setting sets their lengths."""
+def check_runs(directory, header, netlist, vdd, fitted, constants, jobs=JOBS):
+    """Short runs at the check points; the fitted core and K(T) set their lengths."""
     currents = [core_current(celsius, fitted["dea"], fitted["gain"], fitted["ileak"],
                              fitted["eleak"]) for celsius in CHECK_TEMPERATURES_C]
     decks = {"model_check_signal.sp": signal_deck(header, netlist, vdd, CHECK_SETTING_MEV,
-                                                  CHECK_TEMPERATURES_C, currents, CHECK_PERIODS),
+                                                  CHECK_TEMPERATURES_C, currents, CHECK_PERIODS,
+                                                  constants),
              "model_check_window.sp": window_deck(header, netlist, vdd, CHECK_TEMPERATURES_C,
-                                                  CHECK_PERIODS),
-             "model_check_ring.sp": check_ring_deck(header, netlist, vdd)}
+                                                  CHECK_PERIODS, constants),
+             "model_check_ring.sp": check_ring_deck(header, netlist, vdd, constants)}
     run_decks(directory, decks, jobs)
     return check_periods(directory, vdd)

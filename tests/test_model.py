@@ -41,9 +41,9 @@ def every_deck():
                                            temperatures, [1e-9] * len(temperatures))
     yield model_transistor.signal_deck("header.spice", "cells.spice", 1.8,
                                        model_transistor.CHECK_SETTING_MEV,
-                                       model_transistor.CHECK_TEMPERATURES_C, [1e-9] * 3, 3.2)
+                                       model_transistor.CHECK_TEMPERATURES_C, [1e-9] * 3, 2.8)
     yield model_transistor.window_deck("header.spice", "cells.spice", 1.8,
-                                       model_transistor.CHECK_TEMPERATURES_C, 3.2)
+                                       model_transistor.CHECK_TEMPERATURES_C, 2.8)
     yield model_transistor.check_ring_deck("header.spice", "cells.spice", 1.8)
 
 

@@ -117,6 +117,15 @@ def test_oscillator_constant_and_worst_spread(order):
     assert spread == pytest.approx((2.9e11 / np.mean(constants) - 1) * 100)
 
 
+@pytest.mark.parametrize("celsius, expected", [(0, 2.80e11), (70, 2.87e11), (40, 2.84e11),
+                                               (10, 2.81e11)])
+def test_oscillator_constant_between_its_two_temperatures(celsius, expected):
+    assert model_fit.oscillator_constant_at(celsius, {0: 2.80e11, 70: 2.87e11}) == pytest.approx(
+        expected)
+    assert model_fit.oscillator_constant_at(70 - celsius, {0: 2.87e11, 70: 2.80e11}) == (
+        pytest.approx(expected))
+
+
 def test_window_current_adds_the_source_resistance():
     assert model_fit.window_current(0, 0.65, 0.79) == pytest.approx(5e-9 + 0.65 / 10e9)
     assert model_fit.window_current(70, 0.65, 0.79) == pytest.approx(5e-9 + 0.79 / 10e9)

@@ -72,12 +72,12 @@ def test_extra_edge_fails():
 
 
 def test_check_period_skips_the_ramp_edge():
-    # A run of 3.2 periods: OUT rises with the supply ramp, falls a third of a
+    # A run of 2.8 periods: OUT rises with the supply ramp, falls a third of a
     # period in and then rises at 0.86 of one. The duty cycle is not a half.
     period = 94e-6
-    rises = [0.0] + [0.86 * period + n * period for n in range(3)]
-    widths = [0.33 * period] + [0.47 * period] * 3
-    time, level = pulses(rises, widths, 3.2 * period, edge=1e-9)
+    rises = [0.0, 0.86 * period, 1.86 * period]
+    widths = [0.33 * period, 0.47 * period, 0.47 * period]
+    time, level = pulses(rises, widths, 2.8 * period, edge=1e-9)
     assert model_transistor.check_period(time, level, 0.9, "test") == pytest.approx(
         period, rel=1e-6)
 
@@ -147,16 +147,31 @@ def test_ring_deck_at_70_c_runs_at_70_c():
 def test_check_decks_run_at_points_outside_the_fit():
     check = model_transistor.CHECK_TEMPERATURES_C
     assert not set(check) & set(model_transistor.WINDOW_TEMPERATURES_C)
-    window = model_transistor.window_deck("header.spice", "cells.spice", 1.8, check, 3.2)
+    window = model_transistor.window_deck("header.spice", "cells.spice", 1.8, check, 2.8)
     assert window.temperatures == check
-    # 3.2 periods of 2.1 pF x 1.8 V / 5 nA
-    assert "tran 2.52e-06 0.0024192 0 2.52e-06" in window.text
+    # 2.8 periods of 2.1 pF x 1.8 V / 5 nA
+    assert "tran 2.52e-06 0.0021168 0 2.52e-06" in window.text
     ring = model_transistor.check_ring_deck("header.spice", "cells.spice", 1.8)
     celsius, current = model_transistor.CHECK_RING
     assert ring.temperatures == (celsius,)
     assert celsius not in model_transistor.RING_CURRENTS
     assert f"alterparam ibias = {current:g}" in ring.text
     assert "XREF   lim     vdd   0 reference_line" in ring.text
+
+
+def test_check_runs_last_their_periods_from_k():
+    # 2.8 periods of 1 / (2.8e11 Hz/A x 40 nA) at 40 C, K = 2.8e11 Hz/A at both ends
+    constants = {0: 2.8e11, 70: 2.8e11}
+    ring = model_transistor.check_ring_deck("header.spice", "cells.spice", 1.8, constants)
+    assert "tran 2.97619e-07 0.00025 0 2.97619e-07" in ring.text
+    # K of 2.7e11 at 0 C and 2.9e11 at 70 C is 2.74e11 at 14 C, and I_WIN is 5 nA
+    window = model_transistor.window_deck("header.spice", "cells.spice", 1.8, (14,), 2.8,
+                                          {0: 2.7e11, 70: 2.9e11})
+    period = 1 / (2.74e11 * 5e-9)
+    assert f"tran {period / 300:.6g} {2.8 * period:.6g} 0 {period / 300:.6g}" in window.text
+    signal = model_transistor.signal_deck("header.spice", "cells.spice", 1.8, 100, (40,),
+                                          (1e-9,), 2.8, constants)
+    assert f"tran {1 / 2.8e2 / 300:.6g} {2.8 / 2.8e2:.6g}" in signal.text
 
 
 def test_signal_deck_starts_the_core_near_its_operating_point():
