@@ -55,6 +55,20 @@ def core_nodeset(instance, vdd, step):
                                   for node, entry in guesses.items())
 
 
+def bench_sources(vdd, reference=True):
+    """Supplies and bench references of the string and core, SEL lines from sel0 and sel1."""
+    iref = "IREF   vdd    iref   500n\nRIREF  vdd    iref   10G\n" if reference else ""
+    return f"""\
+VDD    vdd    0      {vdd}
+VREFS  vref_s 0      0.9
+RREFS  vref_s vref   1k
+{iref}VSEL0  sel0_s 0      {{{vdd}*sel0}}
+VSEL1  sel1_s 0      {{{vdd}*sel1}}
+RSEL0  sel0_s sel0   1k
+RSEL1  sel1_s sel1   1k
+{trim_sources(vdd, UNTRIMMED)}"""
+
+
 def block_deck(header, netlist, vdd):
     control = []
     temperatures = []
@@ -64,14 +78,10 @@ def block_deck(header, netlist, vdd):
         for celsius in BLOCK_TEMPERATURES_C:
             control += [f"option temp = {celsius}", "op",
                         f"let iout_s{setting}_t{celsius} = -i(vam)",
-                        f"print iout_s{setting}_t{celsius} >> model_blocks.txt"]
-            if setting == 0 and celsius in LEAK_TEMPERATURES_C:
-                control += [f"let floor_t{celsius} = -i(vamf)",
-                            f"print floor_t{celsius} >> model_blocks.txt"]
-            control.append("destroy all")
+                        f"print iout_s{setting}_t{celsius} >> model_blocks.txt", "destroy all"]
             temperatures.append(celsius)
     text = f"""\
-* model blocks: I_OUT and its leakage floor at four temperatures and settings
+* model blocks: I_OUT at four temperatures and settings
 .include {header}
 .include {netlist}
 
@@ -83,22 +93,16 @@ def block_deck(header, netlist, vdd):
 * failed
 .option itl1=1000
 
-* Initial guess of the core's operating point at each setting
+* Initial guess of the core's operating point at each setting. From it
+* Newton's method converges without stepping, and with the default reltol it
+* stopped up to 0.2% away from the solution, so reltol is tightened.
 {core_nodeset("xcore", vdd, "sel0+2*sel1")}
+.option reltol=1e-6
 
 * ----------------------------------------------------------------------------
 * Supplies and bench references
 * ----------------------------------------------------------------------------
-VDD    vdd    0      {vdd}
-VREFS  vref_s 0      0.9
-RREFS  vref_s vref   1k
-IREF   vdd    iref   500n
-RIREF  vdd    iref   10G
-VSEL0  sel0_s 0      {{{vdd}*sel0}}
-VSEL1  sel1_s 0      {{{vdd}*sel1}}
-RSEL0  sel0_s sel0   1k
-RSEL1  sel1_s sel1   1k
-{trim_sources(vdd, UNTRIMMED)}
+{bench_sources(vdd)}
 * ----------------------------------------------------------------------------
 * String and core, loaded by the signal ring's bias network
 * ----------------------------------------------------------------------------
@@ -106,19 +110,6 @@ XSTR   vref sel0 sel1 {trim_nets()} vg1 vg2 vdd 0 dea_string
 XCORE  vg1 vg2 iref iout vdd 0 tl_core
 VAM    iout iring 0
 XRING  iring nb nc vdd 0 ring_bias
-
-* ----------------------------------------------------------------------------
-* Leakage floor
-* ----------------------------------------------------------------------------
-* A second core has its reference pin held 0.3 V below VSS, so that every
-* nfet gate in it is off and only the junction leakage of its output node
-* reaches the ring's bias. At VSS the output device's channel would still
-* carry several pA at 70 C.
-VIREFF irefn  0      -0.3
-RIREFF irefn  ireff  1k
-XCOREF vg1 vg2 ireff ioutf vdd 0 tl_core
-VAMF   ioutf  iringf 0
-XRINGF iringf nbf ncf vdd 0 ring_bias
 
 .control
 shell rm -f model_blocks.txt
@@ -130,13 +121,62 @@ shell rm -f model_blocks.txt
     return Deck(text, tuple(temperatures))
 
 
+def floor_deck(header, netlist, vdd):
+    """Leakage floor of a core with every gate off, at the 50 meV setting."""
+    control = []
+    for celsius in LEAK_TEMPERATURES_C:
+        control += [f"option temp = {celsius}", "op", f"let floor_t{celsius} = -i(vamf)",
+                    f"print floor_t{celsius} >> model_floor.txt", "destroy all"]
+    text = f"""\
+* model floor: leakage floor of the core's output at two temperatures
+.include {header}
+.include {netlist}
+
+.param sel0 = 0
+.param sel1 = 0
+
+* The floor's nodes settle on femtoamperes, where the block runs' tight
+* reltol does not converge, so the floor has a deck of its own with the
+* default tolerances.
+
+* ----------------------------------------------------------------------------
+* Supplies and bench references
+* ----------------------------------------------------------------------------
+{bench_sources(vdd, reference=False)}
+* ----------------------------------------------------------------------------
+* String and a core with every gate off
+* ----------------------------------------------------------------------------
+* The core has its reference pin held 0.3 V below VSS, so that every nfet
+* gate in it is off and only the junction leakage of its output node reaches
+* the ring's bias. At VSS the output device's channel would still carry
+* several pA at 70 C.
+XSTR   vref sel0 sel1 {trim_nets()} vg1 vg2 vdd 0 dea_string
+VIREFF irefn  0      -0.3
+RIREFF irefn  ireff  1k
+XCOREF vg1 vg2 ireff ioutf vdd 0 tl_core
+VAMF   ioutf  iringf 0
+XRINGF iringf nbf ncf vdd 0 ring_bias
+
+.control
+shell rm -f model_floor.txt
+{chr(10).join(control)}
+.endc
+
+.end
+"""
+    return Deck(text, LEAK_TEMPERATURES_C)
+
+
 # ----------------------------------------------------------------------------
 # Readings and fit
 # ----------------------------------------------------------------------------
 def block_keys():
-    keys = [f"iout_s{setting}_t{celsius}"
+    return [f"iout_s{setting}_t{celsius}"
             for setting in range(len(SETTINGS_MEV)) for celsius in BLOCK_TEMPERATURES_C]
-    return keys + [f"floor_t{celsius}" for celsius in LEAK_TEMPERATURES_C]
+
+
+def floor_keys():
+    return [f"floor_t{celsius}" for celsius in LEAK_TEMPERATURES_C]
 
 
 def block_current(values, setting_mev, celsius):
@@ -171,5 +211,8 @@ def model_deviation_pct(values, fitted, nominal):
 # Run
 # ----------------------------------------------------------------------------
 def block_runs(directory, header, netlist, vdd):
-    run_decks(directory, {"model_blocks.sp": block_deck(header, netlist, vdd)})
-    return read_values(os.path.join(directory, "model_blocks.txt"), block_keys())
+    """I_OUT of every setting and temperature, and the leakage floor."""
+    run_decks(directory, {"model_blocks.sp": block_deck(header, netlist, vdd),
+                          "model_floor.sp": floor_deck(header, netlist, vdd)})
+    return {**read_values(os.path.join(directory, "model_blocks.txt"), block_keys()),
+            **read_values(os.path.join(directory, "model_floor.txt"), floor_keys())}

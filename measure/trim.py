@@ -144,8 +144,11 @@ def core_deck(header, netlist, vdd, points, name):
 * iterations, so that no operating point ends in source stepping
 .option itl1=1000
 
-* Initial guess of the core's operating point at each setting
+* Initial guess of the core's operating point at each setting. From it
+* Newton's method converges without stepping, and with the default reltol it
+* stopped up to 0.2% away from the solution, so reltol is tightened.
 {core_nodeset("xcore", vdd, "sel0+2*sel1")}
+.option reltol=1e-6
 
 * ----------------------------------------------------------------------------
 * Supplies and bench references

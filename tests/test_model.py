@@ -33,6 +33,7 @@ def control_temperatures(text):
 
 def every_deck():
     yield model_blocks.block_deck("header.spice", "cells.spice", 1.8)
+    yield model_blocks.floor_deck("header.spice", "cells.spice", 1.8)
     for celsius in model_transistor.RING_CURRENTS:
         yield model_transistor.ring_deck("header.spice", "cells.spice", 1.8, celsius)
     yield model_transistor.window_deck("header.spice", "cells.spice", 1.8)

@@ -43,6 +43,19 @@ def test_block_deck_prints_every_key_once():
     deck = model_blocks.block_deck("header.spice", "cells.spice", 1.8)
     printed = re.findall(r"^print (\S+) >> model_blocks.txt$", deck.text, re.MULTILINE)
     assert sorted(printed) == sorted(model_blocks.block_keys())
+    assert ".option reltol=1e-6" in deck.text.splitlines()
+    assert "XCOREF" not in deck.text
+
+
+def test_floor_deck_prints_every_floor_once_with_the_gates_off():
+    deck = model_blocks.floor_deck("header.spice", "cells.spice", 1.8)
+    printed = re.findall(r"^print (\S+) >> model_floor.txt$", deck.text, re.MULTILINE)
+    assert printed == model_blocks.floor_keys() == ["floor_t50", "floor_t70"]
+    assert deck.temperatures == (50, 70)
+    assert "VIREFF irefn  0      -0.3" in deck.text
+    # The floor deck has no reference current, which would find no path
+    assert "IREF" not in deck.text.replace("VIREFF", "").replace("RIREFF", "")
+    assert ".option" not in deck.text
 
 
 def test_block_deck_starts_each_setting_near_its_operating_point():
@@ -99,6 +112,16 @@ def test_model_deviation_finds_the_worst_temperature():
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
+def test_block_run_without_its_floor_fails(tmp_path, monkeypatch):
+    # A run whose floor deck wrote nothing fails on its missing values
+    def fake_run(directory, decks, jobs=1):
+        lines = [f"{key} = 1e-9" for key in model_blocks.block_keys()]
+        (tmp_path / "model_blocks.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(model_blocks, "run_decks", fake_run)
+    with pytest.raises(MeasureError):
+        model_blocks.block_runs(str(tmp_path), "header.spice", "cells.spice", 1.8)
+
+
 def test_missing_block_values_fail(tmp_path):
     lines = [f"{key} = 1e-9" for key in model_blocks.block_keys() if key != "iout_s3_t50"]
     (tmp_path / "model_blocks.txt").write_text("\n".join(lines) + "\n")
