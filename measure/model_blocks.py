@@ -17,9 +17,8 @@ LEAK_TEMPERATURES_C = (50, 70)
 
 # Initial guess of the core's operating point: the typical core at 25 C, each
 # node at 50 meV and its change a setting step, d1 and d2 below VDD. From
-# ngspice's own start, most block ops needed gmin stepping, and in some
-# mismatch samples at 0 C source stepping failed too, where the transient
-# fallback then settled in a wrong state.
+# ngspice's own start most block ops needed gmin stepping, and where stepping
+# failed the transient fallback could settle in a wrong state.
 CORE_GUESS = {
     "g1":   (0.395,  0.0),
     "tail": (0.225,  0.0),
