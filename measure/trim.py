@@ -24,18 +24,19 @@ T0_ERROR_C       = 0.5
 
 # Design constants, fixed once from the untrimmed counts of the typical,
 # nominal run (its g0_run and slope_ratio_run)
-G0          = 0.92384
+G0          = 0.92652
 SLOPE_RATIO = 1.0004
 
 # Each ring run starts from its power-up state (N1 high), so OUT first falls
 # a third of a period in and first rises at 0.8 of one. A run of 1.95 periods
 # holds one whole period between falling edges and one between rising
 # edges. The first runs, at T0, have 40% to spare on the estimated
-# capacitance; the later runs take the capacitance that those gave, with 8%
-# to spare. The step limit matters little, since the edges set the steps.
+# capacitance; the later runs take the capacitance that those gave, with 20%
+# to spare (8% left one mismatch sample with one whole period at 90 nA and
+# 70 C). The step limit matters little, since the edges set the steps.
 RING_CAPACITANCE  = 2.0e-12
 FIRST_RUN_PERIODS = 2.5
-RUN_PERIODS       = 1.95
+RUN_PERIODS       = 2.2
 STEPS_A_PERIOD    = 200
 PERIOD_SPREAD     = 0.002
 
