@@ -555,9 +555,10 @@ I_OUT = 148 nA where 99.7 pA is right. The same run on the extracted core
 passed. With the DC iteration limit raised from 100 to 1000 (itl1), the
 point converges to 99.7 pA and every other block value stays within about
 1e-7. The model bench's block deck and the trim bench's core deck now set
-itl1=1000. A run whose operating point falls back to a transient run now
-fails with that reason in every command bench, because under mismatch the
-fallback can land in a wrong state.
+itl1=1000. A run whose operating point falls back to a transient run was
+meant to fail with that reason in every command bench, because under
+mismatch the fallback can land in a wrong state. The check missed ngspice
+45's own wording until section 9.6.
 
 7.7 Simulator flip in the system bench
 --------------------------------------

@@ -244,16 +244,19 @@ section 8.6).
      - a parameter's stated origin is false
      - Every deck sets its temperature after each reset, and the bench
        compares the analysis temperatures in each log with those it meant.
-     - tests/test_model.py (deck text), tests/test_spice.py (log check, and a
-       real ngspice run at the wrong temperature); model bench at every corner
+     - tests/test_model_transistor.py (deck text), tests/test_spice.py (log
+       check, and a real ngspice run at the wrong temperature); model bench
+       at every corner
    * - V6
      - The model omitted the current of the bench's 10 GOhm across IWIN, and
        its agreement was judged on the two temperatures of its own fit.
      - the documents overstated the agreement
      - The model takes the window ring's real bias current. Two rows of the
-       project's own judge counts that the fit did not use.
+       project's own judge absolute counts at the fit's temperatures, and
+       two more judge points outside the fit (V12).
      - rows model_counts (0 and 70 C, 100 meV) and model_counts4 (25 and
-       50 C, 200 meV, 4096 cycles), at most 2% at every corner
+       50 C, 200 meV, 4096 cycles), at most 2% at every corner; rows
+       model_counts_out and model_ring_out
    * - V7
      - Subtracting the measured leakage floor made the 200 meV fit worse.
      - the model is less accurate than the circuit

@@ -272,9 +272,11 @@ the close of the window.
 
 The bench prints three comparisons. The fit uses I_OUT of the block runs at
 0, 25, 50 and 70 C and the mean f/I of the ring runs, and no window count.
-The first comparison follows the fitted I_OUT(70 C) / I_OUT(0 C) closely,
-while the other two compare absolute window counts, which the fit did not
-use.
+The first comparison follows the fitted I_OUT(70 C) / I_OUT(0 C) closely.
+The next two compare absolute window counts at the temperatures of the
+fit's own block runs, where both rings share K(T), so K cancels in them. The
+last two judge the model where neither the fit nor the block runs were
+made.
 
 - ratio_error_pct (row model_agreement, at most 5%) compares the period
   ratio of the short runs, (T_win(70 C) / T_sig(70 C)) / (T_win(0 C) /
@@ -286,6 +288,12 @@ use.
 - count4_error_pct (own row model_counts4, at most 2%) is the worse of the
   4096-cycle window counts at 25 and 50 C, 200 meV, model against
   transistors. The model's K and V_IWIN are interpolated there.
+- count_out_error_pct (own row model_counts_out, at most 2%) is the worst
+  of the 64-cycle window counts at 10, 40 and 60 C, 100 meV, model against
+  short transistor runs of the same bench at those temperatures.
+- ring_out_error_pct (own row model_ring_out, at most 2%) compares the
+  model's ring frequency K(T) I with the transistor signal ring alone at
+  40 nA and 40 C, a bias and a temperature that the fit does not use.
 
 The figures of this section and of section 2.5 come from the model bench in
 one `bash .ci/run` on a clean clone (`signoff run signoff/tally.toml`), with

@@ -44,11 +44,15 @@ CWB   D1    VSS 2f
 * Long L keeps the pfet legs within 1% from 30 pA to 100 nA against their
 * drain swing. The nfet mirror is cascoded, because an nfet_01v8 in weak
 * inversion gains about 13% of current per volt of drain voltage at any length.
-* The cascode's L sets K's temperature drift (see the stage's leg).
+* The cascode's L sets K's temperature drift (see the stage's leg). The
+* limited sense stage trips some 160 mV higher at 70 C than at 0 C, so a
+* mismatch between a stage's pull-up and pull-down legs turns into a drift
+* of K. The nfet master and legs are drawn at 32 um2 (W = 8, L = 4) to hold
+* that drift's spread between the two rings under the trim's budget.
 XMPD IBIAS IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPN NC    IBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC NC    NC    NB    VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMND NB    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND NB    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Wire loads (estimates)
 CWPB  IBIAS VSS 10f
@@ -74,7 +78,7 @@ XSP  N     IN    PU    VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  nf=1 ad=0.1218
 * 0.2% from 0 to 70 C (L = 1 gave -0.26% at tt).
 XSN  N     IN    PC    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNC PC    NC    PD    VSS  sky130_fd_pr__nfet_01v8 W=4    L=0.5  nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XMN  PD    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=4    L=2    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMN  PD    NB    VSS   VSS  sky130_fd_pr__nfet_01v8 W=8    L=4    nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
 
 * C_P, 18 um x 18 um
 XCP  N     CB    sky130_fd_pr__cap_mim_m3_1 W=18 L=18

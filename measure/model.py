@@ -3,21 +3,16 @@
 # ============================================================================
 import math
 
-from measure.model_blocks import (BLOCK_TEMPERATURES_C, SETTINGS_MEV, block_runs,
-                                  core_parameters, model_deviation_pct)
+from measure.model_blocks import SETTINGS_MEV, block_runs, core_parameters, model_deviation_pct
 from measure.model_fit import (COLD_C, HOT_C, LONG_WINDOW_CYCLES, count_error_pct, count_ratio,
                                frequency_error_pct, power_dea_mev, ratio_error_pct, window_count,
                                window_current, worst_pct)
 from measure.model_run import (POWER4_SETTING_MEV, POWER4_TEMPERATURES_C, RATIO_SETTING_MEV,
                                WINDOW_CYCLES, model_parameters, model_run)
-from measure.model_transistor import (CHECK_SETTING_MEV, CHECK_TEMPERATURES_C, analog_top,
-                                      check_runs, period_runs, ring_runs)
+from measure.model_transistor import (CHECK_SETTING_MEV, CHECK_TEMPERATURES_C, check_runs,
+                                      period_runs, ring_runs)
 from measure.spice import environment
 from measure.waveform import report
-
-# The system bench builds its deck from analog_top here, and the demo's test
-# reads the block temperatures
-__all__ = ["BLOCK_TEMPERATURES_C", "analog_top", "main"]
 
 POWER4                = 4
 COUNT4_TEMPERATURES_C = (25, 50)

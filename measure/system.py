@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from measure import model, spice
+from measure import model_transistor, spice
 from measure.waveform import (MeasureError, check_pulses, crossings, read_transient,
                               read_values, report)
 
@@ -59,7 +59,7 @@ def deck(header, netlist, name, celsius):
 .include {header}
 .include {netlist}
 
-{model.analog_top()}
+{model_transistor.analog_top()}
 {body}
 .control
 set wr_singlescale

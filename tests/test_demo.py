@@ -3,7 +3,7 @@
 # ============================================================================
 import pytest
 
-from measure import demo, model
+from measure import demo, model_blocks
 
 
 @pytest.mark.parametrize("amperes, text", [
@@ -19,7 +19,7 @@ def test_currents_carry_their_prefix(amperes, text):
 
 def test_block_table_holds_every_setting_and_the_floor():
     values = {f"iout_s{setting}_t{celsius}": 1e-10 * (setting + 1) * (celsius + 1)
-              for setting in range(4) for celsius in model.BLOCK_TEMPERATURES_C}
+              for setting in range(4) for celsius in model_blocks.BLOCK_TEMPERATURES_C}
     values.update({"floor_t50": 0.58e-12, "floor_t70": 4.4e-12})
     lines = demo.block_text(values).splitlines()
     assert lines[0].split() == ["Setting", "0", "C", "25", "C", "50", "C", "70", "C"]
