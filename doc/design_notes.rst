@@ -923,3 +923,84 @@ and with the pin open (only the source's 10 Gohm left). At tt
 (`signoff sim crossings/tally.toml iref_missing --corner tt`), FWIN was
 1390.9 Hz with I_REF and 1391.6 Hz without (+0.05%), and the supply current
 fell from 1.207 uA to 0.098 uA, because the core and the signal ring stop.
+
+9.5 Trim under mismatch
+-----------------------
+
+With the limited stage and the cascodes of section 9.2, the trim bench over
+30 mismatch samples at tt (`signoff sim -j 8 signoff/tally.toml trim
+--corner tt`) missed two rows of the project's own: the worst trimmed error
+was 0.637% (two samples over 0.5%) and its sigma/mean 0.273% (at most
+0.25%), against 0.28% and 0.111% with the unlimited stage. The limited
+stage's trip level moves by about 160 mV from 0 to 70 C, so any mismatch
+between a stage's pull-up leg and its pull-down leg (through XMPN, XMND and
+XMN) moves that ring's K over temperature, and the two rings move apart in
+each sample. The trim, an offset trim at one temperature, cannot see a
+slope. Three attempts were recorded, each on the same 30 samples.
+
+- A sense pfet of L = 1 (trip moving about 120 mV): worst 0.652%,
+  sigma/mean 0.241%.
+- A sense pfet of L = 2: two samples lost an edge at 97 pA and 0 C.
+- Every mirror device but the bias diode at four times the area: the signal
+  ring's first trim run at 214 pA held only one whole period, because the
+  larger gate load on the core's output slows the ring's start.
+- The nfet master and legs alone at four times the area (W = 8, L = 4):
+  worst 0.440%, sigma/mean 0.205%, both met. This one was kept.
+
+With it the ring bench gives K drifts of +0.04% (tt), +0.16% (ss_cold) and
+-0.07% (ff_hot), f/I deviations of 0.68%, 0.54% and 0.75%, the ring_edges
+bench no wrong edge in 30 samples, and the startup bench 0.49 window at
+ss_cold. The trim's design constant g0 was refitted to the typical run's
+g0_run (0.92384 to 0.92652). In one sample the later ring runs of the trim
+bench, 1.95 periods long with 8% to spare on the capacitance from the first
+run, held only one whole period at 90 nA and 70 C, so they now run 2.2
+periods.
+
+9.6 Operating points of the block runs
+--------------------------------------
+
+The check for ngspice's transient-operating-point fallback matched only
+"Transient op started" at the start of a line, while ngspice 45 prints
+"Note: Transient op started", so a fallback passed unseen. The check now
+takes the note's prefix, names the deck and the warning before it, and a
+unit test reads a real ngspice 45 log of that case
+(tests/cases/ngspice_transient_op.log). The core's DC points of the model
+and trim benches now start from a .nodeset of the typical core's nodes at
+25 C, with the gate of each pfet given below VDD and the tail nodes
+following the setting.
+
+Three steps were needed. With the guess and the default reltol, Newton
+converged without stepping but stopped up to 0.2% from the solution, which
+moved the trim at tt from 0.068% to 0.216% and put 7 of 30 trim samples over
+0.5%, so the core decks set reltol=1e-6. With reltol at 1e-6, 1e-5 or 1e-4
+the block deck's second core, which carries the leakage floor at
+femtoamperes, failed source stepping at 0 and 25 C, so the floor moved to a
+deck of its own with the default tolerances (the block runs also fell from
+7 s to 3 s). The trim bench read each ring's bias from a DC point of the
+free-running ring, which is metastable; in one sample every stepping failed
+and the fallback gave NB = 0.315 V where 0.374 V is right. The bias is now
+read at the held initial point of a short transient.
+
+With these changes, on the ring of section 9.1, `signoff sim -j 3
+signoff/tally.toml model --corner tt --samples 30` (signoff's default seeds,
+sample N on seed N) completed the nominal run and all 30 samples in 40 min
+with no fallback, no failed stepping and no gmin stepping in any block deck,
+and `signoff sim -j 1 signoff/tally.toml trim --corner tt --samples 30` ran
+every sample without a fallback, sample 25 included. The run on the final
+ring is given in section 9.8. The fallback of the review (2 of 30 model
+samples failing the DC point at 0 C) did not recur on the ring of section
+9.1 before these changes either, so the run could not show it, only the
+missed check.
+
+9.7 The model out of sample
+---------------------------
+
+The model bench's single file was split by step (model_blocks, model_fit,
+model_transistor and model_run, with model.py as the bench) with unchanged
+deck text and figures. Two rows judge points that neither the fit nor the
+block runs use: the 64-cycle counts at 10, 40 and 60 C at 100 meV, from
+short transistor runs of the same bench, and the model's K(T) I against
+the signal ring alone at 40 nA and 40 C. The check runs last 2.8 periods of
+K(T) I from the ring runs. A first length of 3.2 periods from the ring
+capacitance gave 2.95 real periods at ss_cold and 3.8 at ff_hot. The check
+runs add about 44 s a corner to the model bench.

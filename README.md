@@ -5,7 +5,8 @@ wearable insulin patch, on SKY130 at 1.62 to 1.98 V and 0 to 70 C. A
 subthreshold MOS translinear loop makes a current that follows the Arrhenius
 law, I_OUT = I_REF exp(-dEa/kT). A current-starved ring oscillator turns
 I_OUT into pulses, and a second ring of the same design on a 5 nA reference
-sets the counting window (64 of its cycles). The logic counts the pulses of
+sets the counting window (64 of its cycles). Each ring stage's sense
+inverter is limited from a reference line, so the IP draws under 3 uW. The logic counts the pulses of
 every window, so the controller can judge how far the drug has aged from its
 real temperature history instead of from a fixed expiry date. Two pins set
 dEa to 50, 100, 150 or 200 meV, and five trim pins remove the part's offset
@@ -149,7 +150,7 @@ both end in SIGNOFF PASS (datasheet, section 12).
 
 | Path | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block: dea_string, tl_core, ring, the top level tally_analog, and tally_iso, the transistor view of the isolation cells |
+| ip/ | one SPICE subcircuit a block: dea_string, tl_core, ring (ports IBIAS, LIM, OUT, VDD, VSS, where LIM limits its sense stages), ring_limit (the window ring's limit line from IWIN), the top level tally_analog, and tally_iso, the transistor view of the isolation cells |
 | layout/ | tl_core.py, the klayout.db script that draws the core |
 | rtl/ | tally_digital, the digital top in SystemVerilog, with tally_iso (the kit's isolation cells) and tally_logic (the counting logic) |
 | model/ | tally.va, the Verilog-A model, and its make fragment |
