@@ -98,10 +98,12 @@ the analog part and the logic.
      - reference of the setting string, 0.9 V, at most 1 uA drawn
    * - IREF
      - analog in
-     - 500 nA into the chip, translinear reference and pair tail
+     - 500 nA into the chip, translinear reference and pair tail; its line
+       also limits the signal ring's sense stages (LIM)
    * - IWIN
      - analog in
-     - 5 nA drawn from the window ring's bias diode
+     - 5 nA drawn from the window ring's bias diode; a copy sets the window
+       ring's limit line (ring_limit), so FWIN does not depend on IREF
    * - ISO
      - digital in
      - high while the controller's domain is off or its outputs are not
@@ -242,7 +244,7 @@ block runs at the same corner. The limits are those of the specification.
      - SEL = 1 (100 meV)
      - 98.8
      - 99.3
-     - 99.8
+     - 99.9
      - meV
      - arrhenius, extracted
    * - Apparent dEa
@@ -261,22 +263,22 @@ block runs at the same corner. The limits are those of the specification.
      - at most 3, arrhenius, extracted
    * - Apparent dEa of the count after trim, error
      - 200 meV, T0 at the corner
-     - 0.03
-     - 0.03
-     - 0.12
+     - 0.02
+     - 0.02
+     - 0.10
      - %
      - at most 0.5 (own row), trim, extracted
    * - The same, each of 30 samples
      - 200 meV, T0 = 27 C, tt
      -
-     - 0.28
+     - 0.44
      -
      - %
      - at most 0.5 (own row), trim, extracted
    * - Mismatch of the trimmed dEa, sigma/mean
      - 200 meV, 30 samples, tt
      -
-     - 0.111
+     - 0.205
      -
      - %
      - at most 0.25 (own row), trim, extracted
@@ -303,18 +305,25 @@ block runs at the same corner. The limits are those of the specification.
      - arrhenius, extracted
    * - Ring f/I, mean
      - 30 pA to 100 nA, 0 and 70 C
-     - 0.2714
-     - 0.2760
-     - 0.2859
+     - 0.2697
+     - 0.2741
+     - 0.2835
      - kHz/nA
      - ring, schematic
    * - Ring f/I, deviation from its mean
      - 30 pA (200 pA at 70 C) to 100 nA
-     - 0.93
-     - 1.00
-     - 1.00
+     - 0.54
+     - 0.68
+     - 0.75
      - %
-     - at most 8, ring, schematic
+     - at most 8, and at most 2 (own row), ring, schematic
+   * - Ring f/I at 70 C over f/I at 0 C, minus 1
+     - 5 nA
+     - -0.07
+     - +0.04
+     - +0.16
+     - %
+     - -0.2 to 0.2 (own row), ring, schematic
    * - Extra ring output edges with 1 mV supply ripple
      - 79 pA, 100 kHz ripple
      - 0
@@ -331,9 +340,9 @@ block runs at the same corner. The limits are those of the specification.
      - at most 0 (own row), ring_edges, schematic
    * - FWIN frequency
      - IWIN = 5 nA, 200 meV
-     - 1379
-     - 1411
-     - 1466
+     - 1370
+     - 1397
+     - 1449
      - Hz
      - startup, schematic
    * - Window count, WLEN = 0
@@ -345,16 +354,16 @@ block runs at the same corner. The limits are those of the specification.
      - at least 40, system, extracted
    * - Window count, WLEN = 0
      - 100 meV, 70 C
-     - 221
-     - 227
-     - 232
+     - 220
+     - 226
+     - 231
      - counts
      - system, extracted
    * - Window count ratio, 70 C over 0 C
      - 100 meV, WLEN = 0
-     - 2.34
-     - 2.36
-     - 2.38
+     - 2.33
+     - 2.35
+     - 2.37
      -
      - 2.0 to 2.8, system, extracted
    * - ACC against the first COUNT
@@ -366,25 +375,39 @@ block runs at the same corner. The limits are those of the specification.
      - at most 0, system, extracted
    * - Model against transistors, period ratio
      - 100 meV, 0 and 70 C
-     - 0.24
-     - 0.25
-     - 0.26
+     - 0.03
+     - 0.04
+     - 0.10
      - %
      - at most 5, model, model and extracted
-   * - Model against transistors, 64-cycle counts
+   * - Model against transistor period ratio, 64-cycle counts at the fit's temperatures
      - 100 meV, 0 and 70 C
-     - 0.44
-     - 0.46
-     - 0.47
+     - 0.35
+     - 0.35
+     - 0.38
      - %
      - at most 2 (own row), model, model and extracted
-   * - Model against transistors, 4096-cycle counts
+   * - Model against transistor period ratio, 4096-cycle counts at the fit's temperatures
      - 200 meV, 25 and 50 C
-     - 0.52
-     - 0.58
-     - 0.58
+     - 0.25
+     - 0.33
+     - 0.45
      - %
      - at most 2 (own row), model, model and extracted
+   * - Model against transistors, 64-cycle counts outside the fit
+     - 100 meV, 10, 40 and 60 C
+     - 0.25
+     - 0.26
+     - 0.28
+     - %
+     - at most 2 (own row), model, model and extracted
+   * - Model against transistors, ring frequency outside the fit
+     - signal ring alone, 40 nA, 40 C
+     - 0.004
+     - 0.06
+     - 0.15
+     - %
+     - at most 2 (own row), model, model and schematic
    * - Apparent dEa of ACC at power 4
      - 200 meV, WLEN = 3
      - 796.2
@@ -395,10 +418,17 @@ block runs at the same corner. The limits are those of the specification.
    * - Supply power, analog blocks and buffers
      - 50 meV, 1.8 V, 27 C, tt
      -
-     - 5.58
+     - 2.85
      -
      - uW
-     - at most 15, power, extracted
+     - at most 15, and at most 3 (own row), power, extracted
+   * - The same at each corner's own supply and temperature
+     - 50 meV
+     - 2.30
+     - 2.85
+     - 4.25
+     - uW
+     - printed, power, extracted
    * - Logic power (estimate)
      - FWIN 1.4 kHz, FSIG 20 kHz, tt Liberty
      -
@@ -424,7 +454,7 @@ block runs at the same corner. The limits are those of the specification.
      - 200 meV, 100 us ramp
      - 0.05
      - 0.18
-     - 0.50
+     - 0.49
      - windows
      - at most 1, startup, extracted
 
@@ -436,7 +466,9 @@ the fast corner with a 5% derate (section 8).
 
 The supply power is dominated by the references and bias legs. Each ring
 stage's sense inverter is limited to about 112 nA from the ring's LIM line,
-so its crowbar current no longer grows with the ring's rate. The table below
+so its crowbar current is bounded by the limit rather than by the
+inverter's own strength (0.85 uA a ring before, tally design notes, section 9.1).
+The table below
 gives one ring's supply current by part at the window ring's bias (5 nA) and
 at the signal ring's bias in row 6's conditions (72 nA), from the ring bench
 of the same run at tt and 27 C. The ring bench feeds LIM from a copy of the
@@ -447,15 +479,33 @@ holds junction leakage.
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Part (three stages)
+   * - Part (three stages), supply current in nA
      - 5 nA
      - 72 nA
-@PARTS@
+   * - Bias legs and mirrors
+     - 15.0
+     - 215.2
+   * - Sense inverters
+     - 72.1
+     - 72.4
+   * - Drive inverters
+     - 11.1
+     - 26.9
+   * - Output buffer
+     - 0.06
+     - 0.72
+   * - Total (ring's supply ammeter)
+     - 98.2
+     - 313.6
 
 The supply power at each corner's own supply and temperature, from the power
-bench of the same run, is @POWERS@.
+bench of the same run, is 2.30 uW at ss_cold (1.62 V, 0 C) and 4.25 uW at
+ff_hot (1.98 V, 70 C). At ff_hot the drive inverters draw about as much as
+the sense inverters (91 and 118 nA at 5 nA, 188 and 119 nA at 72 nA),
+because their input slews slowly through their conduction window.
 
-The curves below come from the same run. The first gives I_OUT against 1/kT
+The curves below come from `signoff run signoff/tally.toml --release` on the
+same sources, which gives the same figures. The first gives I_OUT against 1/kT
 at the four settings and three corners, the second the ring's f/I against its
 bias current at 0 and 70 C.
 
@@ -781,7 +831,7 @@ there, so every non-zero COUNT covers a whole window. When the third FSIG edge
 after the release comes before FWIN edge 4, the window from edge 6 counts,
 and the first strobe comes 72, 89 or 123 FWIN cycles after the release at
 power 1, 2 or 4 (logic bench of `signoff run signoff/tally.toml`). I_OUT
-settles within @SETTLE@ of a 64-cycle window of the supply ramp at 200 meV
+settles within 0.49 of a 64-cycle window of the supply ramp at 200 meV
 (startup bench, section 4). The first count after power-up includes that
 settling unless RST_N is released one window after the ramp. A signal ring
 that stops after it has run gives windows of COUNT 0.
@@ -813,7 +863,7 @@ The window's real length is L / (K I_WIN), where K is the rings' f/I, so ACC
 per unit of real time is proportional to K I_WIN times the count to the
 power n. Any temperature coefficient of K or of I_WIN therefore adds its own
 apparent activation energy to ACC, about 1.15 meV for each percent that the
-product moves from 0 to 70 C, at every power. K moves by @KDRIFT@ from 0 to
+product moves from 0 to 70 C, at every power. K moves by -0.07% to +0.16% from 0 to
 70 C at 5 nA (ring bench, section 4). IWIN must come from a reference whose
 temperature coefficient the application can accept on that scale, because
 the IP cannot tell it from the drug's own.
@@ -823,7 +873,7 @@ the IP cannot tell it from the drug's own.
 
 COUNT changes at the window edge and ACC after the multiplier. COUNT_VALID
 is raised one FWIN cycle after both have been updated and stays high for one
-FWIN cycle (@STROBE@ ms at IWIN = 5 nA, from FWIN in the startup bench),
+FWIN cycle (0.690 to 0.730 ms at IWIN = 5 nA, from FWIN in the startup bench),
 while COUNT, ACC and ACC_OVF
 are stable. The controller synchronises COUNT_VALID to its own clock and
 reads within the strobe. The strobe delay from the window edge is given
@@ -971,8 +1021,8 @@ The fill time is the time for ACC to reach 2^96 - 1 with a steady signal.
 The shift makes it the same at every WLEN. It is shortest at the 50 meV
 setting, where the counts are largest. The table below takes I_OUT from the
 arrhenius bench (`signoff run signoff/tally.toml`, tt and ff_hot, 50 meV) and
-an FWIN period of 0.672 ms (the fastest window ring, 1488 Hz at ff_hot in the
-startup bench). The mean term of a steady count and the fill time come from
+an FWIN period of 0.690 ms (the fastest window ring, 1449 Hz at ff_hot in the
+startup bench of the same run). The mean term of a steady count and the fill time come from
 the functions in benches/logic/fill_time.py.
 
 .. list-table::
@@ -985,16 +1035,16 @@ the functions in benches/logic/fill_time.py.
      - Power 4
    * - 25 C, tt (935 counts in 64 cycles)
      - 1.2e17 years
-     - 1.9e12 years
-     - 538 years
+     - 2.0e12 years
+     - 554 years
    * - 70 C, tt (1209 counts in 64 cycles)
-     - 8.9e16 years
+     - 9.2e16 years
      - 1.2e12 years
-     - 193 years
+     - 198 years
    * - 70 C, ff_hot (1248 counts in 64 cycles)
-     - 8.7e16 years
+     - 8.9e16 years
      - 1.1e12 years
-     - 170 years
+     - 174 years
 
 At the higher settings the counts are smaller and the fill times longer by
 the ratio of the counts raised to the power n (at 100 meV and 70 C about
@@ -1090,10 +1140,15 @@ at 0 and 70 C, 200 meV at 25 and 50 C), and the window ring runs alone on
 the bench's window reference. The locked agreement row compares the period
 ratio of these runs with the model's count ratio at 0 and 70 C, the two
 temperatures of the fit, so it says little on its own. Two rows of the
-project's own judge figures that the fit did not use: the absolute 64-cycle
-counts at 0 and 70 C, 100 meV, and the 4096-cycle counts at 25 and 50 C,
-200 meV, each at most 2% from the transistor runs. The table gives the fitted
-parameters and the results (model bench in `signoff run signoff/tally.toml`).
+project's own compare the absolute counts with the transistors' period
+ratio at the fit's own temperatures (the 64-cycle counts at 0 and 70 C,
+100 meV, and the 4096-cycle counts at 25 and 50 C, 200 meV). Both rings share
+K(T), so K cancels in these counts. Two more rows judge the model where
+neither the fit nor the block runs were made: the 64-cycle counts at 10, 40
+and 60 C, 100 meV, against short transistor runs of the same bench, and the
+model's ring frequency K(T) I against the signal ring alone at 40 nA and
+40 C. Each is at most 2%. The table gives the fitted parameters and the
+results (model bench in `signoff run signoff/tally.toml`).
 
 .. list-table::
    :header-rows: 1
@@ -1116,9 +1171,9 @@ parameters and the results (model bench in `signoff run signoff/tally.toml`).
      - 0.0036, 0.36%
      - 0.0038, 0.38%
    * - K at 0 C and 70 C (Hz/nA)
-     - 275.7, 275.8
-     - 271.1, 271.2
-     - 285.7, 285.6
+     - 274.4, 274.5
+     - 269.8, 270.2
+     - 284.0, 283.7
    * - I_WIN of the model at 0 C and 70 C (nA)
      - 5.084, 5.098
      - 5.065, 5.079
@@ -1128,29 +1183,45 @@ parameters and the results (model bench in `signoff run signoff/tally.toml`).
      - 4.38, 0.969
      - 4.41, 0.965
    * - Period ratio, transistors and model
-     - 2.3642, 2.3583
-     - 2.3749, 2.3693
-     - 2.3541, 2.3480
+     - 2.3592, 2.3583
+     - 2.3717, 2.3693
+     - 2.3474, 2.3480
    * - Ratio error (at most 5%)
-     - 0.25%
-     - 0.24%
-     - 0.26%
-   * - 64-cycle counts at 0 and 70 C, transistors
-     - 95.74, 226.36
-     - 93.01, 220.88
-     - 98.49, 231.85
+     - 0.04%
+     - 0.10%
+     - 0.03%
+   * - 64-cycle counts at 0 and 70 C, transistor period ratio
+     - 95.84, 226.11
+     - 93.01, 220.60
+     - 98.68, 231.64
    * - 64-cycle counts, model error (at most 2%)
-     - -0.21%, -0.46%
-     - -0.24%, -0.47%
-     - -0.18%, -0.44%
-   * - 4096-cycle counts at 25 and 50 C, 200 meV, transistors
-     - 162.65, 297.58
-     - 159.69, 292.36
-     - 165.82, 302.99
+     - -0.31%, -0.35%
+     - -0.24%, -0.35%
+     - -0.38%, -0.36%
+   * - 4096-cycle counts at 25 and 50 C, 200 meV, transistor period ratio
+     - 163.52, 299.03
+     - 160.41, 293.56
+     - 166.84, 304.85
    * - 4096-cycle counts, model error (at most 2%)
-     - +0.58%, +0.16%
-     - +0.57%, +0.16%
-     - +0.52%, +0.16%
+     - +0.04%, -0.33%
+     - +0.12%, -0.25%
+     - -0.09%, -0.45%
+   * - 64-cycle counts at 10, 40 and 60 C, outside the fit, transistors
+     - 111.02, 163.69, 204.31
+     - 107.83, 159.35, 199.19
+     - 114.22, 168.02, 209.43
+   * - The same, model error (at most 2%)
+     - -0.16%, -0.11%, -0.26%
+     - -0.09%, -0.07%, -0.25%
+     - -0.23%, -0.15%, -0.28%
+   * - Signal ring alone at 40 nA and 40 C, transistors and model (Hz)
+     - 10972, 10979
+     - 10802, 10802
+     - 11338, 11355
+   * - The same, model error (at most 2%)
+     - +0.06%
+     - -0.004%
+     - +0.15%
    * - Counts at 200 meV, WLEN = 3, 0, 25, 50, 70 C
      - 80, 163, 298, 452
      - 78, 160, 292, 444
@@ -1249,7 +1320,9 @@ paper's sections are cited by number.
        mirrors, and a 20 fF capacitor from each drive output back to its
        node, whose kick gives every stage hysteresis, so that a slow node
        near its threshold cannot chatter or give a runt under mismatch
-       (f/I within 1.0% over 30 pA to 100 nA)
+       (f/I within 0.75% over 30 pA to 100 nA); each sense inverter's
+       pull-down is limited to about 110 nA from a reference line, so that
+       its crowbar current stays bounded at every rate
    * - Time base
      - a counter of a ring on a temperature-independent reference current
        (section 3.4)
@@ -1280,23 +1353,27 @@ paper's sections are cited by number.
 
 `bash .ci/run` builds everything from source and runs `make test`: the unit
 tests of the measurement scripts, then `signoff run` on each configuration in
-signoff/. On a clean clone of the final sources `make test` took 16 min 50 s
-on 8 cores and 114 CPU minutes, and both configurations ended in SIGNOFF PASS
-(the time of each bench is in tally design notes, section 8.7). In that clone
-after it, `signoff run signoff/tl_core.toml --release` and
+signoff/. On a clean clone of the final circuits, benches and configurations
+`make test` took 28 min 36 s on 8 cores and 176 CPU minutes, and both
+configurations ended in SIGNOFF PASS (the time of each bench is in tally
+design notes, section 9.9). In that clone after it, `signoff run signoff/tl_core.toml --release` and
 `signoff run signoff/tally.toml --release` (the release bars, with no
 sign-off item open) both ended in SIGNOFF PASS. signoff/tally.toml holds
 every row of the specification at the three corners with the translinear
 core on its drawn layout, the project's own rows (ring chatter, ring edges
-over 30 mismatch samples, string current, ACC against the first COUNT, the
-model's counts at 0, 25, 50 and 70 C, the trim at every corner and over 30
-mismatch samples, the retention rows at every corner and the isolation cells
-placed by the flow) and five planted faults: MF's gate tied to X (caught by
-the dEa row), the 200 meV mux input wired to the 150 meV tap (caught by the
-dEa row, and moving the model's dEa' from 199.6 to 149.8 meV), the string's
-trim pins listed in reverse order (caught by the trim row, 2.6% at tt), an
-accumulator that wraps instead of saturating (caught by the logic bench), and
-the isolation of RST_N removed (caught by the retention bench's strobe row).
+over 30 mismatch samples, f/I within 2%, K's drift from 0 to 70 C, supply
+power at most 3 uW, string current, ACC against the first COUNT, the
+model's counts at 0, 25, 50 and 70 C and out of sample at 10, 40 and 60 C,
+the model's ring frequency out of sample, the trim at every corner and over
+30 mismatch samples, the retention rows at every corner and the isolation
+cells placed by the flow) and six planted faults: MF's gate tied to X
+(caught by the dEa row), the 200 meV mux input wired to the 150 meV tap
+(caught by the dEa row, and moving the model's dEa' from 199.6 to
+149.8 meV), the string's trim pins listed in reverse order (caught by the
+trim row, 2.5% at tt), an accumulator that wraps instead of saturating
+(caught by the logic bench), the isolation of RST_N removed (caught by the
+retention bench's strobe row), and the sense stages' limit device drawn ten
+times wide (caught by the power row, 4.00 uW at tt).
 signoff/tl_core.toml holds the drawn core alone, with DRC, LVS, its
 linearity row and a layout fault (MB's source on VSS, caught by LVS). The
 benches of the blocks were also run once at the crossings of the ranges (ss
@@ -1306,7 +1383,9 @@ shorter than a period, so that an edge that the simulator flips cannot pass
 as a count, and every command bench fails a run whose operating point falls
 back to a transient run.
 
-The following were not run: mismatch on the system and model benches, the
+The model bench was run once over 30 mismatch samples at tt outside CI,
+with no operating point falling back (tally design notes, section 9.8).
+The following were not run: mismatch on the system bench, the
 storage history at corners other than tt, a transistor-level run of the
 power-of-2 and power-of-4 modes, whose arithmetic is checked by the logic
 bench and whose apparent dEa is taken on the model, and the whole CI run on

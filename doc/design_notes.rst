@@ -1004,3 +1004,106 @@ the signal ring alone at 40 nA and 40 C. The check runs last 2.8 periods of
 K(T) I from the ring runs. A first length of 3.2 periods from the ring
 capacitance gave 2.95 real periods at ss_cold and 3.8 at ff_hot. The check
 runs add about 44 s a corner to the model bench.
+
+9.8 Model bench under mismatch on the final ring
+------------------------------------------------
+
+`signoff sim -j 8 signoff/tally.toml model --corner tt --samples 30`, on the
+final ring and with signoff's default seeds, completed the nominal run and
+all 30 samples in 13 min 4 s, with no operating point falling back to a
+transient run in any log and every model row met in the nominal run. Across
+the samples the model's absolute counts differed from the sample's
+transistors by -8.7% to +7.3% at 0 C, 100 meV, because the model gives both
+rings one K(T), fitted from one ring, while in each sample the two rings'
+K differ by a few percent. No row judges the model per sample, and the
+model with a K of each ring stands in signoff/pending.
+
+9.9 Bench times of the whole CI run
+-----------------------------------
+
+One `bash .ci/run` on a clean clone of the sources with the limited sense
+stage, with CI=true, an empty HOME and nothing else running, took 28 min
+36 s (1716 s) for `make test` on 8 cores. The unit tests (496) took 100 s,
+the spec check of `signoff run signoff/tally.toml` 1396 s, its six planted
+faults 204 s, and `signoff run signoff/tl_core.toml` under 10 s. `make test`
+used 10,442 s of user and 112 s of system CPU time (176 CPU minutes). The
+table gives each bench run's wall time from the run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system (two processes)
+     - 1036 s
+     - 1030 s
+     - 1385 s
+   * - startup
+     - 601 s
+     - 486 s
+     - 646 s
+   * - flow (no corners)
+     - 548 s
+     -
+     -
+   * - model
+     - 283 s
+     - 283 s
+     - 314 s
+   * - power
+     - 284 s
+     - 202 s
+     - 281 s
+   * - ring
+     - 132 s
+     - 119 s
+     - 155 s
+   * - chatter
+     - 127 s
+     - 112 s
+     - 137 s
+   * - retention (two processes)
+     - 30 s
+     - 28 s
+     - 28 s
+   * - trim
+     - 29 s
+     - 22 s
+     - 25 s
+   * - trim (30 mismatch samples at tt, all runs)
+     - 953 s
+     -
+     -
+   * - ring_edges (30 mismatch samples at tt, all runs)
+     - 402 s
+     -
+     -
+   * - logic (no corners)
+     - 56 s
+     -
+     -
+   * - arrhenius, step, string
+     - 2 to 6 s
+     - 2 to 5 s
+     - 2 to 3 s
+
+The limited sense stage made every whole-circuit bench slower. On a 6 ms
+piece of the system bench's 70 C deck at ff_hot, run alone in ngspice, the
+new ring took 87,057 time points and 137 s against 34,630 and 79 s for the
+unlimited ring (43,336 and 88 s against 31,885 and 70 s at tt). Near its
+trip the limited sense output moves slowly for microseconds before the
+drive inverter switches and C_F completes the edge, and the step control
+follows it. The longest run, the system bench's 70 C transient at ff_hot,
+took 1385 s, past half of signoff's 30-minute limit, and the power bench
+now runs at every corner for its printed row. A drive inverter whose
+pull-down is limited from LIM at four times the sense limit cut the same
+piece to 67,505 time points and 107 s (the drive limited at the sense limit
+itself took 149 s). In the ring bench (`signoff sim signoff/tally.toml ring
+--corner tt` and `--corner ff_hot` on a copy so altered) it kept f/I within
+0.88% and 0.76% and K's drift at +0.02% and -0.07%, and cut the drive
+inverters' share at ff_hot from 91 and 188 nA to 12 and 22 nA at 5 and
+72 nA, while the buffer's rose from 0.5 and 3.8 nA to 1.6 and 21 nA. It was
+not carried into this change, because its trim, edge and whole-circuit runs
+were not made, and the aim stands in signoff/pending.

@@ -348,7 +348,7 @@ will cover it where its part is not built yet.
      - the 2% f/I goal holds only by cancellation
      - The plan budgets both.
      - closed: the limited stage's IP draws 2.85 uW at tt in row 6's
-       conditions (row power_own), and f/I deviates at most 1.17% from its
+       conditions (row power_own), and f/I deviates at most 0.75% from its
        mean at every corner (row ring_linearity_own)
    * - R19
      - With ISO high at the first power-up, the flops come up in random states
@@ -383,20 +383,31 @@ run that closes each.
        0 C failed, and ngspice's transient fallback landed on a wrong state
        (I_OUT 455 nA where 0.87 nA is right).
      - one sample in 15 fails, or carries a wrong current into the fit
-     - V11_FIX
-     - V11_COVER
+     - The core's DC points start from a .nodeset of the typical core with
+       reltol=1e-6, the leakage floor has its own deck, the trim reads each
+       ring's bias at a held initial point, and the fallback check reads
+       ngspice 45's own wording.
+     - closed: model bench over 30 samples at tt, every run without a
+       fallback (tally design notes, sections 9.6 and 9.8); trim rows over
+       30 samples in CI; tests/test_spice.py on a real ngspice 45 log with
+       the fallback
    * - V12
      - Both rings share K(T), so K cancels in every count that the model
        rows compare, at the temperatures of the fit's own block runs.
      - a wrong ring constant passes every model row
-     - V12_FIX
-     - V12_COVER
+     - Rows on counts at 10, 40 and 60 C (100 meV) from transistor runs of the
+       same bench, and on the model's K(T) I against the signal ring at
+       40 nA and 40 C; the present rows are described as period ratios at
+       the fit's temperatures.
+     - closed: rows model_counts_out and model_ring_out at every corner
    * - V13
      - The datasheet's start-up, strobe and fill-time figures did not come
        from the runs that they named.
      - low
      - Each figure is taken from the run that it names.
-     - V13_COVER
+     - closed: the datasheet's start-up figure, strobe length and the fill
+       time's FWIN period are taken from the startup bench of the run that
+       the datasheet names
    * - V14
      - The README said that signoff/pending lists only parts not built yet.
      - low
@@ -408,9 +419,9 @@ run that closes each.
      - the f/I goal fails over half the range
      - The limit is at least 100 nA (about 112 nA from the reference line,
        about 107 nA from IWIN).
-     - closed: f/I deviation 1.10%, 0.96% and 1.17% at tt, ss_cold and
-       ff_hot (row ring_linearity_own); K drift from 0 to 70 C +0.03%,
-       +0.15% and -0.07% (row ring_k_drift)
+     - closed: f/I deviation 0.68%, 0.54% and 0.75% at tt, ss_cold and
+       ff_hot (row ring_linearity_own); K drift from 0 to 70 C +0.04%,
+       +0.16% and -0.07% (row ring_k_drift)
    * - R21
      - The drive inverters conduct through much of each slow sense edge and
        were left out of the power share.

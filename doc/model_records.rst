@@ -297,7 +297,9 @@ made.
 
 The figures of this section and of section 2.5 come from the model bench in
 one `bash .ci/run` on a clean clone (`signoff run signoff/tally.toml`), with
-the ring's hysteretic stages. The table gives the figures and the counts
+the ring's hysteretic stages. That run came before the ring's current-limited
+sense stage and before the two rows out of sample, whose figures with the
+limited stage are in the tally datasheet, section 9. The table gives the figures and the counts
 behind them.
 
 .. list-table::

@@ -57,16 +57,22 @@ at the same corner, and "RTL" and "routed" the logic.
 | 2 | apparent dEa, 200 meV, before trim | 170 to 230 meV | 199.3 meV (199.3 to 199.8) | ff_hot | extracted |
 | 3 | mismatch sigma/mean of dEa, 30 samples | at most 3% | 0.57% | tt | extracted |
 | 3 | the same on the schematic core | at most 3% | 0.60% | tt | schematic |
-| 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 1.00% (0.93 to 1.00) | tt | schematic |
-| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.34 (2.34 to 2.38) | ff_hot | extracted |
+| 4 | f/I deviation from its mean, 30 pA (200 pA at 70 C) to 100 nA | at most 8% | 0.75% (0.54 to 0.75) | ff_hot | schematic |
+| ring, own | the same, with the current-limited sense stage | at most 2% | 0.75% (0.54 to 0.75) | ff_hot | schematic |
+| ring K | f/I at 70 C over f/I at 0 C at 5 nA, minus 1 | -0.2 to 0.2% | +0.16% (-0.07 to +0.16) | ss_cold | schematic |
+| 5 | window count ratio 70 C / 0 C, 100 meV | 2.0 to 2.8 | 2.33 (2.33 to 2.37) | ff_hot | extracted |
 | 5 | window count at 0 C, 100 meV | at least 40 | 93 | ss_cold | extracted |
-| 5 | the same two rows at tt alone | as above | 2.36 and 96 | tt | extracted |
-| 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 5.58 uW | tt | extracted |
+| 5 | the same two rows at tt alone | as above | 2.35 and 96 | tt | extracted |
+| 6 | supply power, 50 meV, analog blocks and buffers | at most 15 uW | 2.85 uW | tt | extracted |
+| power, own | the same, row of the project's own | at most 3 uW | 2.85 uW | tt | extracted |
+| power, printed | the same at each corner's own supply and temperature | none | 4.25 uW (2.30 to 4.25) | ff_hot | extracted |
 | stability | I_OUT overshoot after a 5% step of I_REF | at most 10% | 3.7% (1.6 to 3.7) | ss_cold | extracted |
-| start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.50 window | ss_cold | extracted |
-| model | model against transistor ring periods, count ratio of row 5 at the fit's temperatures | at most 5% | 0.26% (0.24 to 0.26) | ff_hot | model, extracted |
-| model counts | model against transistor ring periods, 64-cycle counts at 0 and 70 C, 100 meV | at most 2% | 0.47% (0.44 to 0.47) | ss_cold | model, extracted |
-| model counts, 4096 | the same, 4096-cycle counts at 25 and 50 C, 200 meV | at most 2% | 0.58% (0.52 to 0.58) | tt | model, extracted |
+| start-up | settling of I_OUT from the supply ramp, 200 meV | at most 1 window | 0.49 window | ss_cold | extracted |
+| model | model against transistor ring periods, count ratio of row 5 at the fit's temperatures | at most 5% | 0.10% (0.03 to 0.10) | ss_cold | model, extracted |
+| model counts | model against the transistor period ratio, 64-cycle counts at the fit's temperatures (0 and 70 C, 100 meV) | at most 2% | 0.38% (0.35 to 0.38) | ff_hot | model, extracted |
+| model counts, 4096 | the same, 4096-cycle counts at the fit's temperatures (25 and 50 C, 200 meV) | at most 2% | 0.45% (0.25 to 0.45) | ff_hot | model, extracted |
+| model, out of sample | the same, 64-cycle counts at 10, 40 and 60 C, 100 meV, outside the fit and its block runs | at most 2% | 0.28% (0.25 to 0.28) | ff_hot | model, extracted |
+| model ring, out of sample | model's K(T) I against the signal ring alone at 40 nA and 40 C | at most 2% | 0.15% (0.004 to 0.15) | ff_hot | model, schematic |
 | model, stretch | apparent dEa of the power-of-4 mode, 200 meV, 4096-cycle windows | 720 to 880 meV | 796.2 meV (796.2 to 802.5) | ff_hot | model |
 | logic | failed checks of the logic bench around the model's rates, with the isolation cells' models | 0 | 0 of 2288 | | RTL |
 | logic | unknown outputs after reset in Icarus | 0 | 0 | | RTL |
@@ -76,9 +82,9 @@ at the same corner, and "RTL" and "routed" the logic.
 | chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner | schematic |
 | ring edges | extra or missing ring output edges at 30 and 100 pA, 0 C, 30 mismatch samples | 0 | 0 in every sample | tt | schematic |
 | string | current drawn from VREF, worst setting | at most 1 uA | 0.855 uA | ff_hot | schematic |
-| trim | apparent dEa of the count from 0 to 70 C after the trim at the corner's temperature, error against 200 meV | at most 0.5% | 0.12% (0.03 to 0.12) | ss_cold | extracted |
-| trim, samples | the same in each of 30 mismatch samples | at most 0.5% | 0.28% | tt | extracted |
-| trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.111% (0.571% untrimmed) | tt | extracted |
+| trim | apparent dEa of the count from 0 to 70 C after the trim at the corner's temperature, error against 200 meV | at most 0.5% | 0.10% (0.02 to 0.10) | ss_cold | extracted |
+| trim, samples | the same in each of 30 mismatch samples | at most 0.5% | 0.44% | tt | extracted |
+| trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.205% (0.568% untrimmed) | tt | extracted |
 | accumulator | ACC against the first valid COUNT, power 1, 0 and 70 C | 0 | 0 | every corner | extracted |
 | retention | first strobe after a controller power-down against an undisturbed run | at most 1 FWIN cycle | 0 | every corner | isolation cells on transistors, RTL |
 | retention | COUNT and ACC readings at that strobe that differ | 0 | 0 | every corner | isolation cells on transistors, RTL |
@@ -94,19 +100,24 @@ is estimated at 0.135 uW (flow bench, tt Liberty). The planted faults are
 caught: MF's gate on X moves dEa to 220.9 to 241.5 meV, the 200 meV mux
 input wired to the 150 meV tap moves it to about 150 meV (and the model's
 dEa' from 199.6 to 149.8 meV), the trim pins listed in reverse order leave a
-trimmed error of 2.6% at tt, an accumulator that wraps fails the logic
+trimmed error of 2.5% at tt, the sense stages' limit device drawn ten times
+wide raises the power to 4.00 uW at tt, an accumulator that wraps fails the logic
 bench, the reset isolation cell's SLEEP tied to VSS delays the first strobe after a
 controller power-down by 25 to 26 FWIN cycles, and MB's source strapped to
 VSS in the layout fails LVS. The block
 benches at the crossings of the ranges (ss, 0 C, 1.62 V with low passives,
 and ff, 70 C, 1.62 V with high passives) meet every row, as recorded in
 doc/crossings.rst from `make crossings`. Both configurations end in SIGNOFF
-PASS. signoff/pending lists two open items, each with its reason and best
-figure: system_isolation (the whole-circuit system bench drives the string
-and the logic without the isolation cells on transistors, because they would
-make its longest run 1.6 times slower; the retention bench holds them) and
-ci_slow_machine (the longest bench run, estimated at 32 minutes on a slower
-machine of the same kind, against an aim of about 12; not measured there).
+PASS. signoff/pending lists three open items, each with its reason and best
+figure, none of them a row of the specification: system_isolation (the
+whole-circuit system bench drives the string and the logic without the
+isolation cells on transistors, because they would make its longest run 1.6
+times slower; the retention bench holds them), ci_slow_machine (the longest
+bench run took 1385 s here, past half of signoff's 30-minute limit, and is
+estimated at 55 minutes on a slower machine of the same kind, against an aim
+of about 12; not measured there) and model_ring_mismatch (the model gives
+both rings one K(T), so in mismatch samples its absolute counts differ from
+the transistors' by up to 9%; a K of each ring is not built).
 
 ## Drawn core
 
