@@ -7,29 +7,13 @@ import subprocess
 
 import pytest
 
+from arrhenius_law import DEA, ELEAK, GAIN, I_REF, ILEAK, floor, inverse_kt, signal
 from measure import model_run
 from measure.model_transistor import CHECK_SETTING_MEV
 from measure.spice import Deck, run_decks
 from measure.waveform import read_values
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BOLTZMANN_EV = 8.617333262e-5
-I_REF = 500e-9
-
-
-def inverse_kt(celsius):
-    return 1 / (BOLTZMANN_EV * (celsius + 273.15))
-
-
-def signal(celsius, dea, gain):
-    return gain * I_REF * math.exp(-dea * inverse_kt(celsius))
-
-
-def floor(celsius, ileak, eleak):
-    return ileak * math.exp(-eleak * (inverse_kt(celsius) - inverse_kt(70)))
-
-
-DEA, GAIN, ILEAK, ELEAK = 0.2, 0.93, 20e-12, 0.95
 
 
 # ----------------------------------------------------------------------------
