@@ -263,22 +263,22 @@ block runs at the same corner. The limits are those of the specification.
      - at most 3, arrhenius, extracted
    * - Apparent dEa of the count after trim, error
      - 200 meV, T0 at the corner
-     - 0.02
-     - 0.02
-     - 0.10
+     - 0.05
+     - 0.05
+     - 0.20
      - %
      - at most 0.5 (own row), trim, extracted
    * - The same, each of 30 samples
      - 200 meV, T0 = 27 C, tt
      -
-     - 0.44
+     - 0.42
      -
      - %
      - at most 0.5 (own row), trim, extracted
    * - Mismatch of the trimmed dEa, sigma/mean
      - 200 meV, 30 samples, tt
      -
-     - 0.205
+     - 0.195
      -
      - %
      - at most 0.25 (own row), trim, extracted
@@ -691,14 +691,16 @@ controller. The procedure is:
 1. Set SEL = 3 (200 meV), WLEN = 3 (4096 FWIN cycles), NPOW = 0 and
    TRIM = 16, and release RST_N.
 2. Discard the first strobe, then sum COUNT over the next 16 windows (65,536
-   FWIN cycles, about 46 s). The sum N is about 1,250 at 0 C, 2,740 at 27 C
-   and 7,300 at 70 C.
+   FWIN cycles, about 48 s). The sum N is about 1,280 at 0 C, 2,810 at 27 C
+   and 7,520 at 70 C.
 3. Compute the one-temperature dEa, E1 = kT0 ln(W g0 (I_REF / I_WIN) / N),
-   with W = 65,536, g0 = 0.92384 and I_REF / I_WIN = 100.
-4. Compute the offset 1.0004 E1 - 200 meV and the code
+   with W = 65,536, g0 = 0.95550 and I_REF / I_WIN = 100 (the ratio of the
+   currents that flow at the pins; an error in it enters E1 as kT0 times its
+   natural log).
+4. Compute the offset 1.0003 E1 - 200 meV and the code
    16 - round(offset / 0.4 meV), limited to 0 to 31, and write it to TRIM.
 
-g0 and the ratio 1.0004 of the count's slope over 0 to 70 C to the
+g0 and the ratio 1.0003 of the count's slope over 0 to 70 C to the
 one-temperature estimate are design constants. They were fixed once from
 the untrimmed counts of the typical, nominal part (figures g0_run and
 slope_ratio_run of the trim bench at tt), and no value depends on the part
@@ -707,15 +709,17 @@ or the corner.
 The trim bench runs the procedure on transistors. It reads I_OUT of the
 string and the core at their operating point, with the signal ring's bias
 network as load, and the periods of both rings, the signal ring on that
-current and the window ring on the bench's window reference. The count is
-the number of signal periods in 65,536 window periods. With the code set, it
-takes the apparent dEa of the count from the ring periods at 0 and 70 C.
-T0 is the corner's own temperature, so the trim is exercised at 0, 27 and
-70 C. On the same ring run at 200 meV and 0 C, the signal ring on the core
-and on the bench current gave periods within 0.004% of each other (design
-notes, section 7.3). The figures are given below
-(`signoff run signoff/tally.toml`, bench trim). The limits are the
-project's own.
+current and the window ring on a reference that delivers 5 nA at the pin.
+That reference is an ideal sink with 10 Gohm across it, whose ideal part the
+bench sets at each temperature so that 5 nA flows at the pin voltage; the
+bench prints the pin current averaged over the ring's whole periods. The
+count is the number of signal periods in 65,536 window periods. With the
+code set, it takes the apparent dEa of the count from the ring periods at 0
+and 70 C. T0 is the corner's own temperature, so the trim is exercised at 0,
+27 and 70 C. On the same ring run at 200 meV and 0 C, the signal ring on the
+core and on the bench current gave periods within 0.004% of each other
+(design notes, section 7.3). The figures are given below (`signoff run
+signoff/tally.toml`, bench trim). The limits are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -728,77 +732,90 @@ project's own.
      - 30 samples, tt
      - Limit
    * - Trim code
-     - 18
      - 17
+     - 16
      - 19
-     - 9 to 23
+     - 10 to 26
      -
    * - Count in 16 windows at T0
-     - 2742
-     - 1252
-     - 7308
-     - 2372 to 2970
+     - 2805
+     - 1275
+     - 7520
+     - 2510 to 3191
+     -
+   * - IWIN at the pin, 0 C, T0 and 70 C
+     - 5.000 nA
+     - 5.000 nA
+     - 5.000 nA
+     - 5.000 nA
      -
    * - Apparent dEa of the count, untrimmed
-     - 199.23 meV
-     - 199.49 meV
-     - 199.05 meV
-     - 197.49 to 202.63 meV
+     - 199.50 meV
+     - 199.74 meV
+     - 199.20 meV
+     - 196.32 to 202.02 meV
      -
    * - Its error against 200 meV
-     - 0.39%
-     - 0.26%
-     - 0.47%
-     - at most 1.31%
+     - 0.25%
+     - 0.13%
+     - 0.40%
+     - at most 1.84%
      -
    * - Apparent dEa of the count, trimmed
-     - 200.07 meV
-     - 199.76 meV
-     - 200.16 meV
-     - 199.71 to 200.56 meV
+     - 199.90 meV
+     - 199.74 meV
+     - 200.40 meV
+     - 199.35 to 200.84 meV
      -
    * - Its error against 200 meV
-     - 0.03%
-     - 0.12%
-     - 0.08%
-     - at most 0.28%
+     - 0.05%
+     - 0.13%
+     - 0.20%
+     - at most 0.42%
      - at most 0.5%
    * - Sigma/mean of the trimmed dEa
      -
      -
      -
-     - 0.111%
+     - 0.195%
      - at most 0.25%
    * - Sigma/mean before trim
      -
      -
      -
-     - 0.571%
+     - 0.817%
      -
    * - Error with T0 taken 0.5 C high
-     - 0.17%
-     - 0.26%
-     - 0.10%
-     - at most 0.32%
+     - 0.25%
+     - 0.33%
+     - 0.01%
+     - at most 0.52%
      -
    * - Error at 150 meV after trim
-     - +0.47%
-     - +0.45%
-     - +0.59%
-     - +0.16 to +0.97%
+     - +0.40%
+     - +0.36%
+     - +0.70%
+     - -0.18 to +1.37%
      -
    * - Error at 100 meV after trim
-     - +0.11%
-     - +0.26%
+     - -0.22%
+     - -0.02%
      - +0.03%
-     - -0.93 to +1.07%
+     - -1.36 to +1.62%
      -
    * - Error at 50 meV after trim
-     - +1.11%
-     - +2.02%
-     - +0.56%
-     - -0.85 to +2.92%
+     - -0.61%
+     - +0.25%
+     - -0.38%
+     - -2.76 to +2.76%
      -
+
+At ss_cold the untrimmed part is already within half a step of the target,
+so the trim keeps code 16. The rows over mismatch are judged at tt. The same
+run also took 30 samples at ss_cold and at ff_hot (`signoff sim -j 8
+signoff/tally.toml trim --corner tt,ss_cold,ff_hot`): there the worst
+trimmed errors were 0.61% and 0.62%, two samples over 0.5% at each, and the
+sigma/mean of the trimmed dEa 0.206% and 0.234%.
 
 A scale error of the slope factor stays after an offset trim. It shows at the
 lower settings as the signed errors above, which carry no limit. The trim
@@ -1244,7 +1261,7 @@ power 4; +0.48% at 200 meV and power 4). The 5 C and 40 C plateaus err in
 opposite directions, so the whole history reads less than its worst plateau.
 The model's parameter trim replays a trimmed part: dEa' of every setting
 moves by (trim - 16) x trim_step, with trim_step = 0.4 meV, and g is left as
-it is. At code 18, the typical part's code from the trim bench, the worst
+it is. At code 18 (0.8 meV above the untrimmed part), the worst
 plateau normalised at 25 C reads -0.42% at 200 meV and power 4 and within
 0.10% at 100 meV (tally Verilog-A model and long records, section 4). The
 record exercises neither the transistors nor the RTL.

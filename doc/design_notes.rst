@@ -1107,3 +1107,28 @@ inverters' share at ff_hot from 91 and 188 nA to 12 and 22 nA at 5 and
 72 nA, while the buffer's rose from 0.5 and 3.8 nA to 1.6 and 21 nA. It was
 not carried into this change, because its trim, edge and whole-circuit runs
 were not made, and the aim stands in signoff/pending.
+
+10. Trim bench's window reference
+=================================
+
+10.1 Window current at the pin
+------------------------------
+
+The trim bench fed the window ring from an ideal 5 nA sink with 10 Gohm
+across the pin, so 5.065 to 5.117 nA flowed at the pin over the corners and
+0 to 70 C (I_WIN of the model from the model bench's window runs, which use
+the same source; tally datasheet, section 9), and the window ring ran about
+1.3% to 2.3% fast. g0 (0.92652) was fitted on those counts and carried the
+offset. The specification's rows are ratios of counts and do not see it.
+The bench now sets the sink's ideal part at each temperature from the pin
+voltage of the held initial point (two passes), prints the pin current
+beside the count and fails if it is off 5 nA by more than 0.01%. With
+g0 unchanged it then set codes 19, 17 and 21 at tt, ss_cold and ff_hot,
+where the datasheet gave 18, 17 and 19, and the trimmed error at ff_hot was
+0.57%, over the 0.5% row (`signoff sim -j 3 signoff/tally.toml trim
+--corner tt,ss_cold,ff_hot --samples 0`). g0 was refitted to that run's
+g0_run at tt, 0.95550, and the slope ratio to 1.0003. The trimmed error is
+now 0.05%, 0.13% and 0.20% (codes 17, 16 and 19), and over 30 samples at tt
+at most 0.42% with sigma/mean 0.195% (`signoff sim -j 8 signoff/tally.toml
+trim --corner tt,ss_cold,ff_hot`). The same run's samples at ss_cold and
+ff_hot, which no row judges, reached 0.61% and 0.62%.

@@ -437,3 +437,9 @@ run that closes each.
      - The window ring's limit comes from IWIN through ring_limit.
      - closed: crossings case iref_missing at tt, FWIN 1391.6 Hz open
        against 1390.9 Hz with I_REF, supply current 0.098 uA open
+   * - V15
+     - The trim bench's window reference delivered 5.07 to 5.12 nA at the
+       pin, so g0 carried that offset.
+     - wrong codes from the datasheet
+     - 5 nA set at the pin and printed; g0 refitted.
+     - closed: trim bench at every corner

@@ -476,10 +476,9 @@ after the normalisation, so the whole history reads less than its worst
 plateau, and the record gives both.
 
 The target makes the block runs once and runs the history twice, once
-untrimmed (string trim code 16) and once at code 18, the code that the trim bench gives the typical part
-(`signoff sim signoff/tally.toml trim --corner tt`). The model's parameter
-trim moves dEa' of every setting by (trim - 16) x 0.4 meV and leaves g, as
-the string's trim does.
+untrimmed (string trim code 16) and once at code 18, two steps (0.8 meV)
+above it. The model's parameter trim moves dEa' of every setting by
+(trim - 16) x 0.4 meV and leaves g, as the string's trim does.
 
 4.2 Parameters
 --------------

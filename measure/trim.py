@@ -12,9 +12,10 @@ from measure.model_fit import (COLD_C, HOT_C, I_REF, I_WIN, WINDOW_SOURCE_RESIST
 from measure.model_transistor import signal_limit
 from measure.spice import Deck, environment, run_decks
 from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, trim_nets
-from measure.waveform import MeasureError, crossings, read_transient, read_values, report
+from measure.waveform import (MeasureError, crossings, read_transient, read_values, report,
+                              window_mean)
 
-# The trim reads 16 windows of 4096 cycles at 200 meV, about 1,250 counts at
+# The trim reads 16 windows of 4096 cycles at 200 meV, about 1,280 counts at
 # 0 C, and judges the count's slope between 0 and 70 C
 TRIM_SETTING_MEV = 200
 OTHER_SETTINGS   = (50, 100, 150)
@@ -24,8 +25,8 @@ T0_ERROR_C       = 0.5
 
 # Design constants, fixed once from the untrimmed counts of the typical,
 # nominal run (its g0_run and slope_ratio_run)
-G0          = 0.92652
-SLOPE_RATIO = 1.0004
+G0          = 0.95550
+SLOPE_RATIO = 1.0003
 
 # Each ring run starts from its power-up state (N1 high), so OUT first falls
 # a third of a period in and first rises at 0.8 of one. A run of 1.95 periods
@@ -45,6 +46,15 @@ REPEAT_TOLERANCE = 1e-6
 
 # Step of the short transient whose initial point gives a ring's bias
 BIAS_STEP = 1e-9
+
+# The window reference is an ideal sink with WINDOW_SOURCE_RESISTANCE across
+# the pin. Its ideal part is set at each temperature so that I_WIN flows at
+# the pin voltage of the held initial point; a second pass follows the small
+# move of the pin voltage under the first pass's current. The run's mean pin
+# current must then be I_WIN to within PIN_TOLERANCE, since the count's
+# prefactor takes I_REF / I_WIN = 100.
+PIN_PASSES    = 2
+PIN_TOLERANCE = 1e-4
 
 
 # ----------------------------------------------------------------------------
@@ -191,15 +201,17 @@ def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
     """One ring, on a bench current (signal) or on the window reference (window).
 
     runs are (current, temperature, run length in s); the window ring's
-    current is its reference's. A two-step transient at the corner's
+    current is its reference's, whose ideal part is set before each run so
+    that I_WIN flows at the pin. A two-step transient at the corner's
     temperature first gives the ring's bias voltage, by which two passes of
     one sample must match.
     """
     if ring == "signal":
         bias = "ISIG   ibias  0      {ibias}\n" + signal_limit()
     elif ring == "window":
-        bias = (f"IWIN   ibias  0      {I_WIN:g}\n"
-                f"RIWIN  ibias  0      {WINDOW_SOURCE_RESISTANCE:g}\n"
+        bias = (f"IWIN   iwin_s 0      {I_WIN:g}\n"
+                f"RIWIN  iwin_s 0      {WINDOW_SOURCE_RESISTANCE:g}\n"
+                "VAMW   ibias  iwin_s 0\n"
                 "XWLIM  ibias  lim    vdd 0 ring_limit")
     else:
         raise MeasureError(f"no ring named {ring!r}")
@@ -214,9 +226,16 @@ def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
         step = length / FIRST_RUN_PERIODS / STEPS_A_PERIOD
         if ring == "signal":
             control += [f"alterparam ibias = {positive(current, 'signal ring bias'):.9g}"]
-        control += ["reset", f"option temp = {celsius:g}",
-                    f"tran {step:.6g} {length:.6g} 0 {step:.6g}",
-                    f"wrdata {ring_file(name, index)} v(out)", "destroy all"]
+        control += ["reset", f"option temp = {celsius:g}"]
+        if ring == "window":
+            for _ in range(PIN_PASSES):
+                control += [f"tran {BIAS_STEP:g} {2 * BIAS_STEP:g} 0 {BIAS_STEP:g}",
+                            f"let iwin_set = {I_WIN:g} - v(ibias)[0] / "
+                            f"{WINDOW_SOURCE_RESISTANCE:g}",
+                            "alter iwin dc = $&iwin_set"]
+        control += [f"tran {step:.6g} {length:.6g} 0 {step:.6g}",
+                    f"wrdata {ring_file(name, index)} v(out)"
+                    + (" i(vamw)" if ring == "window" else ""), "destroy all"]
     text = f"""\
 * trim {ring} ring: ring periods at the currents of the trim
 .include {header}
@@ -235,7 +254,7 @@ CWO    out    0      5f
 * The ring starts from its power-up state (N1 high)
 .ic v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)=0
 
-.save v(out) v(xdut.nb)
+.save v(out) v(xdut.nb){" v(ibias) i(vamw)" if ring == "window" else ""}
 
 .control
 set wr_singlescale
@@ -246,7 +265,9 @@ shell rm -f {name}_bias.txt
 
 .end
 """
-    return Deck(text, (corner_c,) + tuple(celsius for _, celsius, _ in runs))
+    analyses = 1 + PIN_PASSES if ring == "window" else 1
+    return Deck(text, (corner_c,) + tuple(celsius for _, celsius, _ in runs
+                                          for _ in range(analyses)))
 
 
 # ----------------------------------------------------------------------------
@@ -260,17 +281,47 @@ def core_pass(directory, header, netlist, vdd, points, name):
     return {point: positive(values[core_key(*point)], f"I_OUT at {point}") for point in points}
 
 
+def read_run(path, ring, vdd, label):
+    """Period of one ring run and, for the window ring, its mean pin current."""
+    vectors = ["v(out)", "i(vamw)"] if ring == "window" else ["v(out)"]
+    time, data = read_transient(path, vectors)
+    period = settled_period(time, data["v(out)"], vdd / 2, label)
+    if ring != "window":
+        return period, None
+    return period, check_pin_current(
+        pin_current(time, data["v(out)"], data["i(vamw)"], vdd / 2, label), label)
+
+
 def ring_pass(directory, header, netlist, vdd, corner_c, ring, runs, name):
-    """Bias voltage of the ring and the period of each run, in order."""
+    """Bias voltage of the ring, the period of each run and, for the window
+    ring, each run's mean pin current, in order."""
     run_decks(directory, {f"{name}.sp": ring_deck(header, netlist, vdd, corner_c, ring, runs,
                                                   name)})
     bias = read_values(os.path.join(directory, f"{name}_bias.txt"), ["nb"])
-    periods = []
+    periods, pins = [], []
     for index, (current, celsius, _) in enumerate(runs):
-        time, data = read_transient(os.path.join(directory, ring_file(name, index)), ["v(out)"])
         label = f"{ring} ring at {celsius:g} C" + (f", {current:.4g} A" if current else "")
-        periods.append(settled_period(time, data["v(out)"], vdd / 2, label))
-    return bias, periods
+        period, pin = read_run(os.path.join(directory, ring_file(name, index)), ring, vdd, label)
+        periods.append(period)
+        pins.append(pin)
+    return bias, periods, pins
+
+
+def pin_current(time, signal, current, level, label):
+    """Mean pin current between the first and last falling edges of OUT."""
+    falls = crossings(time, signal, level, False)
+    if len(falls) < 2:
+        raise MeasureError(f"{label} makes {max(len(falls) - 1, 0)} whole periods, 1 needed "
+                           "for its pin current")
+    return window_mean(time, current, falls[0], falls[-1])
+
+
+def check_pin_current(current, label):
+    """The window ring's reference must deliver I_WIN at the pin."""
+    if not math.isfinite(current) or abs(current / I_WIN - 1) > PIN_TOLERANCE:
+        raise MeasureError(f"{label}: the window reference delivers {current!r} A at the pin, "
+                           f"not {I_WIN:g} A")
+    return current
 
 
 def check_repeat(first, second, label):
@@ -305,16 +356,17 @@ def main():
     # Trim count at T0, untrimmed, and the window ring at every temperature
     start = (TRIM_SETTING_MEV, t0, UNTRIMMED)
     first_core = core_pass(directory, header, netlist, vdd, [start], "trim_core_t0")
-    signal_bias, (signal_t0,) = ring_pass(
+    signal_bias, (signal_t0,), _ = ring_pass(
         directory, header, netlist, vdd, t0, "signal",
         [(first_core[start], t0, run_length(RING_CAPACITANCE, vdd, first_core[start],
                                             FIRST_RUN_PERIODS))], "trim_signal_t0")
     temperatures = sorted({t0, COLD_C, HOT_C})
-    _, window_periods = ring_pass(
+    _, window_periods, window_pins = ring_pass(
         directory, header, netlist, vdd, t0, "window",
         [(None, celsius, run_length(RING_CAPACITANCE, vdd, I_WIN, FIRST_RUN_PERIODS))
          for celsius in temperatures], "trim_window")
     window = dict(zip(temperatures, window_periods))
+    pin = dict(zip(temperatures, window_pins))
     count_t0 = math.floor(window_count(total, signal_t0, window[t0]))
     code, offset_mev = trim_code(count_t0, t0)
     code_off, _ = trim_code(count_t0, t0 + T0_ERROR_C)
@@ -335,7 +387,8 @@ def main():
     capacitance = signal_t0 * first_core[start] / vdd
     runs = [(currents[point], point[1], run_length(capacitance, vdd, currents[point], RUN_PERIODS))
             for point in points[1:]]
-    bias, periods = ring_pass(directory, header, netlist, vdd, t0, "signal", runs, "trim_signal")
+    bias, periods, _ = ring_pass(directory, header, netlist, vdd, t0, "signal", runs,
+                                 "trim_signal")
     check_repeat(signal_bias, bias, "signal ring bias")
     signal = dict(zip(points[1:], periods))
     signal[start] = signal_t0
@@ -349,7 +402,9 @@ def main():
     off = count_dea_mev(*counts(TRIM_SETTING_MEV, code_off))
     g0_run, slope_ratio_run = design_constants(*counts(TRIM_SETTING_MEV, UNTRIMMED),
                                                window_count(total, signal_t0, window[t0]), t0)
-    figures = {"code": code, "count_t0": count_t0, "offset_mev": offset_mev,
+    figures = {"code": code, "count_t0": count_t0, "iwin_t0_na": 1e9 * pin[t0],
+               f"iwin_{COLD_C}c_na": 1e9 * pin[COLD_C], f"iwin_{HOT_C}c_na": 1e9 * pin[HOT_C],
+               "offset_mev": offset_mev,
                "dea_mev": trimmed, "dea_error_pct": abs(error_pct(trimmed, TRIM_SETTING_MEV)),
                "dea_untrimmed_mev": untrimmed,
                "untrimmed_error_pct": abs(error_pct(untrimmed, TRIM_SETTING_MEV)),

@@ -20,7 +20,6 @@ $(MODEL_OSDI): model/tally.va
 # ----------------------------------------------------------------------------
 # Long records, outside CI
 # ----------------------------------------------------------------------------
-# Untrimmed, then at code 18, which the trim bench gives the typical part
-# (signoff sim signoff/tally.toml trim --corner tt)
+# Untrimmed, then at code 18, two trim steps (0.8 meV) above it
 model-history: $(MODEL_OSDI)
 	$(PYTHON) -m measure.model_history $(MODEL_HISTORY) --trim 16 --trim 18

@@ -182,3 +182,104 @@ def test_ring_bias_comes_from_a_held_initial_point(ring):
 def test_bench_without_its_run_folder_fails(tmp_path):
     code, figures = run_measure("measure.trim", tmp_path / "missing")
     assert code != 0 and not figures
+
+
+# ----------------------------------------------------------------------------
+# Window reference at the pin
+# ----------------------------------------------------------------------------
+PERIOD = 36.5e-3
+
+
+def test_window_deck_sets_its_reference_at_the_pin():
+    deck = trim.ring_deck("h.spice", "n.spice", VDD, 27, "window",
+                          [(None, 0, 0.09), (None, 70, 0.09)], "win")
+    lines = deck.text.splitlines()
+    assert "VAMW   ibias  iwin_s 0" in lines
+    assert "RIWIN  iwin_s 0      1e+10" in lines
+    control = lines[lines.index(".control"):]
+    setting = "let iwin_set = 5e-09 - v(ibias)[0] / 1e+10"
+    assert control.count(setting) == 2 * trim.PIN_PASSES
+    # Each run's reference is set after its temperature and before its run
+    first_run = next(i for i, line in enumerate(control) if line.startswith("tran 0.000"))
+    assert control.index("option temp = 0") < control.index(setting) < first_run
+    assert control.index("alter iwin dc = $&iwin_set") < first_run
+    assert "wrdata win_0.txt v(out) i(vamw)" in control
+    assert deck.temperatures == (27,) + (0,) * (1 + trim.PIN_PASSES) + (70,) * (1 + trim.PIN_PASSES)
+
+
+def test_signal_deck_has_no_window_reference():
+    deck = trim.ring_deck("h.spice", "n.spice", VDD, 27, "signal", [(1e-10, 0, 0.07)], "sig")
+    assert "iwin" not in deck.text and "vamw" not in deck.text
+    assert deck.temperatures == (27, 0)
+
+
+def pin_run(current_of_time, periods=2.5):
+    time, out = ring_output(PERIOD, periods * PERIOD)
+    return time, out, current_of_time(time)
+
+
+def test_pin_current_is_the_mean_over_whole_periods():
+    # 5 nA with a ripple of whole periods, and 10 nA before the first fall,
+    # which lies outside the whole periods
+    def current(time):
+        phase = np.mod(time / PERIOD, 1)
+        level = 5e-9 + 1e-10 * np.where(phase < 0.5, 1.0, -1.0)
+        return np.where(time < PERIOD / 3, 10e-9, level)
+    time, out, pin = pin_run(current)
+    assert trim.pin_current(time, out, pin, VDD / 2, "w") == pytest.approx(5e-9, rel=2e-4)
+    assert trim.pin_current(time, out, 2 * pin, VDD / 2, "w") == pytest.approx(10e-9, rel=2e-4)
+
+
+def test_pin_current_spans_falling_edges():
+    # A ramp's mean is its value half way between the first and last falls
+    # (4/3 of a period); between rises it would be 1.3 periods
+    time, out, pin = pin_run(lambda time: 1e-9 * time / PERIOD)
+    assert trim.pin_current(time, out, pin, VDD / 2, "w") == pytest.approx(4e-9 / 3, rel=1e-3)
+
+
+def test_pin_current_needs_a_whole_period():
+    time, out, pin = pin_run(lambda time: 5e-9 + 0 * time, periods=1.2)
+    with pytest.raises(MeasureError, match="whole periods"):
+        trim.pin_current(time, out, pin, VDD / 2, "w")
+
+
+@pytest.mark.parametrize("current", [5e-9, 5e-9 * (1 + 0.5 * trim.PIN_TOLERANCE),
+                                     5e-9 * (1 - 0.5 * trim.PIN_TOLERANCE)])
+def test_pin_current_of_i_win_passes(current):
+    assert trim.check_pin_current(current, "w") == current
+
+
+@pytest.mark.parametrize("current", [5.09e-9, 4.91e-9, 2.5e-9, 10e-9, -5e-9, float("nan")])
+def test_pin_current_off_i_win_fails(current):
+    with pytest.raises(MeasureError, match="at the pin"):
+        trim.check_pin_current(current, "w")
+
+
+def write_run(path, columns, rows):
+    path.write_text(" ".join(columns) + "\n"
+                    + "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
+
+
+def test_window_run_gives_period_and_pin_current(tmp_path):
+    time, out, pin = pin_run(lambda time: 5e-9 + 0 * time)
+    path = tmp_path / "win_0.txt"
+    write_run(path, ["time", "v(out)", "i(vamw)"], zip(time[::10], out[::10], pin[::10]))
+    period, current = trim.read_run(str(path), "window", VDD, "w")
+    assert period == pytest.approx(PERIOD, rel=1e-3)
+    assert current == pytest.approx(5e-9, rel=1e-6)
+    assert trim.read_run(str(path), "signal", VDD, "s") == (pytest.approx(period), None)
+
+
+def test_window_run_without_its_pin_current_fails(tmp_path):
+    time, out, _ = pin_run(lambda time: 0 * time)
+    path = tmp_path / "win_0.txt"
+    write_run(path, ["time", "v(out)"], zip(time[::10], out[::10]))
+    with pytest.raises(MeasureError):
+        trim.read_run(str(path), "window", VDD, "w")
+
+
+def test_garbled_window_run_fails(tmp_path):
+    path = tmp_path / "win_0.txt"
+    path.write_text("time v(out) i(vamw)\n0 1.8 5e-9\n1e-3 1.8 five\n")
+    with pytest.raises(MeasureError):
+        trim.read_run(str(path), "window", VDD, "w")

@@ -82,9 +82,9 @@ at the same corner, and "RTL" and "routed" the logic.
 | chatter | extra ring output edges with 1 mV of supply ripple, 79 pA | 0 | 0 | every corner | schematic |
 | ring edges | extra or missing ring output edges at 30 and 100 pA, 0 C, 30 mismatch samples | 0 | 0 in every sample | tt | schematic |
 | string | current drawn from VREF, worst setting | at most 1 uA | 0.855 uA | ff_hot | schematic |
-| trim | apparent dEa of the count from 0 to 70 C after the trim at the corner's temperature, error against 200 meV | at most 0.5% | 0.10% (0.02 to 0.10) | ss_cold | extracted |
-| trim, samples | the same in each of 30 mismatch samples | at most 0.5% | 0.44% | tt | extracted |
-| trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.205% (0.568% untrimmed) | tt | extracted |
+| trim | apparent dEa of the count from 0 to 70 C after the trim at the corner's temperature, error against 200 meV | at most 0.5% | 0.20% (0.05 to 0.20) | ff_hot | extracted |
+| trim, samples | the same in each of 30 mismatch samples | at most 0.5% | 0.42% | tt | extracted |
+| trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.195% (0.817% untrimmed) | tt | extracted |
 | accumulator | ACC against the first valid COUNT, power 1, 0 and 70 C | 0 | 0 | every corner | extracted |
 | retention | first strobe after a controller power-down against an undisturbed run | at most 1 FWIN cycle | 0 | every corner | isolation cells on transistors, RTL |
 | retention | COUNT and ACC readings at that strobe that differ | 0 | 0 | every corner | isolation cells on transistors, RTL |
