@@ -1375,7 +1375,11 @@ signoff/. On a clean clone of the final circuits, benches and configurations
 configurations ended in SIGNOFF PASS (the time of each bench is in tally
 design notes, section 9.9). In that clone after it, `signoff run signoff/tl_core.toml --release` and
 `signoff run signoff/tally.toml --release` (the release bars, with no
-sign-off item open) both ended in SIGNOFF PASS. signoff/tally.toml holds
+sign-off item open) both ended in SIGNOFF PASS. On a 2.0 GHz machine of the
+same kind, the system bench's tt run did not finish within signoff's
+30-minute limit, and `signoff run signoff/tally.toml` ended in SIGNOFF FAIL
+on the five rows that it feeds (design notes, section 10.2; signoff/pending,
+ci_slow_machine). signoff/tally.toml holds
 every row of the specification at the three corners with the translinear
 core on its drawn layout, the project's own rows (ring chatter, ring edges
 over 30 mismatch samples, f/I within 2%, K's drift from 0 to 70 C, supply
@@ -1387,7 +1391,7 @@ cells placed by the flow) and six planted faults: MF's gate tied to X
 (caught by the dEa row), the 200 meV mux input wired to the 150 meV tap
 (caught by the dEa row, and moving the model's dEa' from 199.6 to
 149.8 meV), the string's trim pins listed in reverse order (caught by the
-trim row, 2.5% at tt), an accumulator that wraps instead of saturating
+trim row, 2.7% at tt), an accumulator that wraps instead of saturating
 (caught by the logic bench), the isolation of RST_N removed (caught by the
 retention bench's strobe row), and the sense stages' limit device drawn ten
 times wide (caught by the power row, 4.00 uW at tt).

@@ -1132,3 +1132,83 @@ now 0.05%, 0.13% and 0.20% (codes 17, 16 and 19), and over 30 samples at tt
 at most 0.42% with sigma/mean 0.195% (`signoff sim -j 8 signoff/tally.toml
 trim --corner tt,ss_cold,ff_hot`). The same run's samples at ss_cold and
 ff_hot, which no row judges, reached 0.61% and 0.62%.
+
+10.2 Bench times of the whole CI run on a 2.0 GHz machine
+---------------------------------------------------------
+
+One `bash .ci/run` on a clean clone of the sources of section 10.1, with
+CI=true, an empty HOME and nothing else running, on a machine of the same
+kind whose cores run at 2.0 GHz, took 54 min 8 s (3248 s) for `make test`
+on 8 cores and 16,520 s of CPU time (275 minutes, against 176 in section
+9.9). The unit tests (513) took 242 s and the spec check
+of `signoff run signoff/tally.toml` 2544 s. The system bench's tt run did
+not finish within signoff's 30-minute limit, so the five rows that it feeds
+(count_ratio, count_cold, their typical rows and acc_first_window) gave no
+value and the run ended in SIGNOFF FAIL; make then stopped before
+`signoff run signoff/tl_core.toml`. Every other row, the three trim rows
+among them, was met, and the six planted faults were caught in 438 s (the
+reversed trim bits at 2.67% at tt). No file that the system bench reads was
+changed since section 9.9. Each bench run took 1.6 to 3.1 times its wall
+time there, which also carries the load of the runs beside it, and the whole
+run 1.57 times the CPU time. The table gives each bench run's wall time from
+the run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system (two processes)
+     - stopped at 30 minutes
+     - 1631 s
+     - 1707 s
+   * - startup
+     - 1458 s
+     - 1184 s
+     - 1492 s
+   * - flow (no corners)
+     - 1098 s
+     -
+     -
+   * - power
+     - 879 s
+     - 417 s
+     - 595 s
+   * - model
+     - 634 s
+     - 537 s
+     - 625 s
+   * - ring
+     - 277 s
+     - 243 s
+     - 307 s
+   * - chatter
+     - 244 s
+     - 221 s
+     - 302 s
+   * - retention (two processes)
+     - 86 s
+     - 84 s
+     - 67 s
+   * - trim
+     - 46 s
+     - 37 s
+     - 43 s
+   * - trim, all runs (three corners and 30 samples at tt)
+     - 1721 s
+     -
+     -
+   * - ring_edges, all runs (30 samples at tt, 0 C)
+     - 728 s
+     -
+     -
+   * - logic (no corners)
+     - 116 s
+     -
+     -
+   * - arrhenius, step, string
+     - 5 to 11 s
+     - 4 to 10 s
+     - 4 to 9 s

@@ -100,7 +100,7 @@ is estimated at 0.135 uW (flow bench, tt Liberty). The planted faults are
 caught: MF's gate on X moves dEa to 220.9 to 241.5 meV, the 200 meV mux
 input wired to the 150 meV tap moves it to about 150 meV (and the model's
 dEa' from 199.6 to 149.8 meV), the trim pins listed in reverse order leave a
-trimmed error of 2.5% at tt, the sense stages' limit device drawn ten times
+trimmed error of 2.7% at tt, the sense stages' limit device drawn ten times
 wide raises the power to 4.00 uW at tt, an accumulator that wraps fails the logic
 bench, the reset isolation cell's SLEEP tied to VSS delays the first strobe after a
 controller power-down by 25 to 26 FWIN cycles, and MB's source strapped to
@@ -108,14 +108,17 @@ VSS in the layout fails LVS. The block
 benches at the crossings of the ranges (ss, 0 C, 1.62 V with low passives,
 and ff, 70 C, 1.62 V with high passives) meet every row, as recorded in
 doc/crossings.rst from `make crossings`. Both configurations end in SIGNOFF
-PASS. signoff/pending lists three open items, each with its reason and best
+PASS on the machine of that run. On a 2.0 GHz machine of the same kind the
+system bench's tt run did not finish within signoff's 30-minute limit, so
+signoff/tally.toml ended in SIGNOFF FAIL on its five rows (tally design
+notes, section 10.2). signoff/pending lists three open items, each with its reason and best
 figure, none of them a row of the specification: system_isolation (the
 whole-circuit system bench drives the string and the logic without the
 isolation cells on transistors, because they would make its longest run 1.6
 times slower; the retention bench holds them), ci_slow_machine (the longest
-bench run took 1385 s here, past half of signoff's 30-minute limit, and is
-estimated at 55 minutes on a slower machine of the same kind, against an aim
-of about 12; not measured there) and model_ring_mismatch (the model gives
+bench run took 1385 s on the machine of the results, past half of signoff's
+30-minute limit, and over 30 minutes on a 2.0 GHz machine of the same kind,
+against an aim of about 12) and model_ring_mismatch (the model gives
 both rings one K(T), so in mismatch samples its absolute counts differ from
 the transistors' by up to 9%; a K of each ring is not built).
 
