@@ -197,6 +197,11 @@ def ring_file(name, index):
     return f"{name}_{index}.txt"
 
 
+def ring_vectors(ring):
+    """Vectors that each run of the ring writes and its reader needs."""
+    return ["v(out)", "i(vamw)"] if ring == "window" else ["v(out)"]
+
+
 def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
     """One ring, on a bench current (signal) or on the window reference (window).
 
@@ -234,8 +239,8 @@ def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
                             f"{WINDOW_SOURCE_RESISTANCE:g}",
                             "alter iwin dc = $&iwin_set"]
         control += [f"tran {step:.6g} {length:.6g} 0 {step:.6g}",
-                    f"wrdata {ring_file(name, index)} v(out)"
-                    + (" i(vamw)" if ring == "window" else ""), "destroy all"]
+                    f"wrdata {ring_file(name, index)} {' '.join(ring_vectors(ring))}",
+                    "destroy all"]
     text = f"""\
 * trim {ring} ring: ring periods at the currents of the trim
 .include {header}
@@ -254,7 +259,7 @@ CWO    out    0      5f
 * The ring starts from its power-up state (N1 high)
 .ic v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)=0
 
-.save v(out) v(xdut.nb){" v(ibias) i(vamw)" if ring == "window" else ""}
+.save {' '.join(ring_vectors(ring))} v(xdut.nb){" v(ibias)" if ring == "window" else ""}
 
 .control
 set wr_singlescale
@@ -283,8 +288,7 @@ def core_pass(directory, header, netlist, vdd, points, name):
 
 def read_run(path, ring, vdd, label):
     """Period of one ring run and, for the window ring, its mean pin current."""
-    vectors = ["v(out)", "i(vamw)"] if ring == "window" else ["v(out)"]
-    time, data = read_transient(path, vectors)
+    time, data = read_transient(path, ring_vectors(ring))
     period = settled_period(time, data["v(out)"], vdd / 2, label)
     if ring != "window":
         return period, None

@@ -91,7 +91,11 @@ at the same corner, and "RTL" and "routed" the logic.
 | retention | held setting bits that changed | 0 | 0 | every corner | isolation cells on transistors |
 | retention | rise of the isolation cells' supply current, every pin at mid-rail | at most 10 nA | 0.24 nA | ff_hot | isolation cells on transistors |
 
-The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
+The three trim rows are from the later whole CI run of tally design notes,
+section 10.2 (the trim bench at every corner and over 30 samples at tt),
+after the trim bench's window reference was set to 5 nA at the pin; that
+run gave every other row that it judged the figure in the table, and its
+system bench did not finish. The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
 --corner tt --schematic`. A 200-sample mismatch run on the extracted core at
 tt (`signoff sim signoff/tally.toml arrhenius --corner tt --samples 200`,
 outside CI, before the trim tree was added to the string, which changed the
