@@ -1376,8 +1376,8 @@ configurations ended in SIGNOFF PASS (the time of each bench is in tally
 design notes, section 9.9). In that clone after it, `signoff run signoff/tl_core.toml --release` and
 `signoff run signoff/tally.toml --release` (the release bars, with no
 sign-off item open) both ended in SIGNOFF PASS. On a 2.0 GHz machine of the
-same kind, the system bench's tt run did not finish within signoff's
-30-minute limit, and `signoff run signoff/tally.toml` ended in SIGNOFF FAIL
+same kind, the system bench did not finish within signoff's 30-minute limit
+at tt (and at ff_hot in the second of two runs), and `signoff run signoff/tally.toml` ended in SIGNOFF FAIL
 on the five rows that it feeds (design notes, section 10.2; signoff/pending,
 ci_slow_machine). signoff/tally.toml holds
 every row of the specification at the three corners with the translinear

@@ -1136,22 +1136,29 @@ ff_hot, which no row judges, reached 0.61% and 0.62%.
 10.2 Bench times of the whole CI run on a 2.0 GHz machine
 ---------------------------------------------------------
 
-One `bash .ci/run` on a clean clone of the sources of section 10.1, with
-CI=true, an empty HOME and nothing else running, on a machine of the same
-kind whose cores run at 2.0 GHz, took 54 min 8 s (3248 s) for `make test`
-on 8 cores and 16,520 s of CPU time (275 minutes, against 176 in section
-9.9). The unit tests (513) took 242 s and the spec check
-of `signoff run signoff/tally.toml` 2544 s. The system bench's tt run did
-not finish within signoff's 30-minute limit, so the five rows that it feeds
-(count_ratio, count_cold, their typical rows and acc_first_window) gave no
-value and the run ended in SIGNOFF FAIL; make then stopped before
-`signoff run signoff/tl_core.toml`. Every other row, the three trim rows
-among them, was met, and the six planted faults were caught in 438 s (the
-reversed trim bits at 2.67% at tt). No file that the system bench reads was
-changed since section 9.9. Each bench run took 1.6 to 3.1 times its wall
-time there, which also carries the load of the runs beside it, and the whole
-run 1.57 times the CPU time. The table gives each bench run's wall time from
-the run folders.
+Two `bash .ci/run` on clean clones of the sources of section 10.1, with
+CI=true, an empty HOME and nothing else running, were made on a machine of
+the same kind whose cores run at 2.0 GHz. In both the system bench did not
+finish within signoff's 30-minute limit at one or two corners, so the five
+rows that it feeds (count_ratio, count_cold, their typical rows and
+acc_first_window) gave no value there, signoff/tally.toml ended in SIGNOFF
+FAIL and make stopped before `signoff run signoff/tl_core.toml`. Every other
+row, the three trim rows among them with the figures of section 10.1, was
+met, and the six planted faults were caught (the reversed trim bits at
+2.67% at tt). No file that the system bench reads was changed since
+section 9.9.
+
+- The first run: `make test` took 3248 s and 16,520 s of CPU time (275
+  minutes, against 176 in section 9.9); the system bench stopped at tt and
+  took 1631 s at ss_cold and 1707 s at ff_hot.
+- The last run, with ../shared beside the clone so that the lock was also
+  compared (met): `make test` took 2449 s and 13,911 s of CPU time (232
+  minutes). The unit tests (513) took 160 s, the spec check 1973 s and the
+  faults 299 s. The system bench stopped at tt and ff_hot and took 1793 s at
+  ss_cold.
+
+The table gives each bench run's wall time in the last run, from the run
+folders.
 
 .. list-table::
    :header-rows: 1
@@ -1162,53 +1169,53 @@ the run folders.
      - ff_hot
    * - system (two processes)
      - stopped at 30 minutes
-     - 1631 s
-     - 1707 s
+     - 1793 s
+     - stopped at 30 minutes
    * - startup
-     - 1458 s
-     - 1184 s
-     - 1492 s
+     - 1164 s
+     - 955 s
+     - 1146 s
    * - flow (no corners)
-     - 1098 s
+     - 793 s
      -
      -
    * - power
-     - 879 s
-     - 417 s
-     - 595 s
+     - 658 s
+     - 308 s
+     - 448 s
    * - model
-     - 634 s
-     - 537 s
-     - 625 s
+     - 477 s
+     - 475 s
+     - 526 s
    * - ring
-     - 277 s
-     - 243 s
-     - 307 s
+     - 224 s
+     - 192 s
+     - 258 s
    * - chatter
-     - 244 s
-     - 221 s
-     - 302 s
+     - 162 s
+     - 127 s
+     - 184 s
    * - retention (two processes)
-     - 86 s
-     - 84 s
-     - 67 s
+     - 51 s
+     - 48 s
+     - 47 s
    * - trim
-     - 46 s
-     - 37 s
-     - 43 s
+     - 31 s
+     - 27 s
+     - 32 s
    * - trim, all runs (three corners and 30 samples at tt)
-     - 1721 s
+     - 1189 s
      -
      -
    * - ring_edges, all runs (30 samples at tt, 0 C)
-     - 728 s
+     - 508 s
      -
      -
    * - logic (no corners)
-     - 116 s
+     - 101 s
      -
      -
    * - arrhenius, step, string
-     - 5 to 11 s
-     - 4 to 10 s
-     - 4 to 9 s
+     - 4 to 5 s
+     - 3 to 8 s
+     - 3 to 7 s

@@ -91,11 +91,11 @@ at the same corner, and "RTL" and "routed" the logic.
 | retention | held setting bits that changed | 0 | 0 | every corner | isolation cells on transistors |
 | retention | rise of the isolation cells' supply current, every pin at mid-rail | at most 10 nA | 0.24 nA | ff_hot | isolation cells on transistors |
 
-The three trim rows are from the later whole CI run of tally design notes,
+The three trim rows are from the later whole CI runs of tally design notes,
 section 10.2 (the trim bench at every corner and over 30 samples at tt),
 after the trim bench's window reference was set to 5 nA at the pin; that
-run gave every other row that it judged the figure in the table, and its
-system bench did not finish. The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
+runs gave every other row that they judged the figure in the table, and
+their system bench did not finish at every corner. The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
 --corner tt --schematic`. A 200-sample mismatch run on the extracted core at
 tt (`signoff sim signoff/tally.toml arrhenius --corner tt --samples 200`,
 outside CI, before the trim tree was added to the string, which changed the
@@ -113,9 +113,9 @@ benches at the crossings of the ranges (ss, 0 C, 1.62 V with low passives,
 and ff, 70 C, 1.62 V with high passives) meet every row, as recorded in
 doc/crossings.rst from `make crossings`. Both configurations end in SIGNOFF
 PASS on the machine of that run. On a 2.0 GHz machine of the same kind the
-system bench's tt run did not finish within signoff's 30-minute limit, so
-signoff/tally.toml ended in SIGNOFF FAIL on its five rows (tally design
-notes, section 10.2). signoff/pending lists three open items, each with its reason and best
+system bench did not finish within signoff's 30-minute limit at tt (and at
+ff_hot in the second of two runs), so signoff/tally.toml ended in SIGNOFF
+FAIL on its five rows (tally design notes, section 10.2). signoff/pending lists three open items, each with its reason and best
 figure, none of them a row of the specification: system_isolation (the
 whole-circuit system bench drives the string and the logic without the
 isolation cells on transistors, because they would make its longest run 1.6
