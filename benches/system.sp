@@ -8,9 +8,12 @@
 * With the default tolerances the ring stages' fast edges flip for a step
 * beside their slow nodes, which adds FSIG and FWIN edges, so tight current
 * and charge tolerances and backward Euler (xmu = 0) are used.
-* The bench fails on an output pulse far shorter than its period. Device
-* bypass skips the string and core while their voltages hold.
-.option trtol=1 abstol=1e-14 chgtol=1e-17 xmu=0 bypass=1
+* The bench fails on an output pulse far shorter than its period. A charge
+* tolerance of 1e-16 changed a ring period by at most 0.3% against 1e-17,
+* left every count as it was and halved the time points at ff_hot, where a
+* stage edge took up to 300 steps. Device bypass skips the string and core
+* while their voltages hold. KLU solves this matrix faster than Sparse.
+.option trtol=1 abstol=1e-14 chgtol=1e-16 xmu=0 bypass=1 klu
 
 * ----------------------------------------------------------------------------
 * Supplies and bench references
@@ -69,24 +72,12 @@ Alogic  [d_fsig d_fwin d_rst_n d_npow1 d_npow0 d_wlen1 d_wlen0]
 +       [d_ovf d_valid d_c16 d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8
 +        d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_ahigh d_a11 d_a10 d_a9
 +        d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0] tally_logic_cosim
-Aout    [d_ovf d_valid d_c16 d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8
-+        d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_ahigh d_a11 d_a10 d_a9
-+        d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a2 d_a1 d_a0]
-+       [ovf valid c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-+        ahigh a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0] to_volts
 
-* COUNT and ACC[11:0] as numbers, and ACC[95:12] (one bit from the wrapper)
-* with ACC_OVF as a count of ones, read at the COUNT_VALID strobe. The first
-* window's count stays below 4096 at every setting with 64-cycle windows.
-Bcount  count_value 0 V = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4)
-+       + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9)
-+       + 1024*v(c10) + 2048*v(c11) + 4096*v(c12) + 8192*v(c13)
-+       + 16384*v(c14) + 32768*v(c15) + 65536*v(c16)
-Bacc    acc_low 0 V = v(a0) + 2*v(a1) + 4*v(a2) + 8*v(a3) + 16*v(a4)
-+       + 32*v(a5) + 64*v(a6) + 128*v(a7) + 256*v(a8) + 512*v(a9)
-+       + 1024*v(a10) + 2048*v(a11)
-Bhigh   acc_high 0 V = v(ahigh) + v(ovf)
+* Only COUNT_VALID comes back as a voltage, to stop the run. COUNT and ACC
+* are read from the event record at the strobe, because a bridge on every
+* output and their sums took a sixth of the run's time.
+Avalid  [d_valid] [valid] to_volts
 
-.save v(count_value) v(acc_low) v(acc_high) v(valid) v(fsig) v(fwin)
+.save v(valid) v(fsig) v(fwin)
 
 .end

@@ -1219,3 +1219,49 @@ folders.
      - 4 to 5 s
      - 3 to 8 s
      - 3 to 7 s
+
+11. Time of the system bench
+============================
+
+11.1 Time steps of the system deck
+----------------------------------
+
+On the 2.0 GHz machine of section 10.2 the system bench passed signoff's
+30-minute limit. The first 4 ms of its 70 C deck, cut from the run folder of
+`signoff sim signoff/tally.toml system --corner tt` and run alone in
+ngspice, took 110 s for 30,050 time points, a third of them rejected by the
+truncation error. Device load took 62% of the time and the matrix factor
+21%. At ff_hot the same piece with KLU took 55,955 time points, because each edge of
+D that follows a falling sense output (which falls at the limited current)
+took 180 to 300 steps of under 1 ns, against about 30 at tt. Co-simulation
+sets trtol to 1 whatever the deck gives (ngspice prints "Reducing trtol to 1
+for xspice 'A' devices"), so trtol=2 changed nothing, and itl4=30 changed
+nothing either, so no time point was cut for want of convergence.
+
+Three changes, each measured on the same pieces, were carried into the bench:
+
+- KLU in place of Sparse: 82 s at tt with the ring edges within 1.1 us.
+  Section 7.2 found KLU slower on a short ring run, where the operating
+  point dominates.
+- COUNT, ACC and ACC_HIGH are read from ngspice's event record (`eprvcd`)
+  at the first COUNT_VALID strobe, in place of 32 output bridges and three
+  sums that were evaluated at every iteration: 68.6 s, with the same time
+  points and edges.
+- chgtol=1e-16 in place of 1e-17 (section 7.7): 55 s at tt, with 19,972
+  time points, and at ff_hot 25,788 time points against 55,955. It moved
+  the edges by up to 6.3 us in 4 ms at tt (0.33% on the last signal-ring
+  period) and 1.4 us at ff_hot, while chgtol=1e-18 moved them by 2.1 us
+  against 1e-17.
+
+Backward Euler stays: Gear's second order took 135,376 time points at
+ff_hot. A drive inverter limited from LIM (W = 9, L = 0.5, about four times
+the sense limit) took more time points at tt and ff_hot (32,147 and 63,506
+against 29,625 and 55,955) and was left out.
+
+The whole bench at three corners with the first two changes
+(`signoff sim -j 8 signoff/tally.toml system --corner tt,ss_cold,ff_hot`,
+six processes side by side) took 1117, 1112 and 1637 s at tt, ss_cold and
+ff_hot, and with all three 985, 1018 and 1119 s. Both gave 96 and 226
+counts at tt, 93 and 220 at ss_cold and 99 and 231 at ff_hot, as before,
+with ACC equal to COUNT and no short pulse. Before the changes the bench at
+tt alone took 1417 s with the same counts.

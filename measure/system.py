@@ -8,8 +8,8 @@ import time
 import numpy as np
 
 from measure import model_transistor, spice
-from measure.waveform import (MeasureError, check_pulses, crossings, read_transient,
-                              read_values, report)
+from measure.waveform import (MeasureError, check_pulses, crossings, level_at, read_transient,
+                              read_vcd, report)
 
 ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH        = os.path.join(ROOT, "benches", "system.sp")
@@ -24,7 +24,13 @@ STOP_TIME   = 80e-3
 MAX_STEP    = 20e-6
 PRINT_STEP  = 5e-6
 REPORT_STEP = 5e-3
-READINGS    = ("count", "acc", "high")
+
+# Logic outputs, read from the event record at the COUNT_VALID strobe.
+# ACC_HIGH and ACC_OVF are read as a count of ones.
+VALID      = "d_valid"
+COUNT_BITS = [f"d_c{bit}" for bit in range(17)]
+ACC_BITS   = [f"d_a{bit}" for bit in range(12)]
+HIGH_BITS  = ["d_ahigh", "d_ovf"]
 
 # A ring output pulse under this share of its median period is an extra
 # edge. Each output holds its level for about half a period.
@@ -49,11 +55,9 @@ def deck(header, netlist, name, celsius):
     # the strobe, every resume takes one more step and stops again.
     resumes = (f"let now = time[length(time) - 1]\nprint now >> progress_{name}.txt\nresume\n"
                * len(reports()))
-    measures = "\n".join(
-        f"meas tran {reading} find v({vector}) when v(valid)=0.5 rise=1\n"
-        f"print {reading} >> system_{name}.txt"
-        for reading, vector in zip(READINGS, ("count_value", "acc_low", "acc_high")))
-    measures += f"\nlet fsig = v(fsig)\nlet fwin = v(fwin)\nwrdata {edges_file(name)} fsig fwin"
+    nodes = " ".join([VALID] + COUNT_BITS + ACC_BITS + HIGH_BITS)
+    measures = (f"eprvcd {nodes} > {events_file(name)}\n"
+                f"let fsig = v(fsig)\nlet fwin = v(fwin)\nwrdata {edges_file(name)} fsig fwin")
     return f"""\
 * system at {celsius} C: {title.lstrip('* ')}
 .include {header}
@@ -64,7 +68,7 @@ def deck(header, netlist, name, celsius):
 .control
 set wr_singlescale
 set wr_vecnames
-shell rm -f system_{name}.txt progress_{name}.txt {edges_file(name)}
+shell rm -f {events_file(name)} progress_{name}.txt {edges_file(name)}
 option temp = {celsius}
 stop when v(valid) > 0.5
 {pauses}
@@ -80,6 +84,10 @@ def edges_file(name):
     return f"system_{name}_edges.txt"
 
 
+def events_file(name):
+    return f"system_{name}.vcd"
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -88,6 +96,27 @@ def median_period(time, signal, level, label):
     if len(periods) < 3:
         raise MeasureError(f"{label} makes {len(periods)} whole periods, 3 needed")
     return float(np.median(periods))
+
+
+def strobe_readings(path):
+    """COUNT, ACC[11:0] and the ones of ACC_HIGH and ACC_OVF at the first strobe."""
+    changes = read_vcd(path, [VALID] + COUNT_BITS + ACC_BITS + HIGH_BITS)
+    strobe = next((time for time, level in changes[VALID] if level == "1"), None)
+    if strobe is None:
+        raise MeasureError(f"{path}: COUNT_VALID never rises")
+
+    def word(bits):
+        value = 0
+        for weight, bit in enumerate(bits):
+            level = level_at(changes[bit], strobe)
+            if level not in ("0", "1"):
+                raise MeasureError(f"{path}: {bit} is {level or 'not set'} at the strobe "
+                                   f"({strobe:.6g} s)")
+            value += int(level) << weight
+        return value
+
+    return {"count": word(COUNT_BITS), "acc": word(ACC_BITS),
+            "high": sum(word([bit]) for bit in HIGH_BITS)}
 
 
 def figures(cold, hot):
@@ -133,7 +162,7 @@ def main():
             period = median_period(time, data[output], vdd / 2, label)
             outputs[label] = (data[output], SHORTEST_PULSE * period)
         check_pulses(time, outputs, vdd / 2)
-        readings[name] = read_values(os.path.join(directory, f"system_{name}.txt"), READINGS)
+        readings[name] = strobe_readings(os.path.join(directory, events_file(name)))
     return figures(readings["cold"], readings["hot"])
 
 

@@ -96,6 +96,95 @@ def read_values(path, required=()):
 
 
 # ----------------------------------------------------------------------------
+# eprvcd of one-bit event nodes
+# ----------------------------------------------------------------------------
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def _vcd_sections(tokens, path):
+    """Header sections as (keyword, words), then the tokens after them."""
+    sections = []
+    index = 0
+    while index < len(tokens):
+        keyword = tokens[index]
+        if keyword == "$enddefinitions":
+            if tokens[index + 1:index + 2] != ["$end"]:
+                raise MeasureError(f"{path}: $enddefinitions without $end")
+            return sections, tokens[index + 2:]
+        if not keyword.startswith("$"):
+            raise MeasureError(f"{path}: {keyword!r} in the header")
+        try:
+            end = tokens.index("$end", index + 1)
+        except ValueError:
+            raise MeasureError(f"{path}: {keyword} without $end") from None
+        sections.append((keyword, tokens[index + 1:end]))
+        index = end + 1
+    raise MeasureError(f"{path}: no $enddefinitions")
+
+
+def read_vcd(path, required=()):
+    """Changes of each one-bit node, as {name: [(time in s, '0' '1' 'x' or 'z')]}."""
+    try:
+        with open(path) as handle:
+            tokens = handle.read().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    sections, body = _vcd_sections(tokens, path)
+
+    unit = None
+    names = {}
+    for keyword, words in sections:
+        if keyword == "$timescale":
+            text = "".join(words)
+            digits = text.rstrip("abcdefghijklmnopqrstuvwxyz")
+            if digits not in ("1", "10", "100") or text[len(digits):] not in VCD_UNITS:
+                raise MeasureError(f"{path}: timescale {text!r}")
+            unit = int(digits) * VCD_UNITS[text[len(digits):]]
+        elif keyword == "$var":
+            if len(words) != 4 or words[1] != "1":
+                raise MeasureError(f"{path}: not a one-bit $var: {' '.join(words)}")
+            if words[2] in names or words[3] in names.values():
+                raise MeasureError(f"{path}: {words[3]} declared twice")
+            names[words[2]] = words[3]
+    if unit is None:
+        raise MeasureError(f"{path}: no $timescale")
+    if not names:
+        raise MeasureError(f"{path}: no $var")
+
+    changes = {name: [] for name in names.values()}
+    now = 0
+    for token in body:
+        if token in ("$dumpvars", "$end"):
+            continue
+        if token.startswith("#"):
+            try:
+                time = int(token[1:])
+            except ValueError:
+                raise MeasureError(f"{path}: time {token!r}") from None
+            if time < now:
+                raise MeasureError(f"{path}: time {token} goes back")
+            now = time
+        elif token[:1] in "01xz" and len(token) > 1:
+            if token[1:] not in names:
+                raise MeasureError(f"{path}: change {token!r} of an undeclared node")
+            changes[names[token[1:]]].append((now * unit, token[0]))
+        else:
+            raise MeasureError(f"{path}: {token!r} is no one-bit change")
+    _require(changes, required, path)
+    return changes
+
+
+def level_at(changes, time):
+    """Level of a node after every change at or before time, or None before any."""
+    level = None
+    for moment, value in changes:
+        if moment > time:
+            break
+        level = value
+    return level
+
+
+# ----------------------------------------------------------------------------
 # Signal helpers
 # ----------------------------------------------------------------------------
 def window_mean(time, values, start, stop):

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from measure.waveform import (MeasureError, moving_mean, read_transient, read_values,
-                              read_wrdata, report, window_mean)
+from measure.waveform import (MeasureError, level_at, moving_mean, read_transient, read_values,
+                              read_vcd, read_wrdata, report, window_mean)
 
 WRDATA = """ time            iout            v(fsig)
  0.00000000e+00  1.00000000e-09  0.00000000e+00
@@ -102,6 +102,92 @@ def test_values_missing_key(tmp_path):
 def test_values_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_values(str(tmp_path / "absent.txt"))
+
+
+# ----------------------------------------------------------------------------
+# eprvcd
+# ----------------------------------------------------------------------------
+# As ngspice 45 writes it for an adc_bridge input and an inverter after it
+VCD = """$date December 25, 2026 00:18:04 $end
+$version ngspice 45 $end
+$timescale 1 ps $end
+$var wire 1 ! d_in $end
+$var wire 1 " d_out $end
+$enddefinitions $end
+$dumpvars
+0!
+1"
+$end
+#1004000
+x!
+#1005000
+x"
+#1008800
+1!
+#1009800
+0"
+"""
+
+
+def test_vcd_changes(tmp_path):
+    changes = read_vcd(write(tmp_path, VCD), ["d_in", "d_out"])
+    assert changes["d_in"] == [(0, "0"), (pytest.approx(1.004e-6), "x"),
+                               (pytest.approx(1.0088e-6), "1")]
+    assert changes["d_out"] == [(0, "1"), (pytest.approx(1.005e-6), "x"),
+                                (pytest.approx(1.0098e-6), "0")]
+
+
+def test_vcd_timescale(tmp_path):
+    changes = read_vcd(write(tmp_path, VCD.replace("1 ps", "10 ns")))
+    assert changes["d_in"][-1][0] == pytest.approx(1.0088e-2)
+
+
+def test_level_at_takes_changes_up_to_the_time(tmp_path):
+    changes = read_vcd(write(tmp_path, VCD))["d_out"]
+    assert level_at(changes, 1.0098e-6 - 1e-12) == "x"
+    assert level_at(changes, 1.0098e-6) == "0"
+    assert level_at(changes, 1.0097e-6) == "x"
+    assert level_at([(1e-6, "1")], 0.5e-6) is None
+
+
+@pytest.mark.parametrize("old, new", [
+    ("$timescale 1 ps $end\n", ""),
+    ("$timescale 1 ps $end", "$timescale 3 ps $end"),
+    ("$timescale 1 ps $end", "$timescale 1 hours $end"),
+    ("$enddefinitions $end", ""),
+    ("$enddefinitions $end", "$enddefinitions"),
+    ("$var wire 1 \" d_out $end", "$var wire 8 \" d_out $end"),
+    ("$var wire 1 \" d_out $end", "$var wire 1 ! d_out $end"),
+    ("$var wire 1 \" d_out $end", "$var wire 1 \" d_in $end"),
+    ("$var wire 1 \" d_out $end", "$var wire 1 \" d_out"),
+    ("#1009800", "#1000000"),
+    ("#1009800", "#10098OO"),
+    ("1!", "1#"),
+    ("1!", "b101 !"),
+    ("1!", "garbled"),
+])
+def test_vcd_garbled(tmp_path, old, new):
+    text = VCD.replace(old, new)
+    assert text != VCD
+    with pytest.raises(MeasureError):
+        read_vcd(write(tmp_path, text))
+
+
+def test_vcd_without_nodes_or_text(tmp_path):
+    with pytest.raises(MeasureError):
+        read_vcd(write(tmp_path, ""))
+    with pytest.raises(MeasureError, match="no \\$var"):
+        read_vcd(write(tmp_path, "$timescale 1 ps $end $enddefinitions $end\n#0\n"))
+
+
+def test_vcd_missing_node(tmp_path):
+    with pytest.raises(MeasureError, match="d_valid"):
+        read_vcd(write(tmp_path, VCD), ["d_in", "d_valid"])
+
+
+def test_vcd_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_vcd(str(tmp_path / "absent.vcd"))
 
 
 # ----------------------------------------------------------------------------
