@@ -1265,3 +1265,12 @@ ff_hot, and with all three 985, 1018 and 1119 s. Both gave 96 and 226
 counts at tt, 93 and 220 at ss_cold and 99 and 231 at ff_hot, as before,
 with ACC equal to COUNT and no short pulse. Before the changes the bench at
 tt alone took 1417 s with the same counts.
+
+KLU on the startup bench cut the first 8 ms of its deck at tt from 40.7 s
+to 33.6 s, and the whole bench at three corners
+(`signoff sim -j 8 signoff/tally.toml startup --corner tt,ss_cold,ff_hot`)
+took 624, 487 and 636 s. It moved the FWIN frequency at tt from 1397.3 to
+1401.2 Hz against the last whole CI run, a step of that bench's numerical
+spread at chgtol=1e-16. It was not carried in, because it would change the
+datasheet's FWIN figures to save a fifth of a bench that finishes inside
+signoff's limit.
