@@ -1370,16 +1370,17 @@ paper's sections are cited by number.
 
 `bash .ci/run` builds everything from source and runs `make test`: the unit
 tests of the measurement scripts, then `signoff run` on each configuration in
-signoff/. On a clean clone of the final circuits, benches and configurations
-`make test` took 28 min 36 s on 8 cores and 176 CPU minutes, and both
-configurations ended in SIGNOFF PASS (the time of each bench is in tally
-design notes, section 9.9). In that clone after it, `signoff run signoff/tl_core.toml --release` and
+signoff/. On a clean clone of the final circuits, benches and configurations,
+on a machine whose 8 cores run at 2.0 GHz, `make test` took 41 min 56 s and
+252 CPU minutes, and both configurations ended in SIGNOFF PASS (the time of
+each bench is in tally design notes, section 11.2). Its longest run, the
+system bench at ff_hot, took 1300 s, past half of signoff's 30-minute limit
+(signoff/pending, ci_slow_machine). In the clone of the whole CI run of
+design notes, section 9.9, on an earlier, faster machine,
+`signoff run signoff/tl_core.toml --release` and
 `signoff run signoff/tally.toml --release` (the release bars, with no
-sign-off item open) both ended in SIGNOFF PASS. On a 2.0 GHz machine of the
-same kind, the system bench did not finish within signoff's 30-minute limit
-at tt (and at ff_hot in the second of two runs), and `signoff run signoff/tally.toml` ended in SIGNOFF FAIL
-on the five rows that it feeds (design notes, section 10.2; signoff/pending,
-ci_slow_machine). signoff/tally.toml holds
+sign-off item open) both ended in SIGNOFF PASS. They were not run since.
+signoff/tally.toml holds
 every row of the specification at the three corners with the translinear
 core on its drawn layout, the project's own rows (ring chatter, ring edges
 over 30 mismatch samples, f/I within 2%, K's drift from 0 to 70 C, supply
@@ -1409,7 +1410,6 @@ with no operating point falling back (tally design notes, section 9.8).
 The following were not run: mismatch on the system bench, the
 storage history at corners other than tt, a transistor-level run of the
 power-of-2 and power-of-4 modes, whose arithmetic is checked by the logic
-bench and whose apparent dEa is taken on the model, and the whole CI run on
-a slower machine. The system bench drives the string and the logic without
+bench and whose apparent dEa is taken on the model. The system bench drives the string and the logic without
 the isolation cells on transistors, which stands in signoff/pending; the
 retention bench holds them.

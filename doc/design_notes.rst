@@ -1274,3 +1274,77 @@ took 624, 487 and 636 s. It moved the FWIN frequency at tt from 1397.3 to
 spread at chgtol=1e-16. It was not carried in, because it would change the
 datasheet's FWIN figures to save a fifth of a bench that finishes inside
 signoff's limit.
+
+11.2 Bench times of the whole CI run on a 2.0 GHz machine
+---------------------------------------------------------
+
+One `bash .ci/run` on a clean clone of the sources of section 11.1, with
+CI=true, an empty HOME, ../shared beside the clone and nothing else running,
+on the 2.0 GHz machine of section 10.2, exited 0. Both configurations ended
+in SIGNOFF PASS, with every row of signoff/tally.toml met (36 of 36), the
+six planted faults caught and the lock met. `make test` took 2516 s and
+15,119 s of CPU time (252 minutes). The unit tests (547) took 156 s, the
+spec check 1882 s and the faults 449 s. The longest run, the system bench
+at ff_hot, took 1300 s, past half of signoff's 30-minute limit, and the
+startup bench took up to 1053 s, so the aim stands in signoff/pending. The
+table gives each bench run's wall time from the run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system (two processes)
+     - 1108 s
+     - 1196 s
+     - 1300 s
+   * - startup
+     - 1053 s
+     - 804 s
+     - 1040 s
+   * - flow (no corners)
+     - 886 s
+     -
+     -
+   * - power
+     - 638 s
+     - 339 s
+     - 529 s
+   * - model
+     - 511 s
+     - 345 s
+     - 396 s
+   * - ring
+     - 182 s
+     - 146 s
+     - 189 s
+   * - chatter
+     - 178 s
+     - 157 s
+     - 214 s
+   * - retention (two processes)
+     - 66 s
+     - 72 s
+     - 62 s
+   * - trim
+     - 34 s
+     - 29 s
+     - 33 s
+   * - trim, all runs (three corners and 30 samples at tt)
+     - 1332 s
+     -
+     -
+   * - ring_edges, all runs (30 samples at tt, 0 C)
+     - 592 s
+     -
+     -
+   * - logic (no corners)
+     - 85 s
+     -
+     -
+   * - arrhenius, step, string
+     - 3 to 6 s
+     - 3 to 6 s
+     - 3 to 6 s

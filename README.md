@@ -91,11 +91,8 @@ at the same corner, and "RTL" and "routed" the logic.
 | retention | held setting bits that changed | 0 | 0 | every corner | isolation cells on transistors |
 | retention | rise of the isolation cells' supply current, every pin at mid-rail | at most 10 nA | 0.24 nA | ff_hot | isolation cells on transistors |
 
-The three trim rows are from the later whole CI runs of tally design notes,
-section 10.2 (the trim bench at every corner and over 30 samples at tt),
-after the trim bench's window reference was set to 5 nA at the pin; that
-runs gave every other row that they judged the figure in the table, and
-their system bench did not finish at every corner. The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
+The figures are from the whole CI run of tally design notes, section 11.2,
+on a 2.0 GHz machine, where both configurations ended in SIGNOFF PASS. The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
 --corner tt --schematic`. A 200-sample mismatch run on the extracted core at
 tt (`signoff sim signoff/tally.toml arrhenius --corner tt --samples 200`,
 outside CI, before the trim tree was added to the string, which changed the
@@ -111,18 +108,13 @@ controller power-down by 25 to 26 FWIN cycles, and MB's source strapped to
 VSS in the layout fails LVS. The block
 benches at the crossings of the ranges (ss, 0 C, 1.62 V with low passives,
 and ff, 70 C, 1.62 V with high passives) meet every row, as recorded in
-doc/crossings.rst from `make crossings`. Both configurations end in SIGNOFF
-PASS on the machine of that run. On a 2.0 GHz machine of the same kind the
-system bench did not finish within signoff's 30-minute limit at tt (and at
-ff_hot in the second of two runs), so signoff/tally.toml ended in SIGNOFF
-FAIL on its five rows (tally design notes, section 10.2). signoff/pending lists three open items, each with its reason and best
+doc/crossings.rst from `make crossings`. signoff/pending lists three open items, each with its reason and best
 figure, none of them a row of the specification: system_isolation (the
 whole-circuit system bench drives the string and the logic without the
 isolation cells on transistors, because they would make its longest run 1.6
 times slower; the retention bench holds them), ci_slow_machine (the longest
-bench run took 1385 s on the machine of the results, past half of signoff's
-30-minute limit, and over 30 minutes on a 2.0 GHz machine of the same kind,
-against an aim of about 12) and model_ring_mismatch (the model gives
+bench run, the system bench at ff_hot, took 1300 s in that run, past half of
+signoff's 30-minute limit, against an aim of about 12 minutes) and model_ring_mismatch (the model gives
 both rings one K(T), so in mismatch samples its absolute counts differ from
 the transistors' by up to 9%; a K of each ring is not built).
 
