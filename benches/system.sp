@@ -9,7 +9,7 @@
 * beside their slow nodes, which adds FSIG and FWIN edges, so tight current
 * and charge tolerances and backward Euler (xmu = 0) are used.
 * The bench fails on an output pulse far shorter than its period. A charge
-* tolerance of 1e-16 changed a ring period by at most 0.3% against 1e-17,
+* tolerance of 1e-16 changed a ring period by up to 0.33% against 1e-17,
 * left every count as it was and halved the time points at ff_hot, where a
 * stage edge took up to 300 steps. Device bypass skips the string and core
 * while their voltages hold. KLU solves this matrix faster than Sparse.

@@ -1241,9 +1241,8 @@ nothing either, so no time point was cut for want of convergence.
 Three changes, each measured on the same pieces, were carried into the bench:
 
 - KLU in place of Sparse: 82 s at tt with the ring edges within 1.1 us.
-  Section 7.2 found KLU slower on a short ring run, where the operating
-  point dominates.
-- COUNT, ACC and ACC_HIGH are read from ngspice's event record (`eprvcd`)
+  Section 7.2 found KLU slower on a short ring run.
+- COUNT, ACC, ACC_HIGH and ACC_OVF are read from ngspice's event record (`eprvcd`)
   at the first COUNT_VALID strobe, in place of 32 output bridges and three
   sums that were evaluated at every iteration: 68.6 s, with the same time
   points and edges.
@@ -1270,8 +1269,8 @@ KLU on the startup bench cut the first 8 ms of its deck at tt from 40.7 s
 to 33.6 s, and the whole bench at three corners
 (`signoff sim -j 8 signoff/tally.toml startup --corner tt,ss_cold,ff_hot`)
 took 624, 487 and 636 s. It moved the FWIN frequency at tt from 1397.3 to
-1401.2 Hz against the last whole CI run, a step of that bench's numerical
-spread at chgtol=1e-16. It was not carried in, because it would change the
+1401.2 Hz against the last whole CI run, a change from the solver alone.
+It was not carried in, because it would change the
 datasheet's FWIN figures to save a fifth of a bench that finishes inside
 signoff's limit.
 

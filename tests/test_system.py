@@ -155,7 +155,8 @@ def test_strobe_before_the_count_reads_the_reset_value(tmp_path):
 def edited_record(tmp_path, old, new):
     """The record of a count of 96 and an ACC of 95 with one edit."""
     path = tmp_path / "cold.vcd"
-    text = open(event_record(path, 96, 95)).read()
+    event_record(path, 96, 95)
+    text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new))
     return str(path)
