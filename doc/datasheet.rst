@@ -271,17 +271,17 @@ block runs at the same corner. The limits are those of the specification.
    * - The same, each of 30 samples
      - 200 meV, T0 = 27 C, tt
      -
-     - 0.42
+     - 0.72
      -
      - %
-     - at most 0.5 (own row), trim, extracted
+     - at most 0.5 (own row, missed), trim, extracted
    * - Mismatch of the trimmed dEa, sigma/mean
      - 200 meV, 30 samples, tt
      -
-     - 0.195
+     - 0.286 (0.774 untrimmed)
      -
      - %
-     - at most 0.25 (own row), trim, extracted
+     - at most 0.25 (own row, missed), trim, extracted
    * - I_OUT
      - 200 meV, 0 C
      - 97.5
@@ -712,14 +712,16 @@ network as load, and the periods of both rings, the signal ring on that
 current and the window ring on a reference that delivers 5 nA at the pin.
 That reference is an ideal sink with 10 Gohm across it, whose ideal part the
 bench sets at each temperature so that 5 nA flows at the pin voltage; the
-bench prints the pin current averaged over the ring's whole periods. The
-count is the number of signal periods in 65,536 window periods. With the
-code set, it takes the apparent dEa of the count from the ring periods at 0
+bench prints the pin current averaged over the ring's whole periods. Each
+ring of a sample draws its own mismatch, as on one part. The count is the
+number of signal periods in 65,536 window periods. With the code set, it
+takes the apparent dEa of the count from the ring periods at 0
 and 70 C. T0 is the corner's own temperature, so the trim is exercised at 0,
 27 and 70 C. On the same ring run at 200 meV and 0 C, the signal ring on the
 core and on the bench current gave periods within 0.004% of each other
-(design notes, section 7.3). The figures are given below (`signoff run
-signoff/tally.toml`, bench trim). The limits are the project's own.
+(design notes, section 7.3). The figures are given below (`signoff sim -j 8
+signoff/tally.toml trim --corner tt,ss_cold,ff_hot`, with 30 mismatch
+samples at each corner). The limits are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -735,13 +737,13 @@ signoff/tally.toml`, bench trim). The limits are the project's own.
      - 17
      - 16
      - 19
-     - 10 to 26
+     - 8 to 24
      -
    * - Count in 16 windows at T0
      - 2805
      - 1275
      - 7520
-     - 2510 to 3191
+     - 2421 to 3123
      -
    * - IWIN at the pin, 0 C, T0 and 70 C
      - 5.000 nA
@@ -750,72 +752,72 @@ signoff/tally.toml`, bench trim). The limits are the project's own.
      - 5.000 nA
      -
    * - Apparent dEa of the count, untrimmed
-     - 199.50 meV
-     - 199.74 meV
-     - 199.20 meV
-     - 196.32 to 202.02 meV
+     - 199.51 meV
+     - 199.70 meV
+     - 199.24 meV
+     - 197.23 to 203.33 meV
      -
    * - Its error against 200 meV
      - 0.25%
-     - 0.13%
-     - 0.40%
-     - at most 1.84%
+     - 0.15%
+     - 0.38%
+     - at most 1.67%
      -
    * - Apparent dEa of the count, trimmed
      - 199.90 meV
-     - 199.74 meV
+     - 199.70 meV
      - 200.40 meV
-     - 199.35 to 200.84 meV
+     - 198.56 to 201.22 meV
      -
    * - Its error against 200 meV
      - 0.05%
-     - 0.13%
+     - 0.15%
      - 0.20%
-     - at most 0.42%
+     - at most 0.72% (missed)
      - at most 0.5%
    * - Sigma/mean of the trimmed dEa
      -
      -
      -
-     - 0.195%
+     - 0.286% (missed)
      - at most 0.25%
    * - Sigma/mean before trim
      -
      -
      -
-     - 0.817%
+     - 0.774%
      -
    * - Error with T0 taken 0.5 C high
      - 0.25%
      - 0.33%
      - 0.01%
-     - at most 0.52%
+     - at most 0.94%
      -
    * - Error at 150 meV after trim
      - +0.40%
      - +0.36%
      - +0.70%
-     - -0.18 to +1.37%
+     - -0.64 to +1.49%
      -
    * - Error at 100 meV after trim
      - -0.22%
      - -0.02%
-     - +0.03%
-     - -1.36 to +1.62%
+     - +0.02%
+     - -1.85 to +1.51%
      -
    * - Error at 50 meV after trim
-     - -0.61%
+     - -0.62%
      - +0.25%
      - -0.38%
-     - -2.76 to +2.76%
+     - -3.59 to +2.35%
      -
 
 At ss_cold the untrimmed part is already within half a step of the target,
-so the trim keeps code 16. The rows over mismatch are judged at tt. The same
-run also took 30 samples at ss_cold and at ff_hot (`signoff sim -j 8
-signoff/tally.toml trim --corner tt,ss_cold,ff_hot`): there the worst
-trimmed errors were 0.61% and 0.62%, two samples over 0.5% at each, and the
-sigma/mean of the trimmed dEa 0.206% and 0.234%.
+so the trim keeps code 16. The rows over mismatch are judged at tt, where 3
+of the 30 samples trim to over 0.5%; both rows are missed and stand in
+signoff/pending. The same run also took 30 samples at ss_cold and at ff_hot:
+there the worst trimmed errors were 0.92% and 0.97%, four samples over 0.5%
+at each, and the sigma/mean of the trimmed dEa 0.273% and 0.332%.
 
 A scale error of the slope factor stays after an offset trim. It shows at the
 lower settings as the signed errors above, which carry no limit. The trim

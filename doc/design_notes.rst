@@ -1127,11 +1127,11 @@ g0 unchanged it then set codes 19, 17 and 21 at tt, ss_cold and ff_hot,
 where the datasheet gave 18, 17 and 19, and the trimmed error at ff_hot was
 0.57%, over the 0.5% row (`signoff sim -j 3 signoff/tally.toml trim
 --corner tt,ss_cold,ff_hot --samples 0`). g0 was refitted to that run's
-g0_run at tt, 0.95550, and the slope ratio to 1.0003. The trimmed error is
-now 0.05%, 0.13% and 0.20% (codes 17, 16 and 19), and over 30 samples at tt
+g0_run at tt, 0.95550, and the slope ratio to 1.0003. The trimmed error was
+then 0.05%, 0.13% and 0.20% (codes 17, 16 and 19), and over 30 samples at tt
 at most 0.42% with sigma/mean 0.195% (`signoff sim -j 8 signoff/tally.toml
-trim --corner tt,ss_cold,ff_hot`). The same run's samples at ss_cold and
-ff_hot, which no row judges, reached 0.61% and 0.62%.
+trim --corner tt,ss_cold,ff_hot`), on mismatch draws that the two rings
+shared (section 12.1).
 
 10.2 Bench times of the whole CI run on a 2.0 GHz machine
 ---------------------------------------------------------
@@ -1347,3 +1347,45 @@ table gives each bench run's wall time from the run folders.
      - 3 to 6 s
      - 3 to 6 s
      - 3 to 6 s
+
+12. Mismatch draws of the trim bench
+====================================
+
+12.1 Each ring draws its own mismatch
+-------------------------------------
+
+The trim bench runs the string and core, the signal ring and the window ring
+in three decks, and each deck of a sample includes the same header with the
+same seed. The kit's MOSFETs draw their threshold mismatch as the deck
+places them, so the window ring (after ring_limit's two devices) took much
+the same stretch of draws as the signal ring (after the reference line's
+four): in ngspice listings of both decks of sample 1 at tt, six of the
+window ring's devices carried exactly the threshold draw of the signal
+deck's device of the same type at the same place. The trim cannot remove
+the part of the two rings' K ratio that does not follow 1/kT, and the
+shared draws made that part smaller.
+
+The signal ring's deck now draws first. The window ring's deck first places
+the signal deck's reference line and ring, and the core's deck both rings'
+blocks, all with every pin on ground, so that the three take disjoint
+stretches of the sequence, as three blocks of one part do. In the listings
+of sample 1 the copies carry exactly the earlier decks' draws, in order, and
+no device of one deck carries a draw of another's; tests/test_trim.py holds
+the order of the decks' blocks. The copies moved
+I_OUT by at most 5 ppm and the window ring's period by at most 2 ppm in the
+nominal runs, but the first signal run at T0, 2.5 periods from power-up,
+moved by 0.034% at ss_cold, which moved that corner's error from 0.13% to
+0.15%. A nominal run at tt took 56.6 s against 47.9 s
+(`signoff sim signoff/tally.toml trim --corner tt --samples 0`, nothing
+else running).
+
+`signoff sim -j 8 signoff/tally.toml trim --corner tt,ss_cold,ff_hot` (30
+samples at each corner, signoff's seeds) gives codes 17, 16 and 19 and
+trimmed errors of 0.05%, 0.15% and 0.20% on the nominal parts. Over the 30
+samples at tt the worst trimmed error is 0.72% (sample 20), 3 samples are
+over 0.5%, and the sigma/mean of the trimmed dEa is 0.286% (0.774%
+untrimmed), so the project's rows trim_error_samples and trim_mismatch are
+missed and stand in signoff/pending. At ss_cold and ff_hot, which no row
+judges, the worst errors are 0.92% and 0.97% and the sigma/mean 0.273% and
+0.332%. The attempts of section 9.5 were judged on shared draws; no circuit
+change was tried on disjoint draws.

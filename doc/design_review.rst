@@ -443,3 +443,8 @@ run that closes each.
      - wrong codes from the datasheet
      - 5 nA set at the pin and printed; g0 refitted.
      - closed: trim bench at every corner
+   * - V16
+     - The trim bench's two rings took nearly the same mismatch draws.
+     - trimmed spread understated by about a third
+     - Each ring and the core draw disjoint stretches.
+     - open: trim_error_samples 0.72%, trim_mismatch 0.286% (signoff/pending)

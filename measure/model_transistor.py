@@ -137,10 +137,14 @@ def window_file(celsius):
     return f"model_window_{celsius}c.txt"
 
 
+def reference_line_file():
+    """The bench file of the core's reference line, from the project's root."""
+    return os.path.join(os.getcwd(), "benches", "reference_line.sp")
+
+
 def signal_limit():
     """The signal ring's limit line, rebuilt as the core's reference line."""
-    line = os.path.join(os.getcwd(), "benches", "reference_line.sp")
-    return f".include {line}\nXREF   lim     vdd   0 reference_line\n"
+    return f".include {reference_line_file()}\nXREF   lim     vdd   0 reference_line\n"
 
 
 def single_ring_deck(title, header, netlist, vdd, source, runs, periods=RUN_PERIODS,

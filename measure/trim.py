@@ -9,7 +9,7 @@ import numpy as np
 from measure.model_blocks import SETTINGS_MEV, core_nodeset, selection
 from measure.model_fit import (COLD_C, HOT_C, I_REF, I_WIN, WINDOW_SOURCE_RESISTANCE, inverse_kt,
                                window_count)
-from measure.model_transistor import signal_limit
+from measure.model_transistor import reference_line_file, signal_limit
 from measure.spice import Deck, environment, run_decks
 from measure.string_trim import CODES, STEP_MEV, UNTRIMMED, trim_nets
 from measure.waveform import (MeasureError, crossings, read_transient, read_values, report,
@@ -55,6 +55,18 @@ BIAS_STEP = 1e-9
 # prefactor takes I_REF / I_WIN = 100.
 PIN_PASSES    = 2
 PIN_TOLERANCE = 1e-4
+
+
+# Every deck of a sample includes the same header with the same seed, so its
+# devices draw their mismatch from one sequence, in the deck's order. The
+# signal ring's deck draws first (its limit line, then the ring), the window
+# ring's next (its limit, then the ring), the string and core last. Each later
+# deck first places, with every pin on ground, copies of the blocks that the
+# earlier decks draw, in their order, so that the two rings and the string
+# with the core take disjoint stretches of the sequence, as three blocks of
+# one part do. Every node of the copies rests at 0 V.
+SIGNAL_DRAWS = (("XRSREF", "reference_line", 3), ("XRSIG", "ring", 5))
+WINDOW_DRAWS = (("XRWLIM", "ring_limit", 4), ("XRWIN", "ring", 5))
 
 
 # ----------------------------------------------------------------------------
@@ -125,6 +137,14 @@ def settled_period(time, signal, level, label):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
+def rest_copies(blocks):
+    """Copies of blocks with every pin on ground, which only take their draws."""
+    lines = [f".include {reference_line_file()}"] if any(
+        cell == "reference_line" for _, cell, _ in blocks) else []
+    lines += [f"{name:<6} {' '.join(['0'] * pins)} {cell}" for name, cell, pins in blocks]
+    return "\n".join(lines)
+
+
 def core_key(setting_mev, celsius, code):
     return f"iout_{setting_mev}_{celsius:g}c_{code}".replace(".", "p").replace("-", "m")
 
@@ -176,6 +196,11 @@ RSEL1  sel1_s sel1   1k
 {sources}
 
 * ----------------------------------------------------------------------------
+* The rings' draws, at rest, so that the string and core draw their own
+* ----------------------------------------------------------------------------
+{rest_copies(SIGNAL_DRAWS + WINDOW_DRAWS)}
+
+* ----------------------------------------------------------------------------
 * String and core, loaded by the signal ring's bias network
 * ----------------------------------------------------------------------------
 XSTR   vref sel0 sel1 {trim_nets()} vg1 vg2 vdd 0 dea_string
@@ -214,7 +239,9 @@ def ring_deck(header, netlist, vdd, corner_c, ring, runs, name):
     if ring == "signal":
         bias = "ISIG   ibias  0      {ibias}\n" + signal_limit()
     elif ring == "window":
-        bias = (f"IWIN   iwin_s 0      {I_WIN:g}\n"
+        bias = ("* The signal ring's draws, at rest, so that the window ring draws its own\n"
+                f"{rest_copies(SIGNAL_DRAWS)}\n"
+                f"IWIN   iwin_s 0      {I_WIN:g}\n"
                 f"RIWIN  iwin_s 0      {WINDOW_SOURCE_RESISTANCE:g}\n"
                 "VAMW   ibias  iwin_s 0\n"
                 "XWLIM  ibias  lim    vdd 0 ring_limit")

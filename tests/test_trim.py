@@ -185,6 +185,57 @@ def test_bench_without_its_run_folder_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Mismatch draws of the three decks
+# ----------------------------------------------------------------------------
+def instances(text):
+    """(name, cell, nets) of each subcircuit instance of a deck, in order."""
+    found = []
+    for line in text.splitlines():
+        if line[:1].upper() == "X":
+            words = line.split()
+            found.append((words[0], words[-1], words[1:-1]))
+    return found
+
+
+def decks():
+    signal = trim.ring_deck("h.spice", "n.spice", VDD, 27, "signal", [(1e-10, 0, 0.07)], "sig")
+    window = trim.ring_deck("h.spice", "n.spice", VDD, 27, "window", [(None, 0, 0.09)], "win")
+    core = trim.core_deck("h.spice", "n.spice", VDD, [(200, 0, 18)], "core")
+    return [[cell for _, cell, _ in instances(deck.text)] for deck in (signal, window, core)]
+
+
+def test_each_deck_first_takes_the_earlier_decks_draws():
+    signal, window, core = decks()
+    assert signal == ["reference_line", "ring"]
+    assert window == signal + ["ring_limit", "ring"]
+    assert core == window + ["dea_string", "tl_core", "ring_bias"]
+
+
+def test_draw_lists_follow_the_ring_decks():
+    signal, window, _ = decks()
+    assert [cell for _, cell, _ in trim.SIGNAL_DRAWS] == signal
+    assert [cell for _, cell, _ in trim.WINDOW_DRAWS] == window[len(signal):]
+
+
+def test_copies_rest_on_ground_with_the_pins_of_the_live_blocks():
+    signal = trim.ring_deck("h.spice", "n.spice", VDD, 27, "signal", [(1e-10, 0, 0.07)], "sig")
+    window = trim.ring_deck("h.spice", "n.spice", VDD, 27, "window", [(None, 0, 0.09)], "win")
+    core = trim.core_deck("h.spice", "n.spice", VDD, [(200, 0, 18)], "core")
+    live = {cell: len(nets) for deck in (signal, window) for _, cell, nets in instances(deck.text)}
+    for deck, copies in ((window, 2), (core, 4)):
+        found = instances(deck.text)
+        for name, cell, nets in found[:copies]:
+            assert nets == ["0"] * live[cell], name
+        assert all(any(net != "0" for net in nets) for _, _, nets in found[copies:])
+
+
+def test_rest_copies_take_each_pin_to_ground():
+    text = trim.rest_copies((("XA", "ring", 5), ("XB", "ring_limit", 4)))
+    assert text.splitlines() == ["XA     0 0 0 0 0 ring", "XB     0 0 0 0 ring_limit"]
+    assert "reference_line.sp" in trim.rest_copies(trim.SIGNAL_DRAWS).splitlines()[0]
+
+
+# ----------------------------------------------------------------------------
 # Window reference at the pin
 # ----------------------------------------------------------------------------
 PERIOD = 36.5e-3

@@ -83,8 +83,8 @@ at the same corner, and "RTL" and "routed" the logic.
 | ring edges | extra or missing ring output edges at 30 and 100 pA, 0 C, 30 mismatch samples | 0 | 0 in every sample | tt | schematic |
 | string | current drawn from VREF, worst setting | at most 1 uA | 0.855 uA | ff_hot | schematic |
 | trim | apparent dEa of the count from 0 to 70 C after the trim at the corner's temperature, error against 200 meV | at most 0.5% | 0.20% (0.05 to 0.20) | ff_hot | extracted |
-| trim, samples | the same in each of 30 mismatch samples | at most 0.5% | 0.42% | tt | extracted |
-| trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.195% (0.817% untrimmed) | tt | extracted |
+| trim, samples | the same in each of 30 mismatch samples | at most 0.5% | 0.72%, missed (3 of 30 over) | tt | extracted |
+| trim, mismatch | sigma/mean of the trimmed dEa, 30 samples | at most 0.25% | 0.286% (0.774% untrimmed), missed | tt | extracted |
 | accumulator | ACC against the first valid COUNT, power 1, 0 and 70 C | 0 | 0 | every corner | extracted |
 | retention | first strobe after a controller power-down against an undisturbed run | at most 1 FWIN cycle | 0 | every corner | isolation cells on transistors, RTL |
 | retention | COUNT and ACC readings at that strobe that differ | 0 | 0 | every corner | isolation cells on transistors, RTL |
@@ -108,8 +108,12 @@ controller power-down by 25 to 26 FWIN cycles, and MB's source strapped to
 VSS in the layout fails LVS. The block
 benches at the crossings of the ranges (ss, 0 C, 1.62 V with low passives,
 and ff, 70 C, 1.62 V with high passives) meet every row, as recorded in
-doc/crossings.rst from `make crossings`. signoff/pending lists three open items, each with its reason and best
-figure, none of them a row of the specification: system_isolation (the
+doc/crossings.rst from `make crossings`. signoff/pending lists five open items, each with its reason and best
+figure, none of them a row of the specification: the two trim rows over
+mismatch samples (trim_error_samples and trim_mismatch, missed since the
+trim bench's two rings draw their mismatch independently, as on one part;
+the trim at one temperature cannot remove the part of the rings' K ratio
+that does not follow 1/kT), system_isolation (the
 whole-circuit system bench drives the string and the logic without the
 isolation cells on transistors, because they would make its longest run 1.6
 times slower; the retention bench holds them), ci_slow_machine (the longest
