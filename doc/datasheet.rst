@@ -721,7 +721,9 @@ and 70 C. T0 is the corner's own temperature, so the trim is exercised at 0,
 core and on the bench current gave periods within 0.004% of each other
 (design notes, section 7.3). The figures are given below (`signoff sim -j 8
 signoff/tally.toml trim --corner tt,ss_cold,ff_hot`, with 30 mismatch
-samples at each corner). The limits are the project's own.
+samples at each corner; the whole CI run of design notes, section 12.2, gave
+the same figures at each corner and over the 30 samples at tt). The limits
+are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -1373,15 +1375,20 @@ paper's sections are cited by number.
 `bash .ci/run` builds everything from source and runs `make test`: the unit
 tests of the measurement scripts, then `signoff run` on each configuration in
 signoff/. On a clean clone of the final circuits, benches and configurations,
-on a machine whose 8 cores run at 2.0 GHz, `make test` took 41 min 56 s and
-252 CPU minutes, and both configurations ended in SIGNOFF PASS (the time of
-each bench is in tally design notes, section 11.2). Its longest run, the
-system bench at ff_hot, took 1300 s, past half of signoff's 30-minute limit
-(signoff/pending, ci_slow_machine). In the clone of the whole CI run of
-design notes, section 9.9, on an earlier, faster machine,
-`signoff run signoff/tl_core.toml --release` and
-`signoff run signoff/tally.toml --release` (the release bars, with no
-sign-off item open) both ended in SIGNOFF PASS. They were not run since.
+on a machine whose 8 cores run at 2.0 GHz, `make test` took 44 min 55 s and
+280 CPU minutes (the time of each bench is in tally design notes, section
+12.2). signoff/tl_core.toml ended in SIGNOFF PASS. signoff/tally.toml ended
+in SIGNOFF OPEN: every row of the specification was met, and two rows of the
+project's own, the trimmed error in each of 30 mismatch samples (0.72%) and
+the trimmed dEa's sigma/mean (0.286%), were missed and stand in
+signoff/pending (section 5.2). Its longest run, the system bench at ff_hot,
+took 1388 s, past half of signoff's 30-minute limit (signoff/pending,
+ci_slow_machine). In the clone of the whole CI run of design notes, section
+9.9, on an earlier, faster machine, `signoff run signoff/tl_core.toml
+--release` and `signoff run signoff/tally.toml --release` (the release
+bars, with no sign-off item open) both ended in SIGNOFF PASS. They were not
+run since, and signoff/tally.toml cannot pass its release bars while its two
+trim rows stand open.
 signoff/tally.toml holds
 every row of the specification at the three corners with the translinear
 core on its drawn layout, the project's own rows (ring chatter, ring edges

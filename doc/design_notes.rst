@@ -1371,11 +1371,11 @@ blocks, all with every pin on ground, so that the three take disjoint
 stretches of the sequence, as three blocks of one part do. In the listings
 of sample 1 the copies carry exactly the earlier decks' draws, in order, and
 no device of one deck carries a draw of another's; tests/test_trim.py holds
-the order of the decks' blocks. The copies moved
-I_OUT by at most 5 ppm and the window ring's period by at most 2 ppm in the
-nominal runs, but the first signal run at T0, 2.5 periods from power-up,
-moved by 0.034% at ss_cold, which moved that corner's error from 0.13% to
-0.15%. A nominal run at tt took 56.6 s against 47.9 s
+the order of the decks' blocks. In the nominal run at ss_cold, against the
+bench before the change, the copies moved I_OUT by at most 10 ppm and the
+ring periods by at most 10 ppm, but the first signal run at T0, 2.5 periods
+from power-up, moved by 0.034%, which moved that corner's error from 0.13%
+to 0.15%. A nominal run at tt took 56.6 s against 47.9 s
 (`signoff sim signoff/tally.toml trim --corner tt --samples 0`, nothing
 else running).
 
@@ -1389,3 +1389,85 @@ missed and stand in signoff/pending. At ss_cold and ff_hot, which no row
 judges, the worst errors are 0.92% and 0.97% and the sigma/mean 0.273% and
 0.332%. The attempts of section 9.5 were judged on shared draws; no circuit
 change was tried on disjoint draws.
+
+12.2 Bench times of the whole CI run on a 2.0 GHz machine
+---------------------------------------------------------
+
+One `bash .ci/run` on a clean clone of the sources of section 12.1, with
+CI=true, an empty HOME, ../shared beside the clone and nothing else running,
+on the 2.0 GHz machine of section 10.2, exited 0. signoff/tally.toml ended
+in SIGNOFF OPEN: 34 of its 36 rows were met, and trim_error_samples (0.72%)
+and trim_mismatch (0.286%) were missed and listed in signoff/pending, with
+the six planted faults caught and the lock met. signoff/tl_core.toml ended
+in SIGNOFF PASS. Every figure of the trim bench equals that of the run of
+section 12.1, and every other row's worst figure and range equal, to the
+README's digits, those that the README gives from the run of section 11.2.
+`make test` took 2695 s and 16,814 s of CPU time (280 minutes). The unit
+tests (551) took 168 s, the spec check 2080 s and the faults 420 s. The
+longest run, the system bench at ff_hot, took 1388 s, and the startup
+bench and the flow took up to 1054 s and 983 s, past half of signoff's
+30-minute limit, so that aim stands in signoff/pending. The trim bench's
+runs took 2314 s in all (1332 s in section 11.2's table, 55 s against 34 s
+for the nominal run at tt), while the whole run's CPU time grew by 1.5%
+against the last run of section 11.2 (276 minutes). The table gives each
+bench run's wall time from the run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system (two processes)
+     - 1170 s
+     - 1181 s
+     - 1388 s
+   * - startup
+     - 1054 s
+     - 908 s
+     - 1024 s
+   * - flow (no corners)
+     - 983 s
+     -
+     -
+   * - power
+     - 671 s
+     - 385 s
+     - 605 s
+   * - model
+     - 488 s
+     - 337 s
+     - 386 s
+   * - ring
+     - 219 s
+     - 181 s
+     - 238 s
+   * - chatter
+     - 172 s
+     - 135 s
+     - 239 s
+   * - retention (two processes)
+     - 103 s
+     - 97 s
+     - 86 s
+   * - trim
+     - 55 s
+     - 39 s
+     - 55 s
+   * - trim, all runs (three corners and 30 samples at tt)
+     - 2314 s
+     -
+     -
+   * - ring_edges, all runs (30 samples at tt, 0 C)
+     - 719 s
+     -
+     -
+   * - logic (no corners)
+     - 74 s
+     -
+     -
+   * - arrhenius, step, string
+     - 3 to 7 s
+     - 4 to 6 s
+     - 3 to 9 s

@@ -91,8 +91,10 @@ at the same corner, and "RTL" and "routed" the logic.
 | retention | held setting bits that changed | 0 | 0 | every corner | isolation cells on transistors |
 | retention | rise of the isolation cells' supply current, every pin at mid-rail | at most 10 nA | 0.24 nA | ff_hot | isolation cells on transistors |
 
-The figures are from the whole CI run of tally design notes, section 11.2,
-on a 2.0 GHz machine, where both configurations ended in SIGNOFF PASS. The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
+The figures are from the whole CI run of tally design notes, section 12.2,
+on a 2.0 GHz machine, where signoff/tl_core.toml ended in SIGNOFF PASS and
+signoff/tally.toml in SIGNOFF OPEN, with its two missed trim rows listed in
+signoff/pending. The schematic row 3 figure is from `signoff sim signoff/tally.toml arrhenius
 --corner tt --schematic`. A 200-sample mismatch run on the extracted core at
 tt (`signoff sim signoff/tally.toml arrhenius --corner tt --samples 200`,
 outside CI, before the trim tree was added to the string, which changed the
@@ -117,7 +119,7 @@ that does not follow 1/kT), system_isolation (the
 whole-circuit system bench drives the string and the logic without the
 isolation cells on transistors, because they would make its longest run 1.6
 times slower; the retention bench holds them), ci_slow_machine (the longest
-bench run, the system bench at ff_hot, took 1300 s in that run, past half of
+bench run, the system bench at ff_hot, took 1388 s in that run, past half of
 signoff's 30-minute limit, against an aim of about 12 minutes) and model_ring_mismatch (the model gives
 both rings one K(T), so in mismatch samples its absolute counts differ from
 the transistors' by up to 9%; a K of each ring is not built).
@@ -156,9 +158,9 @@ $FLOW_HOME in its own run folder.
 provide. Only a run that ends in SIGNOFF PASS is signed off. A run that ends
 in SIGNOFF OPEN has every failing item listed in signoff/pending, which CI
 prints.
-`signoff run signoff/tally.toml --release` and
-`signoff run signoff/tl_core.toml --release`, run on a clean clone after CI,
-both end in SIGNOFF PASS (datasheet, section 12).
+`signoff run signoff/tl_core.toml --release` ended in SIGNOFF PASS on a
+clean clone of an earlier state (datasheet, section 12). signoff/tally.toml
+cannot pass its release bars while rows of it stand open in signoff/pending.
 
 ## Contents
 
