@@ -1383,7 +1383,9 @@ project's own, the trimmed error in each of 30 mismatch samples (0.72%) and
 the trimmed dEa's sigma/mean (0.286%), were missed and stand in
 signoff/pending (section 5.2). Its longest run, the system bench at ff_hot,
 took 1388 s, past half of signoff's 30-minute limit (signoff/pending,
-ci_slow_machine). In the clone of the whole CI run of design notes, section
+ci_slow_machine); in one of two later runs on the same sources, with the
+machine about a third slower, it passed the limit and the run failed
+(design notes, section 12.2). In the clone of the whole CI run of design notes, section
 9.9, on an earlier, faster machine, `signoff run signoff/tl_core.toml
 --release` and `signoff run signoff/tally.toml --release` (the release
 bars, with no sign-off item open) both ended in SIGNOFF PASS. They were not

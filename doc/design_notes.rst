@@ -1412,6 +1412,18 @@ for the nominal run at tt), while the whole run's CPU time grew by 1.5%
 against the last run of section 11.2 (276 minutes). The table gives each
 bench run's wall time from the run folders.
 
+Two more runs were made on the commit that records this section, in which
+no file that a bench reads changed. The first exited 2: the system bench at
+ff_hot did not finish within signoff's 30-minute limit, so count_ratio,
+count_cold and acc_first_window had no value there and signoff/tally.toml
+ended in SIGNOFF FAIL. The machine ran about a third slower throughout: the
+system bench took 1672 s at tt and 1743 s at ss_cold, the startup bench up
+to 1558 s, the unit tests 209 s, and `make test` 3031 s and 306 CPU minutes.
+The second, started at once after it, exited 0 with the verdicts above and
+every trim figure of section 12.1: `make test` took 2474 s and 259 CPU
+minutes, the system bench 1174, 1200 and 1296 s, the startup bench up to
+1026 s and the flow 848 s.
+
 .. list-table::
    :header-rows: 1
 

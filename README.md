@@ -120,7 +120,9 @@ whole-circuit system bench drives the string and the logic without the
 isolation cells on transistors, because they would make its longest run 1.6
 times slower; the retention bench holds them), ci_slow_machine (the longest
 bench run, the system bench at ff_hot, took 1388 s in that run, past half of
-signoff's 30-minute limit, against an aim of about 12 minutes) and model_ring_mismatch (the model gives
+signoff's 30-minute limit, against an aim of about 12 minutes, and in a later
+run on the same sources, with the machine about a third slower, it passed
+the limit and that run failed) and model_ring_mismatch (the model gives
 both rings one K(T), so in mismatch samples its absolute counts differ from
 the transistors' by up to 9%; a K of each ring is not built).
 
